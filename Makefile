@@ -1,0 +1,21 @@
+PYTHON ?= $(shell command -v python3.11 || command -v python3)
+VENV := .venv
+VENV_PYTHON := $(VENV)/bin/python
+STAMP := $(VENV)/.installed
+
+.PHONY: run test
+
+run: $(STAMP)
+	$(VENV_PYTHON) -m atrel size targets/uwb_lna.toml
+	$(VENV_PYTHON) -m atrel views
+	$(VENV_PYTHON) -m atrel table
+
+test: $(STAMP)
+	$(VENV_PYTHON) -m pytest tests
+
+$(STAMP): pyproject.toml
+	@$(PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' || \
+		{ echo "atrel needs Python 3.11; set PYTHON=/path/to/python3.11" >&2; exit 1; }
+	$(PYTHON) -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@

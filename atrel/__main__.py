@@ -1,0 +1,5 @@
+import sys
+
+from atrel.cli import main
+
+sys.exit(main())

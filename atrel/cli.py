@@ -1,0 +1,108 @@
+import argparse
+import contextlib
+import os
+import shutil
+import sys
+import tempfile
+from pathlib import Path
+
+from atrel import runner
+from atrel.runner import BatchError
+from atrel.sizes import SizesError
+from atrel.spice import SimulationError
+from atrel.target import DEFAULT, TargetError, load
+
+TRIALS = 200
+
+
+def replace_folder(tmp, dest):
+    """Put the finished folder tmp in the place of dest, which may or may not exist."""
+    tmp, dest = Path(tmp), Path(dest)
+    if not dest.exists():
+        os.rename(tmp, dest)
+        return
+    old = Path(tempfile.mkdtemp(dir=dest.parent, prefix=f".{dest.name}.old."))
+    os.rename(dest, old / dest.name)
+    try:
+        os.rename(tmp, dest)
+    except OSError:
+        os.rename(old / dest.name, dest)
+        raise
+    shutil.rmtree(old)
+
+
+@contextlib.contextmanager
+def staged(dest):
+    """Yield a copy of dest beside it; it replaces dest only if the block ends without an error."""
+    dest = Path(dest)
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    tmp = Path(tempfile.mkdtemp(dir=dest.parent, prefix=f".{dest.name}.new."))
+    try:
+        if dest.exists():
+            shutil.copytree(dest, tmp, symlinks=True, dirs_exist_ok=True)
+        yield tmp
+        replace_folder(tmp, dest)
+    finally:
+        if tmp.exists():
+            shutil.rmtree(tmp)
+
+
+def count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"expected a whole number, got {text!r}")
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"must be at least 1, got {value}")
+    return value
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="atrel", description="Size the atrel amplifier and write its views.")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    size = commands.add_parser("size", help="size the amplifier for a target")
+    size.add_argument("target", nargs="?", default=str(DEFAULT), help=f"target file (default {DEFAULT})")
+    size.add_argument("--design", default="design", help="design folder (default design)")
+    size.add_argument("--trials", type=count, default=TRIALS, help=f"simulation trials (default {TRIALS})")
+    size.add_argument("--workers", type=count, help="parallel ngspice runs (default ATREL_WORKERS or the core count)")
+
+    views = commands.add_parser("views", help="write schematics, netlists and testbenches")
+    views.add_argument("--design", default="design", help="design folder (default design)")
+
+    table = commands.add_parser("table", help="print the table of figures")
+    table.add_argument("--design", default="design", help="design folder (default design)")
+    return top
+
+
+def run_size(arguments):
+    target = load(arguments.target)
+    workers = arguments.workers or runner.default_workers()
+    from atrel import sizing
+    sizing.size(target, Path(arguments.design), arguments.trials, workers)
+
+
+def run_views(arguments):
+    from atrel import views
+    views.write(Path(arguments.design))
+
+
+def run_table(arguments):
+    from atrel import report
+    text = report.table(Path(arguments.design))
+    if isinstance(text, str):
+        print(text)
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    command = {"size": run_size, "views": run_views, "table": run_table}[arguments.command]
+    try:
+        command(arguments)
+    except TargetError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    except (SimulationError, SizesError, BatchError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -1,0 +1,223 @@
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+try:
+    import pya as db
+except ImportError:
+    import klayout.db as db
+
+from atrel import sizes as sizes_file
+from atrel.layout import parts
+from atrel.layout.kit import (CMIM_MAX_AREA_UM2, CMIM_MIN_UM, GRID, LAYERS, NPN_NX, PIN_PURPOSE,
+                              RPPD_MIN_UM, TEXT_PURPOSE, TOP_METAL2_WIDE_SPACE)
+from atrel.topology import DEVICES, PORTS
+
+BIAS_ROLES = ("sink", "degeneration", "reference", "quiet", "bypass", "decoupling")
+PART_GAP = 2000
+CHANNEL_MARGIN = 8000
+TRACK_SPACE = 1000
+BAND = 1500
+NARROW, WIDE, RAIL = 1500, 6000, 8000
+DEVICE_PROPERTY = 1
+
+
+class LayoutError(Exception):
+    pass
+
+
+def nm(value_um):
+    return int(round(value_um * 1000 / GRID)) * GRID
+
+
+def in_bias_row(device):
+    return device.kind == "cap_cmim" or any(word in device.role for word in BIAS_ROLES)
+
+
+def build_part(layout, device, entry):
+    if device.kind == "npn13G2":
+        nx = entry["nx"]
+        if int(nx) != nx or not NPN_NX[0] <= nx <= NPN_NX[1]:
+            raise LayoutError(f"{device.name}: nx = {nx} is outside the kit's npn13G2 range {NPN_NX}")
+        if device.pins[3] != "GND":
+            raise LayoutError(f"{device.name}: the substrate pin must be GND, not {device.pins[3]}")
+        return parts.npn(layout, device, int(nx), ring=device.name == "Q1")
+    if device.kind == "rppd":
+        if min(entry["w_um"], entry["l_um"]) < RPPD_MIN_UM:
+            raise LayoutError(f"{device.name}: rppd w and l must be at least {RPPD_MIN_UM} um")
+        if device.pins[2] != "GND":
+            raise LayoutError(f"{device.name}: the substrate pin must be GND, not {device.pins[2]}")
+        return parts.rppd(layout, device, nm(entry["w_um"]), nm(entry["l_um"]))
+    if device.kind == "cap_cmim":
+        w, l, units = entry["w_um"], entry["l_um"], entry["units"]
+        if min(w, l) < CMIM_MIN_UM or int(units) != units or units < 1:
+            raise LayoutError(f"{device.name}: cap_cmim needs w and l of at least {CMIM_MIN_UM} um and a whole number of units")
+        if w * l > CMIM_MAX_AREA_UM2:
+            print(f"warning: {device.name}: a {w} x {l} um unit exceeds the kit's {CMIM_MAX_AREA_UM2} um2 per MIM (MIM.g)",
+                  file=sys.stderr)
+        return parts.cmim(layout, device, nm(w), nm(l), int(units))
+    raise LayoutError(f"{device.name}: no drawing for kit kind {device.kind}")
+
+
+def place_row(layout, row, mirror, edge):
+    placed = []
+    cursor = 0
+    for part in row:
+        box = part.bbox(layout)
+        offset = cursor - box.left
+        trans = db.Trans(db.Trans.M0 if mirror else db.Trans.R0, db.Vector(offset, edge))
+        placed.append((part, trans))
+        cursor = offset + box.right + PART_GAP
+    return placed
+
+
+def track_width(net, widths):
+    if net in ("VCC", "GND"):
+        return RAIL
+    if net in PORTS or max(widths) >= 8000:
+        return WIDE
+    return NARROW
+
+
+def order_nets(stubs):
+    nets = {}
+    for stub in stubs:
+        nets.setdefault(stub["net"], []).append(stub)
+    signal = [net for net in nets if net not in ("VCC", "GND")]
+
+    def upper_share(net):
+        rows = [stub["row"] for stub in nets[net]]
+        return (-rows.count("A") / len(rows), min(stub["x0"] for stub in nets[net]))
+
+    ordered = sorted(signal, key=upper_share) + [net for net in ("VCC", "GND") if net in nets]
+    return ordered, nets
+
+
+def draw(sizes):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell("lna")
+    layers = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+    upper, lower = [], []
+    for device in DEVICES:
+        part = build_part(layout, device, sizes[device.name])
+        (lower if in_bias_row(device) else upper).append(part)
+
+    # rows: signal devices above the channel, bias below; the lower row is placed again once the channel is known
+    stubs = []
+
+    def collect(placed, row):
+        for part, trans in placed:
+            for terminal in part.terminals:
+                a = (trans * db.Point(terminal.x0, 0)).x
+                b = (trans * db.Point(terminal.x1, 0)).x
+                stubs.append({"net": terminal.net, "x0": min(a, b), "x1": max(a, b), "layer": terminal.layer,
+                              "row": row})
+
+    placed_upper = place_row(layout, upper, False, 0)
+    collect(placed_upper, "A")
+    collect(place_row(layout, lower, True, 0), "B")
+    ordered, nets = order_nets(stubs)
+
+    # tracks
+    tracks = {}
+    y = -TRACK_SPACE - 500
+    for net in ordered:
+        width = track_width(net, [stub["x1"] - stub["x0"] for stub in nets[net]])
+        if net == "GND" and "VCC" in tracks:
+            y = min(y, tracks["VCC"][0] - TOP_METAL2_WIDE_SPACE)
+        tracks[net] = (y - width, y)
+        y = y - width - TRACK_SPACE
+    band_top = y
+    edge = band_top - BAND
+
+    placed_lower = place_row(layout, lower, True, edge)
+    stubs = [stub for stub in stubs if stub["row"] == "A"]
+    collect(placed_lower, "B")
+
+    boxes = [part.bbox(layout).transformed(trans) for part, trans in placed_upper + placed_lower]
+    left = min(box.left for box in boxes) - CHANNEL_MARGIN
+    right = max(box.right for box in boxes) + CHANNEL_MARGIN
+
+    # devices and their own wiring
+    for part, trans in placed_upper + placed_lower:
+        for layer, shape in part.shapes:
+            top.shapes(layers[layer]).insert(shape.transformed(trans))
+        for cell, local in part.cells:
+            instance = top.insert(db.CellInstArray(cell, trans * local))
+            instance.set_property(DEVICE_PROPERTY, part.name)
+
+    # channel
+    for net in ordered:
+        bottom, upper_edge = tracks[net]
+        x0 = min(stub["x0"] for stub in stubs if stub["net"] == net)
+        x1 = max(stub["x1"] for stub in stubs if stub["net"] == net)
+        if net in ("VCC", "GND", "RFIN"):
+            x0 = left
+        if net in ("VCC", "GND", "RFOUT"):
+            x1 = right
+        top.shapes(layers["Metal3"]).insert(db.Box(x0, bottom, x1, upper_edge))
+    shapes = []
+    for stub in stubs:
+        bottom, upper_edge = tracks[stub["net"]]
+        x0, x1 = stub["x0"], stub["x1"]
+        if stub["row"] == "A":
+            shapes.append(("Metal2", db.Box(x0, bottom, x1, 0)))
+            shapes += parts.cut_array("Via2", db.Box(x0, bottom, x1, upper_edge))
+            continue
+        if stub["layer"] == "Metal2":
+            band = db.Box(x0, edge, x1, band_top)
+            shapes += [("Metal2", band), ("Metal3", band)]
+            shapes += parts.cut_array("Via2", band) + parts.cut_array("Via3", band)
+        shapes.append(("Metal4", db.Box(x0, edge, x1, upper_edge)))
+        shapes += parts.cut_array("Via3", db.Box(x0, bottom, x1, upper_edge))
+
+    # supply and ground rails on TopMetal2, tied to their tracks at both ends
+    rails = parts.Part("rails")
+    for net in ("VCC", "GND"):
+        if net not in tracks:
+            continue
+        bottom, upper_edge = tracks[net]
+        rails.add("TopMetal2", left, bottom, right, upper_edge)
+        for x in (left + 1000, right - 5000):
+            parts.via_stack(rails, db.Box(x, bottom, x + 4000, upper_edge), "Metal3", "TopMetal2")
+    shapes += rails.shapes
+    for layer, shape in shapes:
+        top.shapes(layers[layer]).insert(shape)
+
+    # port labels
+    for net, layer, at_left in (("RFIN", "Metal3", True), ("RFOUT", "Metal3", False),
+                                ("VCC", "TopMetal2", True), ("GND", "TopMetal2", True)):
+        bottom, upper_edge = tracks[net]
+        x0 = left if at_left else right - 2000
+        number = LAYERS[layer][0]
+        top.shapes(layout.layer(number, PIN_PURPOSE)).insert(db.Box(x0, bottom, x0 + 2000, upper_edge))
+        top.shapes(layout.layer(number, TEXT_PURPOSE)).insert(db.Text(net, db.Trans(x0 + 1000, (bottom + upper_edge) // 2)))
+    return layout, top
+
+
+def main(sizes_path, out_path):
+    if not sizes_path or not out_path:
+        raise LayoutError("usage: klayout -zz -r atrel/layout/lna.py -rd sizes=SIZES.toml -rd out=OUT.gds")
+    sizes = sizes_file.load(sizes_path)
+    layout, top = draw(sizes)
+    out = Path(out_path)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(str(out), options)
+    box = top.dbbox()
+    print(f"lna: {box.width():.2f} x {box.height():.2f} um written to {out}")
+
+
+try:
+    main(globals().get("sizes"), globals().get("out"))
+except (sizes_file.SizesError, LayoutError, ValueError) as error:
+    sys.stderr.write(f"lna layout: {error}\n")
+    sys.stderr.flush()
+    sys.exit(1)

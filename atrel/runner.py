@@ -1,0 +1,85 @@
+import os
+import shutil
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from dataclasses import dataclass
+from pathlib import Path
+
+from atrel import spice
+from atrel.spice import SimulationError
+
+
+class BatchError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Job:
+    name: str
+    deck: str
+    seed: int = 1
+
+
+def default_workers():
+    text = os.environ.get("ATREL_WORKERS", "").strip()
+    if not text:
+        return os.cpu_count() or 1
+    try:
+        workers = int(text)
+    except ValueError:
+        workers = 0
+    if workers < 1:
+        raise BatchError(f"ATREL_WORKERS: expected a whole number of at least 1, got {text!r}")
+    return workers
+
+
+def check_names(jobs):
+    seen = set()
+    for job in jobs:
+        name = job.name
+        if not isinstance(name, str) or not name or name in (".", "..") or "/" in name or "\\" in name:
+            raise BatchError(f"job name {name!r} cannot be a folder name")
+        if name in seen:
+            raise BatchError(f"job name {name!r} is used twice")
+        seen.add(name)
+
+
+def run_one(job, root):
+    folder = Path(root) / job.name
+    # stale outputs of an earlier batch must not be read as this run's
+    if folder.exists():
+        shutil.rmtree(folder)
+    try:
+        return spice.run(job.deck, folder, job.seed)
+    except SimulationError:
+        raise
+    except Exception as error:
+        raise SimulationError(f"{folder / 'deck.cir'}: {error}; log {folder / 'deck.log'}") from error
+
+
+def run_batch(jobs, root, workers=None):
+    """Run every job in root/NAME/ and return their figures in job order."""
+    jobs = [job if isinstance(job, Job) else Job(*job) for job in jobs]
+    check_names(jobs)
+    if not jobs:
+        return []
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    workers = default_workers() if workers is None else workers
+    if workers < 1:
+        raise BatchError(f"workers must be at least 1, got {workers}")
+
+    root = Path(root)
+    root.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
+        futures = [pool.submit(run_one, job, root) for job in jobs]
+        done, _ = wait(futures, return_when=FIRST_EXCEPTION)
+        if any(future.exception() for future in done):
+            for future in futures:
+                future.cancel()
+            wait(futures)
+
+    # the pool starts jobs in list order, so the first failure in the list is the same for any worker count
+    for future in futures:
+        if not future.cancelled() and future.exception():
+            raise future.exception()
+    return [future.result() for future in futures]

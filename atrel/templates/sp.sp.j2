@@ -1,0 +1,42 @@
+* lna sp: s-parameters, noise figure and stability, 0.1 GHz to 30 GHz
+* {{ generated }}
+vvcc vcc 0 {vdd}
+xdut in out vcc 0 lna
+cin pin in 1n
+cout out pout 1n
+vp1 pin 0 dc 0 ac 1 portnum 1 z0 {{ rs }}
+vp2 pout 0 dc 0 ac 0 portnum 2 z0 {{ rl }}
+* circuit temperature, for the noise figure against a 290 K source
+btemp tcel 0 v=temper
+rtemp tcel 0 1meg
+
+.control
+op
+let kelvin = v(tcel) + 273.15
+set kelvin = "$&kelvin"
+sp lin {{ points }} {{ f_start }} {{ f_stop }} 1
+let s21 = db(s_2_1)
+let s11 = db(s_1_1)
+let s22 = db(s_2_2)
+
+* ngspice refers NF to a source at the circuit temperature
+let nf290 = 10*log10(1 + (10^(real(nf)/10) - 1)*$kelvin/290)
+
+* edwards-sinsky mu
+let delta = s_1_1*s_2_2 - s_1_2*s_2_1
+let mu = (1 - mag(s_1_1)^2)/(mag(s_2_2 - delta*conj(s_1_1)) + mag(s_1_2*s_2_1))
+
+{% for band, (low, high) in bands.items() %}
+meas sp s21_min{{ band }}_db min s21 from={{ low }} to={{ high }}
+meas sp s21_max{{ band }}_db max s21 from={{ low }} to={{ high }}
+meas sp s11_max{{ band }}_db max s11 from={{ low }} to={{ high }}
+meas sp s22_max{{ band }}_db max s22 from={{ low }} to={{ high }}
+meas sp nf_max{{ band }}_db max nf290 from={{ low }} to={{ high }}
+let flatness{{ band }}_db = s21_max{{ band }}_db - s21_min{{ band }}_db
+echo flatness{{ band }}_db = $&flatness{{ band }}_db
+{% endfor %}
+meas sp nf_2g_db find nf290 at=2e9
+meas sp s21_2g_db find s21 at=2e9
+meas sp mu_min min mu from={{ f_start }} to={{ f_stop }}
+.endc
+.end

@@ -1,0 +1,102 @@
+import pytest
+
+from atrel.runner import BatchError, Job, default_workers, run_batch
+from atrel.spice import SimulationError
+
+
+def divider(ratio):
+    return f"""* divider of ratio {ratio}
+V1 in 0 2.0
+R1 in mid 1k
+R2 mid 0 {ratio}k
+.control
+op
+let vmid = v(mid)
+print vmid
+.endc
+.end
+"""
+
+
+BROKEN = """* divider with a misspelt dot command
+V1 in 0 2.0
+R1 in mid 1k
+R2 mid 0 1k
+.modle foo
+.control
+op
+.endc
+.end
+"""
+
+
+def test_figures_come_back_in_job_order(tmp_path):
+    ratios = [9, 1, 4, 0.25, 3, 1.5]
+    jobs = [(f"run{index}", divider(ratio), 7) for index, ratio in enumerate(ratios)]
+    figures = run_batch(jobs, tmp_path, workers=2)
+    assert [round(result["vmid"], 6) for result in figures] == [round(2 * r / (1 + r), 6) for r in ratios]
+    for index in range(len(ratios)):
+        assert (tmp_path / f"run{index}" / "deck.cir").is_file()
+        assert "rndseed=7" in (tmp_path / f"run{index}" / ".spiceinit").read_text()
+
+
+def test_failure_names_deck_and_log(tmp_path):
+    jobs = [Job("good", divider(1)), Job("bad", BROKEN)]
+    with pytest.raises(SimulationError) as caught:
+        run_batch(jobs, tmp_path, workers=2)
+    deck, log = tmp_path / "bad" / "deck.cir", tmp_path / "bad" / "deck.log"
+    assert str(deck) in str(caught.value) and str(log) in str(caught.value)
+    assert deck.is_file() and "modle" in log.read_text()
+
+
+@pytest.mark.parametrize("first, second", [("alpha", "beta"), ("beta", "alpha")])
+def test_first_failure_in_job_order_is_reported(tmp_path, first, second):
+    jobs = [Job("good", divider(1)), Job(first, BROKEN), Job(second, BROKEN.replace(".modle", ".modl"))]
+    with pytest.raises(SimulationError) as caught:
+        run_batch(jobs, tmp_path, workers=2)
+    assert str(tmp_path / first / "deck.cir") in str(caught.value)
+    assert str(tmp_path / second / "deck.cir") not in str(caught.value)
+
+
+def test_stale_outputs_are_cleared(tmp_path):
+    (tmp_path / "one").mkdir()
+    (tmp_path / "one" / "figures.txt").write_text("old")
+    run_batch([("one", divider(1), 1)], tmp_path, workers=1)
+    assert not (tmp_path / "one" / "figures.txt").exists()
+
+
+def test_duplicate_names_are_refused(tmp_path):
+    with pytest.raises(BatchError, match="'twice' is used twice"):
+        run_batch([("twice", divider(1), 1), ("once", divider(2), 1), ("twice", divider(3), 1)], tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("name", ["", ".", "..", "a/b"])
+def test_names_must_be_folders(tmp_path, name):
+    with pytest.raises(BatchError, match="folder name"):
+        run_batch([(name, divider(1), 1)], tmp_path)
+
+
+def test_missing_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", "")
+    with pytest.raises(SimulationError, match="ngspice is not on PATH"):
+        run_batch([("one", divider(1), 1)], tmp_path, workers=1)
+
+
+def test_worker_count_from_environment(monkeypatch):
+    monkeypatch.setenv("ATREL_WORKERS", "3")
+    assert default_workers() == 3
+    monkeypatch.delenv("ATREL_WORKERS")
+    assert default_workers() >= 1
+
+
+@pytest.mark.parametrize("text", ["0", "two", "-1", "1.5"])
+def test_garbled_worker_count(monkeypatch, text):
+    monkeypatch.setenv("ATREL_WORKERS", text)
+    with pytest.raises(BatchError, match="ATREL_WORKERS"):
+        default_workers()
+
+
+def test_zero_workers_refused(tmp_path):
+    with pytest.raises(BatchError, match="workers"):
+        run_batch([("one", divider(1), 1)], tmp_path, workers=0)
