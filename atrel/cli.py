@@ -1,4 +1,5 @@
 import argparse
+import importlib
 import contextlib
 import os
 import shutil
@@ -10,9 +11,13 @@ from atrel import runner
 from atrel.runner import BatchError
 from atrel.sizes import SizesError
 from atrel.spice import SimulationError
+from atrel.corners import CornerError
+from atrel.measure.p1db import MeasureError
+from atrel.report import ReportError
 from atrel.target import DEFAULT, TargetError, load
+from atrel.views import ViewError
 
-TRIALS = 200
+TRIALS = 160
 
 
 def replace_folder(tmp, dest):
@@ -69,6 +74,8 @@ def parser():
 
     views = commands.add_parser("views", help="write schematics, netlists and testbenches")
     views.add_argument("--design", default="design", help="design folder (default design)")
+    views.add_argument("--benches", default="benches", help="testbench folder (default benches)")
+    views.add_argument("--target", default=str(DEFAULT), help=f"target file for the ports (default {DEFAULT})")
 
     table = commands.add_parser("table", help="print the table of figures")
     table.add_argument("--design", default="design", help="design folder (default design)")
@@ -78,13 +85,14 @@ def parser():
 def run_size(arguments):
     target = load(arguments.target)
     workers = arguments.workers or runner.default_workers()
-    from atrel import sizing
+    sizing = importlib.import_module("atrel.sizing")
     sizing.size(target, Path(arguments.design), arguments.trials, workers)
 
 
 def run_views(arguments):
-    from atrel import views
+    from atrel import benches, views
     views.write(Path(arguments.design))
+    benches.write(Path(arguments.benches), load(arguments.target))
 
 
 def run_table(arguments):
@@ -102,7 +110,7 @@ def main(argv=None):
     except TargetError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    except (SimulationError, SizesError, BatchError) as error:
+    except (SimulationError, SizesError, BatchError, ViewError, ReportError, CornerError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

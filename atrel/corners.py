@@ -23,6 +23,8 @@ def load(path=LIMITS):
             name, process, vdd, temp = entry["name"], entry["process"], entry["vdd"], entry["temp"]
         except KeyError as error:
             raise CornerError(f"{path}: corner {entry.get('name', '?')} has no {error.args[0]}")
+        if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or isinstance(temp, bool) or not isinstance(temp, (int, float)):
+            raise CornerError(f"{path}: corner {name}: vdd and temp must be numbers")
         sections = {key: entry.get(key, "typ") for key in SECTION_KEYS}
         sections["mos"] = process
         corners[name] = {"sections": sections, "vdd": float(vdd), "temp": float(temp)}

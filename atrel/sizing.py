@@ -23,9 +23,9 @@ SINK_VCE_MIN_V = 0.28
 DIODE_MIN_MA = 0.3
 S11_MAX_DB = -10.0
 S22_MAX_DB = -10.0
-# emitter counts: Q1 and Q4 at the kit's largest for low rb and high current, the sinks at about
+# emitter counts: Q1 (two units) and Q4 at the kit's largest for low rb and high current, the sinks at about
 # 1 mA per emitter so they stay out of saturation at 0.3 V
-NX = {"Q1": 10, "Q2": 4, "Q3": 4, "Q4": 10, "Qs1": 4, "Qs4": 8, "Qref": 1}
+NX = {"Q1": 10, "Q1b": 10, "Q2": 4, "Q3": 4, "Q4": 10, "Qs1": 4, "Qs4": 8, "Qref": 1}
 START_OHMS = {"R1": 167, "R2a": 4.8, "R3": 520, "R4": 4000, "R5": 290, "R6a": 16, "R7": 100, "Rc2": 107,
               "Rpd": 570, "Rinj": 1500, "Rs1": 65, "Rs4": 10.4, "Rq": 50, "Rref": 5400, "Rsref": 530}
 # margins wanted at tt, in each row's scale, to leave room for the corners and mismatch
@@ -91,7 +91,7 @@ def p1db_figures(folder):
 def margins(result, target, op1db_dbm):
     """Margins of the sizing rows, each in units of its own scale; negative is unmet."""
     sink_vce = [result[f"vce_{name.lower()}_v"] for name in SINKS]
-    signal_vce = [result[f"vce_{d.name.lower()}_v"] for d in DEVICES if d.kind == "npn13G2" and d.name not in SINKS]
+    every_vce = [result[f"vce_{d.name.lower()}_v"] for d in DEVICES if d.kind == "npn13G2"]
     return {
         "gain.s21_min_db": (result["s21_min_db"] - target.gain.s21_min_db) / 1.0,
         "gain.s21_max_db": (target.gain.s21_max_db - result["s21_max_db"]) / 1.0,
@@ -99,7 +99,7 @@ def margins(result, target, op1db_dbm):
         "s22": (S22_MAX_DB - result["s22_max_db"]) / 1.0,
         "limits.nf_max_db": (target.limits.nf_max_db - result["nf_max_db"]) / 0.5,
         "supply.idd_max_ma": (target.supply.idd_max_ma - result["idd_ma"]) / (0.1 * target.supply.idd_max_ma),
-        "limits.vce_max_v": (target.limits.vce_max_v - max(signal_vce)) / 0.1,
+        "limits.vce_max_v": (target.limits.vce_max_v - max(every_vce)) / 0.1,
         "sink headroom": (min(sink_vce) - SINK_VCE_MIN_V) / 0.1,
         "limits.op1db_min_dbm": (op1db_dbm - target.limits.op1db_min_dbm) / 1.0,
         "diode current": (result["ic_q3_ma"] - DIODE_MIN_MA) / (0.5 * DIODE_MIN_MA),
@@ -222,7 +222,7 @@ def hand_size(target, start=None, evaluations=400):
     if unmet:
         row = min(unmet, key=unmet.get)
         raise UnreachableTarget(target.path, row, f"the hand model's best sizing leaves a margin of {unmet[row]:.2f} "
-                                f"(in units of the row's scale) at the best sizing; idd {typical['idd_ma']:.2f} mA")
+                                f"(in units of the row's scale); idd {typical['idd_ma']:.2f} mA")
     return design, rows
 
 

@@ -2,6 +2,9 @@ from dataclasses import dataclass
 
 PORTS = ("RFIN", "RFOUT", "VCC", "GND")
 
+# the input transistor is two npn13G2 of ten emitters in parallel, which halves its base resistance
+INPUT_PAIR = ("Q1", "Q1b")
+
 
 @dataclass(frozen=True)
 class Device:
@@ -15,6 +18,7 @@ class Device:
 DEVICES = (
     # stage 1
     Device("Q1", "npn13G2", ("c1", "RFIN", "e1", "GND"), "stage 1 common emitter"),
+    Device("Q1b", "npn13G2", ("c1", "RFIN", "e1", "GND"), "stage 1 common emitter, second unit"),
     Device("R2a", "rppd", ("e1", "e1b", "GND"), "stage 1 series feedback"),
     Device("R1", "rppd", ("VCC", "c1", "GND"), "stage 1 collector load"),
     Device("Q2", "npn13G2", ("c2", "c1", "e2", "GND"), "emitter follower"),

@@ -33,7 +33,8 @@ BROKEN = {
 
 
 def test_every_case_file_is_listed():
-    assert sorted(path.stem for path in (CASES / "targets").glob("*.toml")) == sorted(BROKEN)
+    # the unreachable target parses; tests/test_sizing.py runs it
+    assert sorted(path.stem for path in (CASES / "targets").glob("*.toml")) == sorted([*BROKEN, "unreachable"])
 
 
 def test_default_target():

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from atrel.hand.small import BOLTZMANN, KELVIN
+from atrel.topology import INPUT_PAIR
 
 STAGE_2 = ("Q2", "Q3", "Q4", "R4", "R5", "R6a", "R7", "Rpd")
 
@@ -45,16 +46,17 @@ def contributions(network, small, rs=50.0, port_in="RFIN"):
     return source, powers
 
 
-def equation_4(op, network, freq, rs, device="Q1", feedback="R3", emitter="R2a"):
-    """F of Q1 by eq. (4), its series part referred through the shunt feedback."""
+def equation_4(op, network, freq, rs, devices=INPUT_PAIR, feedback="R3", emitter="R2a"):
+    """F of Q1 by eq. (4), its units taken as one device, its series part referred through the shunt feedback."""
     circuit = op.circuit
-    k = [t.name for t in circuit.transistors].index(device)
+    names = [t.name for t in circuit.transistors]
+    units = [names.index(device) for device in devices]
     p, s = op.params, op.state
     resistors = {r.name: r.ohms for r in circuit.resistors}
-    rb = p["rbx"][k] + p["rbi"][k] / s["qb"][k]
-    gm = s["gm"][k]
-    beta = s["ic"][k] / s["ib"][k]
-    ft = gm / (2 * np.pi * network.intrinsic_capacitance[k])
+    rb = 1 / sum(1 / (p["rbx"][k] + p["rbi"][k] / s["qb"][k]) for k in units)
+    gm = sum(s["gm"][k] for k in units)
+    beta = sum(s["ic"][k] for k in units) / sum(s["ib"][k] for k in units)
+    ft = gm / (2 * np.pi * sum(network.intrinsic_capacitance[k] for k in units))
     referral = (1 + rs / resistors[feedback]) ** 2
     series = (rb + 1 / gm + resistors[emitter]) / rs
     return float(1 + referral * series + 2 * gm * rs * (freq / ft) ** 2
@@ -71,7 +73,7 @@ def analyse(op, network, small, freq_index, rs=50.0):
         terms.append(Term(name, device, share, "stage 2" if device in STAGE_2 else ""))
     terms.sort(key=lambda term: -term.value)
     freq = float(small.freqs_hz[freq_index])
-    q1 = sum(term.value for term in terms if term.device == "Q1")
+    q1 = sum(term.value for term in terms if term.device in INPUT_PAIR)
     return NoiseResult(small.freqs_hz, factor, terms, equation_4(op, network, freq, rs), q1)
 
 

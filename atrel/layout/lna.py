@@ -12,9 +12,10 @@ except ImportError:
 
 from atrel import sizes as sizes_file
 from atrel.layout import parts
+from atrel.layout.parts import snap
 from atrel.layout.kit import (CMIM_MAX_AREA_UM2, CMIM_MIN_UM, GRID, LAYERS, NPN_NX, PIN_PURPOSE,
                               RPPD_MIN_UM, TEXT_PURPOSE, TOP_METAL2_WIDE_SPACE)
-from atrel.topology import DEVICES, PORTS
+from atrel.topology import DEVICES, INPUT_PAIR, PORTS
 
 BIAS_ROLES = ("sink", "degeneration", "reference", "quiet", "bypass", "decoupling")
 PART_GAP = 2000
@@ -23,6 +24,8 @@ TRACK_SPACE = 1000
 BAND = 1500
 NARROW, WIDE, RAIL = 1500, 6000, 8000
 DEVICE_PROPERTY = 1
+RISER_ZONE = 4000
+BLOCK_GAP = 4000
 
 
 class LayoutError(Exception):
@@ -37,29 +40,78 @@ def in_bias_row(device):
     return device.kind == "cap_cmim" or any(word in device.role for word in BIAS_ROLES)
 
 
+def check_npn(device, entry):
+    nx = entry["nx"]
+    if int(nx) != nx or not NPN_NX[0] <= nx <= NPN_NX[1]:
+        raise LayoutError(f"{device.name}: nx = {nx} is outside the kit's npn13G2 range {NPN_NX}")
+    if device.pins[3] != "GND":
+        raise LayoutError(f"{device.name}: the substrate pin must be GND, not {device.pins[3]}")
+    return int(nx)
+
+
+def check_rppd(device, entry):
+    if min(entry["w_um"], entry["l_um"]) < RPPD_MIN_UM:
+        raise LayoutError(f"{device.name}: rppd w and l must be at least {RPPD_MIN_UM} um")
+    if device.pins[2] != "GND":
+        raise LayoutError(f"{device.name}: the substrate pin must be GND, not {device.pins[2]}")
+    return nm(entry["w_um"]), nm(entry["l_um"])
+
+
+def check_cmim(device, entry):
+    w, l, units = entry["w_um"], entry["l_um"], entry["units"]
+    if min(w, l) < CMIM_MIN_UM or int(units) != units or units < 1:
+        raise LayoutError(f"{device.name}: cap_cmim needs w and l of at least {CMIM_MIN_UM} um and a whole number of units")
+    if w * l > CMIM_MAX_AREA_UM2:
+        raise LayoutError(f"{device.name}: a {w} x {l} um unit exceeds the kit's {CMIM_MAX_AREA_UM2} um2 for one MIM (MIM.g)")
+    return nm(w), nm(l), int(units)
+
+
 def build_part(layout, device, entry):
     if device.kind == "npn13G2":
-        nx = entry["nx"]
-        if int(nx) != nx or not NPN_NX[0] <= nx <= NPN_NX[1]:
-            raise LayoutError(f"{device.name}: nx = {nx} is outside the kit's npn13G2 range {NPN_NX}")
-        if device.pins[3] != "GND":
-            raise LayoutError(f"{device.name}: the substrate pin must be GND, not {device.pins[3]}")
-        return parts.npn(layout, device, int(nx), ring=device.name == "Q1")
+        return parts.npn(layout, device, check_npn(device, entry), ring=False)
     if device.kind == "rppd":
-        if min(entry["w_um"], entry["l_um"]) < RPPD_MIN_UM:
-            raise LayoutError(f"{device.name}: rppd w and l must be at least {RPPD_MIN_UM} um")
-        if device.pins[2] != "GND":
-            raise LayoutError(f"{device.name}: the substrate pin must be GND, not {device.pins[2]}")
-        return parts.rppd(layout, device, nm(entry["w_um"]), nm(entry["l_um"]))
+        return parts.rppd(layout, device, *check_rppd(device, entry))
     if device.kind == "cap_cmim":
-        w, l, units = entry["w_um"], entry["l_um"], entry["units"]
-        if min(w, l) < CMIM_MIN_UM or int(units) != units or units < 1:
-            raise LayoutError(f"{device.name}: cap_cmim needs w and l of at least {CMIM_MIN_UM} um and a whole number of units")
-        if w * l > CMIM_MAX_AREA_UM2:
-            print(f"warning: {device.name}: a {w} x {l} um unit exceeds the kit's {CMIM_MAX_AREA_UM2} um2 per MIM (MIM.g)",
-                  file=sys.stderr)
-        return parts.cmim(layout, device, nm(w), nm(l), int(units))
+        return parts.cmim(layout, device, *check_cmim(device, entry))
     raise LayoutError(f"{device.name}: no drawing for kit kind {device.kind}")
+
+
+def stages():
+    """Groups of common-emitter transistors whose emitter net has one rppd to a bypassed node."""
+    groups = []
+    for device in DEVICES:
+        if device.kind != "npn13G2":
+            continue
+        emitter = device.pins[2]
+        resistors = [other for other in DEVICES if other.kind == "rppd" and emitter in other.pins[:2]]
+        if len(resistors) != 1:
+            continue
+        resistor = resistors[0]
+        far = resistor.pins[1] if resistor.pins[0] == emitter else resistor.pins[0]
+        caps = [other for other in DEVICES if other.kind == "cap_cmim" and far in other.pins and far != "GND"]
+        if len(caps) != 1 or caps[0].pins[1] != "GND" or resistor.pins[0] != emitter:
+            continue
+        for group in groups:
+            if group["resistor"] is resistor:
+                group["transistors"].append(device)
+                break
+        else:
+            groups.append({"transistors": [device], "resistor": resistor, "cap": caps[0]})
+    for name in INPUT_PAIR:
+        if not any(name in [device.name for device in group["transistors"]] for group in groups):
+            raise LayoutError(f"{name} of the input pair has no emitter resistor to a bypassed node")
+    return groups
+
+
+def build_stage(layout, group, sizes):
+    transistors = [(device, check_npn(device, sizes[device.name])) for device in group["transistors"]]
+    resistor = group["resistor"]
+    w, l = check_rppd(resistor, sizes[resistor.name])
+    names = [device.name for device in group["transistors"]]
+    ring = any(name in INPUT_PAIR for name in names)
+    base = group["transistors"][0].pins[1]
+    name = "+".join(names + [resistor.name])
+    return parts.stage(layout, name, transistors, (resistor, w, l), ring, base in PORTS)
 
 
 def place_row(layout, row, mirror, edge):
@@ -92,7 +144,7 @@ def order_nets(stubs):
         rows = [stub["row"] for stub in nets[net]]
         return (-rows.count("A") / len(rows), min(stub["x0"] for stub in nets[net]))
 
-    ordered = sorted(signal, key=upper_share) + [net for net in ("VCC", "GND") if net in nets]
+    ordered = [net for net in ("GND", "VCC") if net in nets] + sorted(signal, key=upper_share)
     return ordered, nets
 
 
@@ -103,12 +155,22 @@ def draw(sizes):
     top = layout.create_cell("lna")
     layers = {name: layout.layer(*number) for name, number in LAYERS.items()}
 
-    upper, lower = [], []
+    # signal devices above the channel, the emitter stages with their bypass blocks above those
+    groups = stages()
+    grouped = {device.name: group for group in groups for device in group["transistors"] + [group["resistor"], group["cap"]]}
+    upper, lower, blocks = [], [], []
     for device in DEVICES:
-        part = build_part(layout, device, sizes[device.name])
-        (lower if in_bias_row(device) else upper).append(part)
+        group = grouped.get(device.name)
+        if group is None:
+            part = build_part(layout, device, sizes[device.name])
+            (lower if in_bias_row(device) else upper).append(part)
+        elif device is group["transistors"][0]:
+            group["part"] = build_stage(layout, group, sizes)
+            upper.append(group["part"])
+            cap = group["cap"]
+            group["block"] = parts.cap_block(layout, cap, *check_cmim(cap, sizes[cap.name]))
 
-    # rows: signal devices above the channel, bias below; the lower row is placed again once the channel is known
+    # rows: the lower row is placed again once the channel is known
     stubs = []
 
     def collect(placed, row):
@@ -124,13 +186,13 @@ def draw(sizes):
     collect(place_row(layout, lower, True, 0), "B")
     ordered, nets = order_nets(stubs)
 
-    # tracks
+    # tracks, ground and supply first so that the blocks above can reach the ground rail
     tracks = {}
     y = -TRACK_SPACE - 500
     for net in ordered:
         width = track_width(net, [stub["x1"] - stub["x0"] for stub in nets[net]])
-        if net == "GND" and "VCC" in tracks:
-            y = min(y, tracks["VCC"][0] - TOP_METAL2_WIDE_SPACE)
+        if net == "VCC" and "GND" in tracks:
+            y = min(y, tracks["GND"][0] - TOP_METAL2_WIDE_SPACE)
         tracks[net] = (y - width, y)
         y = y - width - TRACK_SPACE
     band_top = y
@@ -140,32 +202,82 @@ def draw(sizes):
     stubs = [stub for stub in stubs if stub["row"] == "A"]
     collect(placed_lower, "B")
 
-    boxes = [part.bbox(layout).transformed(trans) for part, trans in placed_upper + placed_lower]
+    # bypass blocks side by side above the upper row
+    row_boxes = [part.bbox(layout).transformed(trans) for part, trans in placed_upper]
+    row_top = max(box.top for box in row_boxes) + RISER_ZONE
+    placed_blocks = []
+    cursor = None
+    stage_trans = {id(part): trans for part, trans in placed_upper}
+    for group in groups:
+        block = group["block"]
+        size = block.bbox(layout)
+        stage_box = group["part"].bbox(layout).transformed(stage_trans[id(group["part"])])
+        x = snap(stage_box.center().x - size.width() / 2)
+        if cursor is not None:
+            x = max(x, cursor)
+        x = max(x, min(box.left for box in row_boxes))
+        trans = db.Trans(x - size.left, row_top - size.bottom)
+        placed_blocks.append((block, trans))
+        cursor = x + size.width() + BLOCK_GAP
+        group["block_trans"] = trans
+
+    boxes = [part.bbox(layout).transformed(trans) for part, trans in placed_upper + placed_lower + placed_blocks]
     left = min(box.left for box in boxes) - CHANNEL_MARGIN
     right = max(box.right for box in boxes) + CHANNEL_MARGIN
 
     # devices and their own wiring
-    for part, trans in placed_upper + placed_lower:
+    for part, trans in placed_upper + placed_lower + placed_blocks:
         for layer, shape in part.shapes:
             top.shapes(layers[layer]).insert(shape.transformed(trans))
         for cell, local in part.cells:
             instance = top.insert(db.CellInstArray(cell, trans * local))
             instance.set_property(DEVICE_PROPERTY, part.name)
 
+    shapes = []
+    extra = parts.Part("links")
+    for group in groups:
+        trans = stage_trans[id(group["part"])]
+        landing = group["part"].anchors["landing"].transformed(trans)
+        plate = group["block"].anchors["plate"].transformed(group["block_trans"])
+
+        # riser on TopMetal1 from the landing to the block's plate, across the zone below the blocks
+        target_left = min(max(landing.left, plate.left), plate.right - landing.width())
+        target_left = max(target_left, plate.left)
+        target = db.Box(target_left, row_top - RISER_ZONE, min(target_left + landing.width(), plate.right), plate.bottom + 1000)
+        extra.add("TopMetal1", landing.left, landing.bottom, landing.right, row_top)
+        extra.add("TopMetal1", min(landing.left, target.left), row_top - RISER_ZONE + 500,
+                  max(landing.right, target.right), row_top)
+        extra.add("TopMetal1", target.left, target.bottom + 500, target.right, target.top)
+
+        # ground sheet of the block carried down on TopMetal2 to the ground rail
+        block = group["block"].bbox(layout).transformed(group["block_trans"])
+        extra.add("TopMetal2", block.left, tracks["GND"][0], block.right, block.bottom)
+
+        # a port base strap runs on to the cell's edge
+        base = group["transistors"][0].pins[1]
+        if base in PORTS:
+            strap = group["part"].anchors["strap"].transformed(trans)
+            parts.plate(extra, db.Box(left, strap.bottom, strap.left + 1000, strap.top), "Metal2", "Metal5")
+            group["port"] = (base, db.Box(left, strap.bottom, strap.right, strap.top))
+    shapes += extra.shapes
+
     # channel
+    strapped = {group["port"][0] for group in groups if "port" in group}
     for net in ordered:
         bottom, upper_edge = tracks[net]
         x0 = min(stub["x0"] for stub in stubs if stub["net"] == net)
         x1 = max(stub["x1"] for stub in stubs if stub["net"] == net)
-        if net in ("VCC", "GND", "RFIN"):
+        if net in ("VCC", "GND") or (net == "RFIN" and net not in strapped):
             x0 = left
         if net in ("VCC", "GND", "RFOUT"):
             x1 = right
         top.shapes(layers["Metal3"]).insert(db.Box(x0, bottom, x1, upper_edge))
-    shapes = []
+    rails = parts.Part("rails")
     for stub in stubs:
         bottom, upper_edge = tracks[stub["net"]]
         x0, x1 = stub["x0"], stub["x1"]
+        if stub["net"] in ("VCC", "GND") and x1 - x0 >= 1000:
+            parts.via_stack(rails, db.Box(x0, bottom, x1, upper_edge), "Metal3", "TopMetal2")
         if stub["row"] == "A":
             shapes.append(("Metal2", db.Box(x0, bottom, x1, 0)))
             shapes += parts.cut_array("Via2", db.Box(x0, bottom, x1, upper_edge))
@@ -177,8 +289,7 @@ def draw(sizes):
         shapes.append(("Metal4", db.Box(x0, edge, x1, upper_edge)))
         shapes += parts.cut_array("Via3", db.Box(x0, bottom, x1, upper_edge))
 
-    # supply and ground rails on TopMetal2, tied to their tracks at both ends
-    rails = parts.Part("rails")
+    # supply and ground rails on TopMetal2, tied to their tracks at both ends and at every stub
     for net in ("VCC", "GND"):
         if net not in tracks:
             continue
@@ -191,9 +302,13 @@ def draw(sizes):
         top.shapes(layers[layer]).insert(shape)
 
     # port labels
-    for net, layer, at_left in (("RFIN", "Metal3", True), ("RFOUT", "Metal3", False),
-                                ("VCC", "TopMetal2", True), ("GND", "TopMetal2", True)):
-        bottom, upper_edge = tracks[net]
+    ports = {"RFOUT": ("Metal3", tracks["RFOUT"], False), "VCC": ("TopMetal2", tracks["VCC"], True),
+             "GND": ("TopMetal2", tracks["GND"], True), "RFIN": ("Metal3", tracks["RFIN"], True)}
+    for group in groups:
+        if "port" in group:
+            net, box = group["port"]
+            ports[net] = ("Metal3", (box.bottom, box.top), True)
+    for net, (layer, (bottom, upper_edge), at_left) in ports.items():
         x0 = left if at_left else right - 2000
         number = LAYERS[layer][0]
         top.shapes(layout.layer(number, PIN_PURPOSE)).insert(db.Box(x0, bottom, x0 + 2000, upper_edge))

@@ -35,6 +35,7 @@ class Part:
     shapes: list = field(default_factory=list)
     cells: list = field(default_factory=list)
     terminals: list = field(default_factory=list)
+    anchors: dict = field(default_factory=dict)
 
     def add(self, layer, x0, y0, x1, y1):
         self.shapes.append((layer, db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))))
@@ -51,6 +52,7 @@ class Part:
         shift = db.Trans(0, dy)
         self.shapes = [(layer, shape.transformed(shift)) for layer, shape in self.shapes]
         self.cells = [(cell, shift * trans) for cell, trans in self.cells]
+        self.anchors = {key: box.transformed(shift) for key, box in self.anchors.items()}
 
 
 def cut_array(cut, area):
@@ -252,4 +254,177 @@ def cmim(layout, device, w, l, units):
         part.add("Metal4", minus, 0, minus + pad, first - 1200)
         part.terminals += [Terminal(top_net, plus, plus + pad, "Metal4"),
                            Terminal(bottom_net, minus, minus + pad, "Metal4")]
+    return part
+
+
+def plate(part, box, lower, upper, cuts=True):
+    """Metals lower to upper over box, with cut arrays between them when cuts is set."""
+    first, last = STACK.index(lower), STACK.index(upper)
+    for name in STACK[first:last + 1]:
+        if name in CUTS:
+            if cuts:
+                part.shapes.extend(cut_array(name, box))
+        else:
+            part.add(name, box.left, box.bottom, box.right, box.top)
+
+
+NPN_GAP = 2000
+COLUMN = 2000
+STRAP_SPACE = 315
+PORT_STRAP = 6000
+PLAIN_STRAP = 1500
+RESISTOR_CLEARANCE = 1000
+LANDING = 3500
+
+
+def stage(layout, name, transistors, resistor, ring, port_base):
+    """Common-emitter transistors side by side with their emitter resistor above them.
+
+    The emitters are joined by Metal2 to Metal5 plates that run straight up to the resistor's
+    lower contact, and the resistor's upper contact lands on a stack up to TopMetal1, where the
+    bypass capacitor is joined (anchor "landing"). The bases share one strap of Metal2 to Metal5
+    below the devices (anchor "strap"), which is taller for a port so that it can be carried to
+    the cell's edge with little resistance.
+    """
+    device, w, l = resistor
+    emitter_net, far_net = device.pins[0], device.pins[1]
+    part = Part(name)
+    units = []
+    x = 0
+    for transistor, nx in transistors:
+        cell = pcell(layout, "npn13G2", {"Nx": nx})
+        box = cell.bbox()
+        shift = x - box.left
+        trans = db.Trans(shift, 0)
+        part.cells.append((cell.cell_index(), trans))
+        pins = [pin.transformed(trans) for pin in shapes_of(layout, cell, 8, 2)]
+        units.append({"device": transistor, "bbox": box.transformed(trans), "base": pins[0],
+                      "collector": pins[-1], "emitter": shapes_of(layout, cell, 10, 0)[0].transformed(trans)})
+        x = shift + box.right + NPN_GAP
+    base_net = units[0]["device"].pins[1]
+    span = db.Box()
+    for unit in units:
+        span += unit["bbox"]
+
+    # base strap below the devices, tied to each base strip by a Metal1 band
+    strap_top = units[0]["emitter"].bottom - STRAP_SPACE
+    strap_bottom = strap_top - (PORT_STRAP if port_base else PLAIN_STRAP)
+    for unit in units:
+        strip = unit["base"]
+        band_bottom = strip.bottom - 940
+        part.add("Metal1", strip.left, band_bottom, strip.right, strip.top)
+        part.shapes.extend(cut_array("Via1", db.Box(strip.left, band_bottom + 60, strip.right, strap_top)))
+
+    # collectors: Metal1 column on each device's left side, down past the strap to a Metal2 stub
+    via_top = strap_bottom - 400
+    via_bottom = via_top - 800
+    columns = []
+    for unit in units:
+        box, strip = unit["bbox"], unit["collector"]
+        left, right = box.left + 750, box.left + 1750
+        part.add("Metal1", left, strip.bottom, strip.left + 10, strip.top)
+        part.add("Metal1", left, via_bottom, right, strip.top)
+        part.shapes.extend(cut_array("Via1", db.Box(left, via_bottom, right, via_top)))
+        columns.append((unit["device"].pins[0], left, right))
+
+    inner = db.Box(span.left, via_bottom, span.right, span.top).enlarged(400, 400)
+    outer = guard_ring(part, inner) if ring else inner
+    if ring:
+        for polygon in db.Region(outer.enlarged(200, 200)).each():
+            part.shapes.append(("pSD", polygon))
+
+    # base stub left of the ring, and the strap itself
+    stub_right = (outer.left if ring else columns[0][1]) - METAL_SPACE
+    stub_left = stub_right - COLUMN
+    strap = db.Box(stub_left, strap_bottom, max(unit["base"].right for unit in units), strap_top)
+    plate(part, strap, "Metal2", "Metal5")
+    part.anchors["strap"] = strap
+
+    # resistor above the devices
+    cell = pcell(layout, "rppd", {"w": um(w), "l": um(l), "b": 0})
+    contacts = shapes_of(layout, cell, 8, 2)
+    body = cell.bbox()
+    centre = snap((span.left + span.right) / 2)
+    origin = db.Trans(centre - snap(w / 2), outer.top + RESISTOR_CLEARANCE - body.bottom)
+    part.cells.append((cell.cell_index(), origin))
+    low, high = (contact.transformed(origin) for contact in (contacts[0], contacts[-1]))
+    for contact in (low, high):
+        part.shapes.extend(cut_array("Via1", db.Box(contact.left, contact.bottom - 5, contact.right, contact.top + 5)))
+
+    # emitter plates from the emitter blocks up to the resistor's lower contact
+    emitter_left = min(unit["emitter"].left for unit in units)
+    emitter_right = max(unit["emitter"].right for unit in units)
+    reach = low.top
+    lower_band = db.Box(emitter_left, units[0]["emitter"].bottom, emitter_right, outer.top)
+    upper_band = db.Box(min(low.left, emitter_left), outer.top, max(low.right, emitter_right), reach)
+    plate(part, lower_band, "Metal2", "Metal5", cuts=False)
+    plate(part, upper_band, "Metal2", "Metal5", cuts=False)
+    for unit in units:
+        plate(part, unit["emitter"], "Metal2", "Metal5")
+    plate(part, db.Box(upper_band.left, span.top + 200, upper_band.right, reach), "Metal2", "Metal5")
+
+    # landing on the upper contact, up to TopMetal1, with the far net's Metal2 column to the channel
+    landing = db.Box(high.left, high.bottom, high.right, high.bottom + LANDING)
+    plate(part, landing, "Metal2", "TopMetal1")
+    column_left = max(upper_band.right, outer.right) + 800
+    part.add("Metal2", landing.right - 1000, landing.bottom, column_left + COLUMN, landing.top)
+    part.anchors["landing"] = landing
+
+    bottom = outer.bottom - 1000
+    part.add("Metal2", column_left, bottom, column_left + COLUMN, landing.top)
+    for net, left, right in columns:
+        part.add("Metal2", left, bottom, right, via_top)
+        part.terminals.append(Terminal(net, left, right, "Metal2"))
+    part.add("Metal2", stub_left, bottom, stub_right, strap_bottom + 5)
+    part.terminals += [Terminal(base_net, stub_left, stub_right, "Metal2"),
+                       Terminal(far_net, column_left, column_left + COLUMN, "Metal2")]
+    if ring:
+        tap = db.Box(outer.right - 600 - COLUMN, outer.bottom, outer.right - 600, outer.bottom + 600)
+        part.shapes.extend(cut_array("Via1", tap))
+        part.add("Metal2", tap.left, bottom, tap.right, tap.top)
+        part.terminals.append(Terminal("GND", tap.left, tap.right, "Metal2"))
+    part.anchors["ring"] = outer
+    part.moved(-bottom)
+    return part
+
+
+CAP_SPACE = 2000
+CAP_BAND = 6000
+CAP_FOOT = 1600
+TOP_METAL1_SPACE = 1700
+
+
+def cap_block(layout, device, w, l, units):
+    """Repeated cap_cmim units under one TopMetal1 sheet (first pin) on one Metal5 sheet (second pin).
+
+    The second pin is brought up through a TopMetal1 band on the left, top and right sides to a
+    TopMetal2 sheet over the block. The first pin is joined from below the block (anchor "plate").
+    """
+    cell = pcell(layout, "cmim", {"w": um(w), "l": um(l)})
+    part = Part(device.name)
+    levels = math.ceil(math.sqrt(units))
+    columns = math.ceil(units / levels)
+    for unit in range(units):
+        column, level = divmod(unit, levels)
+        part.cells.append((cell.cell_index(), db.Trans(CAP_BAND + column * (w + CAP_SPACE),
+                                                        CAP_FOOT + level * (l + CAP_SPACE))))
+    width = 2 * CAP_BAND + columns * w + (columns - 1) * CAP_SPACE
+    height = CAP_FOOT + levels * l + (levels - 1) * CAP_SPACE + CAP_BAND
+    part.add("Metal5", 0, 0, width, height)
+    part.add("TopMetal2", 0, 0, width, height)
+    sheet = db.Box(CAP_BAND - 50, 0, width - CAP_BAND + 50, height - CAP_BAND + 50)
+    part.add("TopMetal1", sheet.left, sheet.bottom, sheet.right, sheet.top)
+    edge = 500
+    bands = [db.Box(edge, 2500, sheet.left - TOP_METAL1_SPACE, height - edge),
+             db.Box(sheet.right + TOP_METAL1_SPACE, 2500, width - edge, height - edge),
+             db.Box(edge, sheet.top + TOP_METAL1_SPACE, width - edge, height - edge)]
+    for band in bands:
+        part.add("TopMetal1", band.left, band.bottom, band.right, band.top)
+    for band in bands[:2]:
+        part.shapes.extend(cut_array("TopVia1", band))
+        part.shapes.extend(cut_array("TopVia2", band))
+    middle = db.Box(bands[0].right + 1, bands[2].bottom, bands[1].left - 1, bands[2].top)
+    part.shapes.extend(cut_array("TopVia1", middle))
+    part.shapes.extend(cut_array("TopVia2", middle))
+    part.anchors["plate"] = sheet
     return part

@@ -6,7 +6,7 @@ xdut in out vcc 0 lna
 .control
 op
 let idd_ma = -i(vvcc)*1000
-let q1_ie_ma = -@q.xdut.x{{ q1 }}.qnpn13g2[ie]*1000
+let q1_ie_ma = -({% for name in q1 %}{{ "" if loop.first else " + " }}@q.xdut.x{{ name|lower }}.qnpn13g2[ie]{% endfor %})*1000
 echo idd_ma = $&idd_ma
 echo q1_ie_ma = $&q1_ie_ma
 let vce = vector({{ hbts|length }})

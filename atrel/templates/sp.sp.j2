@@ -2,8 +2,9 @@
 * {{ generated }}
 vvcc vcc 0 {vdd}
 xdut in out vcc 0 lna
-cin pin in 1n
-cout out pout 1n
+* blocks large enough to stay out of the ports down to 0.1 GHz
+cin pin in 1u
+cout out pout 1u
 vp1 pin 0 dc 0 ac 1 portnum 1 z0 {{ rs }}
 vp2 pout 0 dc 0 ac 0 portnum 2 z0 {{ rl }}
 * circuit temperature, for the noise figure against a 290 K source

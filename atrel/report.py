@@ -1,0 +1,65 @@
+import math
+import tomllib
+from pathlib import Path
+
+from atrel.corners import LIMITS
+
+
+# figures of the specification that no bench of the amplifier prints yet, with the reason
+NOT_MEASURED = {"lv_vmax_v": "not measured: lna has no sg13_lv device until bgr is placed in it"}
+
+
+class ReportError(Exception):
+    pass
+
+
+def rows(limits_path=LIMITS):
+    """The binding rows of lna at the corners: (name, figure, min, max, unit)."""
+    spec = tomllib.loads(Path(limits_path).read_text())
+    found = []
+    for row in spec.get("spec", []):
+        if row.get("cell") != "lna" or row.get("stretch") or row.get("samples") or row.get("at"):
+            continue
+        figure = row["figure"].split(".", 1)[1]
+        found.append((row["name"], figure, row.get("min"), row.get("max"), row.get("unit", "")))
+    return found
+
+
+def margin(value, low, high):
+    """Distance to the nearer limit, negative when the value is outside."""
+    candidates = []
+    if low is not None:
+        candidates.append(value - low)
+    if high is not None:
+        candidates.append(high - value)
+    if not candidates:
+        raise ReportError("a row with neither min nor max")
+    return min(candidates)
+
+
+def table(design_dir="design", limits_path=LIMITS):
+    path = Path(design_dir) / "lna" / "figures.toml"
+    try:
+        figures = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise ReportError(f"{path}: no such file; run `python -m atrel size` first")
+    except tomllib.TOMLDecodeError as error:
+        raise ReportError(f"{path}: {error}")
+    if not figures:
+        raise ReportError(f"{path}: no corner in it")
+    corners = list(figures)
+    lines = [f"{'row':20s} {'limit':>10s} " + " ".join(f"{name:>16s}" for name in corners)]
+    for name, figure, low, high, unit in rows(limits_path):
+        limit = f">= {low:g}" if low is not None else f"<= {high:g}"
+        if figure in NOT_MEASURED:
+            lines.append(f"{name:20s} {limit:>10s} {NOT_MEASURED[figure]}")
+            continue
+        cells = []
+        for corner in corners:
+            value = figures[corner].get(figure)
+            if value is None or not math.isfinite(value):
+                raise ReportError(f"{path}: [{corner}] has no {figure}")
+            cells.append(f"{value:8.2f} ({margin(value, low, high):+6.2f})")
+        lines.append(f"{name:20s} {limit:>10s} " + " ".join(f"{cell:>16s}" for cell in cells))
+    lines.append("values with their margins to the specification's limits; negative margins are unmet")
+    return "\n".join(lines)
