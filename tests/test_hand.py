@@ -40,7 +40,7 @@ def run_comparison(project, kind, folder):
 
 def patched_copy(tmp_path, patch):
     project = tmp_path / "project"
-    for part in ("atrel", "design"):
+    for part in ("atrel", "design", "signoff"):
         shutil.copytree(ROOT / part, project / part, ignore=shutil.ignore_patterns("__pycache__"))
     applied = subprocess.run(["patch", "-p1", "--batch", "-i", str(FAULTS / patch)], cwd=project,
                              capture_output=True, text=True)

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from atrel.hand import circuit, dc, noise, small
-from atrel.hand.kit import CORNERS, KitError
+from atrel.hand.kit import KitError
 from atrel.hand.noise import print_terms
 
 SPOT_HZ = 2e9
@@ -84,4 +84,4 @@ def analyse(sizes, corner="tt", freqs_hz=BAND_HZ, rs=50.0, rl=50.0, vcc=2.5, mod
     )
 
 
-__all__ = ["analyse", "print_terms", "worst", "Result", "CORNERS", "KitError"]
+__all__ = ["analyse", "print_terms", "worst", "Result", "KitError"]

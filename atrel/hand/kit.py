@@ -7,21 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-CORNERS = {
-    "tt": {},
-    "hbt_wcs": {"hbt": "wcs"},
-    "hbt_bcs": {"hbt": "bcs"},
-    "res_wcs": {"res": "wcs"},
-    "res_bcs": {"res": "bcs"},
-    "cap_wcs": {"cap": "wcs"},
-    "cap_bcs": {"cap": "bcs"},
-    "mos_ss": {},
-    "mos_ff": {},
-    "mos_sf": {},
-    "mos_fs": {},
-    "all_slow": {"hbt": "wcs", "res": "wcs", "cap": "wcs"},
-    "all_fast": {"hbt": "bcs", "res": "bcs", "cap": "bcs"},
-}
+from atrel import corners
+
 
 HBT_FILE = "sg13g2_hbt_mod.lib"
 RES_FILE = "resistors_mod.lib"
@@ -267,9 +254,11 @@ def cmim(section="typ", models=None):
 
 
 def sections(corner):
-    if corner not in CORNERS:
-        raise KitError(f"unknown corner '{corner}'; known: {', '.join(CORNERS)}")
-    return {"hbt": "typ", "res": "typ", "cap": "typ", **CORNERS[corner]}
+    try:
+        chosen = corners.sections(corner)
+    except corners.CornerError as error:
+        raise KitError(str(error))
+    return {key: chosen[key] for key in ("hbt", "res", "cap")}
 
 
 def thermal_voltage(celsius):

@@ -5,6 +5,26 @@ SG13G2 for 0.5 GHz to 5 GHz, first from hand equations and then against batch ng
 corners. From the one sizes file it writes the schematic, netlists, testbenches and layout of the
 sized block, which the machine's sign-off command then checks.
 
+## Design
+
+The amplifier `lna` has a common-emitter input pair (Q1 and Q1b, twenty emitters in all) with
+shunt feedback R3 from the follower Q2, and a common-emitter output stage Q4 with a diode-connected
+Q3 and R5 in its shunt feedback. Q1 and Q4 draw their currents from npn13G2 sinks with rppd
+degeneration under C2 and C3, mirrored from a resistor-fed reference diode. A current through Rinj
+from the filtered rail vq sets the DC drop across R3. The sizes are in `design/lna/sizes.toml`, and
+`design/lna/figures.toml` holds the figures of the run that wrote them.
+
+| corner | S21 (dB) | S11 (dB) | S22 (dB) | NF (dB) | input P1dB (dBm) | supply (mA) | largest Vce (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 17.60 | -12.51 | -15.53 | 3.20 | -19.08 | 13.93 | 1.37 |
+| hbt_wcs | 16.46 | -12.00 | -16.28 | 3.47 | -19.79 | 13.11 | 1.38 |
+| hbt_bcs | 18.57 | -12.93 | -14.19 | 2.96 | -19.08 | 14.70 | 1.35 |
+| all_fast | 17.99 | -12.73 | -16.88 | 3.07 | -18.49 | 15.86 | 1.35 |
+
+These are schematic figures over 0.5 GHz to 5 GHz from `make run` at commit 9f21243 (S21 least,
+S11, S22 and NF greatest). The signed-off figures come from the extracted layout, over every corner
+of the specification and 40 mismatch samples, in `reports/`.
+
 ## Use
 
 ```
