@@ -6,6 +6,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from atrel.topology import INPUT_PAIR, PORTS
+
 ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = ROOT / "atrel" / "layout" / "lna.py"
 METALS = {8, 10, 30, 50, 67, 126, 134}
@@ -77,25 +79,78 @@ def device_box(layout, name):
     return boxes[0]
 
 
-def test_q1_inside_closed_substrate_ring(layout):
-    device = device_box(layout, "Q1")
+def ring_around(layout, names):
+    """The hole of a closed ring of p+ active under Metal1 that holds every named device, with the ring."""
+    devices = [device_box(layout, name) for name in names]
     ring = (region(layout, 1) & region(layout, 14) & region(layout, 8)).merged()
-    contacts = region(layout, 6)
-    closed = None
     for polygon in ring.each():
         for hole in range(polygon.holes()):
-            inside = db.Polygon(list(polygon.each_point_hole(hole)))
-            if db.Region(inside).covering(db.Region(device)).count() or (db.Region(device) - db.Region(inside)).is_empty():
-                closed = polygon, inside.bbox()
-    assert closed, "Q1 is not inside a closed ring of p+ active under Metal1"
-    polygon, hole = closed
+            inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
+            if all((db.Region(device) - inside).is_empty() for device in devices):
+                return polygon, inside.bbox()
+    return None
+
+
+def check_ring(layout, names):
+    found = ring_around(layout, names)
+    assert found, f"{' and '.join(names)} are not inside one closed ring of p+ active under Metal1"
+    polygon, hole = found
     band = db.Region(polygon)
+    contacts = region(layout, 6)
     sides = [db.Box(hole.left - 5000, hole.bottom, hole.left, hole.top),
              db.Box(hole.right, hole.bottom, hole.right + 5000, hole.top),
              db.Box(hole.left, hole.bottom - 5000, hole.right, hole.bottom),
              db.Box(hole.left, hole.top, hole.right, hole.top + 5000)]
     for side in sides:
         assert not (contacts & band & db.Region(side)).is_empty(), f"no contacts on the ring's side {side}"
+
+
+def test_input_pair_inside_one_closed_substrate_ring(layout):
+    check_ring(layout, INPUT_PAIR)
+
+
+def test_ring_check_fails_for_a_device_outside_the_ring(layout):
+    assert ring_around(layout, INPUT_PAIR + ("Q2",)) is None
+
+
+def test_emitter_resistor_sits_on_the_input_pair(layout):
+    _, hole = ring_around(layout, INPUT_PAIR)
+    resistor = device_box(layout, "R2a")
+    assert 0 <= resistor.bottom - hole.top < 8000
+    assert resistor.left < hole.right and resistor.right > hole.left
+
+
+@pytest.fixture(scope="module")
+def varied(tmp_path_factory):
+    out = tmp_path_factory.mktemp("varied") / "lna.gds"
+    run = generate(ROOT / "tests" / "cases" / "sizes_varied.toml", out)
+    assert run.returncode == 0, run.stderr
+    result = db.Layout()
+    result.read(str(out))
+    return result
+
+
+def test_varied_sizes_keep_the_ring_and_the_ports(varied):
+    check_ring(varied, INPUT_PAIR)
+    found = labels(varied)
+    assert set(PORTS) <= set(found)
+
+
+def with_cap_unit(tmp_path, side_um):
+    text = (ROOT / "tests" / "cases" / "sizes_varied.toml").read_text()
+    start = text.index("[C2]")
+    end = text.index("\n\n", start)
+    block = f"[C2]\nw_um = {side_um}\nl_um = 75.0\nunits = 6"
+    path = tmp_path / "sizes.toml"
+    path.write_text(text[:start] + block + text[end:])
+    return path
+
+
+def test_cap_unit_past_the_mim_area_limit_fails(tmp_path):
+    run = generate(with_cap_unit(tmp_path, 75.01), tmp_path / "lna.gds")
+    assert run.returncode != 0
+    assert "MIM.g" in run.stderr
+    assert not (tmp_path / "lna.gds").exists()
 
 
 def test_missing_sizes_file_fails(tmp_path):

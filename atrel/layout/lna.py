@@ -22,10 +22,15 @@ PART_GAP = 2000
 CHANNEL_MARGIN = 8000
 TRACK_SPACE = 1000
 BAND = 1500
-NARROW, WIDE, RAIL = 1500, 6000, 8000
+NARROW, WIDE, RAIL, GROUND_RAIL = 1500, 6000, 8000, 16000
 DEVICE_PROPERTY = 1
-RISER_ZONE = 4000
-BLOCK_GAP = 4000
+RISER_ZONE = 5000
+BLOCK_CLEARANCE = 2000
+BLOCK_GAP = 5000
+RISER_STRIP = 20000
+RISER_SLIT = 3000
+TOP_METAL1_WIDTH = 2000
+METAL_GAP = 1000
 
 
 class LayoutError(Exception):
@@ -68,7 +73,7 @@ def check_cmim(device, entry):
 
 def build_part(layout, device, entry):
     if device.kind == "npn13G2":
-        return parts.npn(layout, device, check_npn(device, entry), ring=False)
+        return parts.npn(layout, device, check_npn(device, entry))
     if device.kind == "rppd":
         return parts.rppd(layout, device, *check_rppd(device, entry))
     if device.kind == "cap_cmim":
@@ -127,25 +132,49 @@ def place_row(layout, row, mirror, edge):
 
 
 def track_width(net, widths):
-    if net in ("VCC", "GND"):
+    if net == "GND":
+        return GROUND_RAIL
+    if net == "VCC":
         return RAIL
     if net in PORTS or max(widths) >= 8000:
         return WIDE
     return NARROW
 
 
+def crossings(order, nets, spans):
+    """Stubs that pass under another net's track on their way from their row to their own track."""
+    count = 0
+    for level, net in enumerate(order):
+        for stub in nets[net]:
+            passed = order[:level] if stub["row"] == "A" else order[level + 1:]
+            count += sum(1 for other in passed if spans[other][0] < stub["x1"] and spans[other][1] > stub["x0"])
+    return count
+
+
 def order_nets(stubs):
+    """Signal tracks ordered for the fewest crossings, then ground and supply at the bottom."""
     nets = {}
     for stub in stubs:
         nets.setdefault(stub["net"], []).append(stub)
+    spans = {net: (min(stub["x0"] for stub in group), max(stub["x1"] for stub in group)) for net, group in nets.items()}
     signal = [net for net in nets if net not in ("VCC", "GND")]
 
     def upper_share(net):
         rows = [stub["row"] for stub in nets[net]]
-        return (-rows.count("A") / len(rows), min(stub["x0"] for stub in nets[net]))
+        return (-rows.count("A") / len(rows), spans[net][0])
 
-    ordered = [net for net in ("GND", "VCC") if net in nets] + sorted(signal, key=upper_share)
-    return ordered, nets
+    order = sorted(signal, key=upper_share)
+    rails = [net for net in ("GND", "VCC") if net in nets]
+    best = crossings(order + rails, nets, spans)
+    improved = True
+    while improved:
+        improved = False
+        for i in range(len(order) - 1):
+            trial = order[:i] + [order[i + 1], order[i]] + order[i + 2:]
+            cost = crossings(trial + rails, nets, spans)
+            if cost < best:
+                order, best, improved = trial, cost, True
+    return order + rails, nets
 
 
 def draw(sizes):
@@ -158,7 +187,7 @@ def draw(sizes):
     # signal devices above the channel, the emitter stages with their bypass blocks above those
     groups = stages()
     grouped = {device.name: group for group in groups for device in group["transistors"] + [group["resistor"], group["cap"]]}
-    upper, lower, blocks = [], [], []
+    upper, lower = [], []
     for device in DEVICES:
         group = grouped.get(device.name)
         if group is None:
@@ -186,11 +215,12 @@ def draw(sizes):
     collect(place_row(layout, lower, True, 0), "B")
     ordered, nets = order_nets(stubs)
 
-    # tracks, ground and supply first so that the blocks above can reach the ground rail
+    # tracks, with ground above supply so that the blocks above can reach the ground rail
     tracks = {}
     y = -TRACK_SPACE - 500
+    strapped = {group["transistors"][0].pins[1] for group in groups} & set(PORTS)
     for net in ordered:
-        width = track_width(net, [stub["x1"] - stub["x0"] for stub in nets[net]])
+        width = NARROW if net in strapped else track_width(net, [stub["x1"] - stub["x0"] for stub in nets[net]])
         if net == "VCC" and "GND" in tracks:
             y = min(y, tracks["GND"][0] - TOP_METAL2_WIDE_SPACE)
         tracks[net] = (y - width, y)
@@ -229,12 +259,13 @@ def draw(sizes):
     for part, trans in placed_upper + placed_lower + placed_blocks:
         for layer, shape in part.shapes:
             top.shapes(layers[layer]).insert(shape.transformed(trans))
-        for cell, local in part.cells:
+        for cell, local, name in part.cells:
             instance = top.insert(db.CellInstArray(cell, trans * local))
-            instance.set_property(DEVICE_PROPERTY, part.name)
+            instance.set_property(DEVICE_PROPERTY, name)
 
     shapes = []
     extra = parts.Part("links")
+    crossings_drawn = []
     for group in groups:
         trans = stage_trans[id(group["part"])]
         landing = group["part"].anchors["landing"].transformed(trans)
@@ -243,21 +274,33 @@ def draw(sizes):
         # riser on TopMetal1 from the landing to the block's plate, across the zone below the blocks
         target_left = min(max(landing.left, plate.left), plate.right - landing.width())
         target_left = max(target_left, plate.left)
-        target = db.Box(target_left, row_top - RISER_ZONE, min(target_left + landing.width(), plate.right), plate.bottom + 1000)
-        extra.add("TopMetal1", landing.left, landing.bottom, landing.right, row_top)
-        extra.add("TopMetal1", min(landing.left, target.left), row_top - RISER_ZONE + 500,
-                  max(landing.right, target.right), row_top)
-        extra.add("TopMetal1", target.left, target.bottom + 500, target.right, target.top)
+        zone_bottom, zone_top = row_top - RISER_ZONE, row_top - BLOCK_CLEARANCE
+        target = db.Box(target_left, zone_bottom, min(target_left + landing.width(), plate.right), plate.bottom + 1000)
+
+        # TopMetal1 wider than 30 um needs slits, so a tall riser is drawn in strips
+        strips = [(landing.left, landing.right)]
+        if zone_top - landing.top > RISER_STRIP:
+            strips = [(x, min(x + RISER_STRIP, landing.right))
+                      for x in range(landing.left, landing.right - TOP_METAL1_WIDTH, RISER_STRIP + RISER_SLIT)]
+        for x0, x1 in strips:
+            extra.add("TopMetal1", x0, landing.bottom, x1, zone_top)
+        crossing = db.Box(min(landing.left, target.left), zone_bottom, max(landing.right, target.right), zone_top)
+        if any(crossing.enlarged(TOP_METAL1_WIDTH, 0).overlaps(other) for other in crossings_drawn):
+            raise LayoutError(f"the risers to {group['cap'].name} and another bypass block cross")
+        crossings_drawn.append(crossing)
+        extra.add("TopMetal1", crossing.left, crossing.bottom, crossing.right, crossing.top)
+        extra.add("TopMetal1", target.left, target.bottom, target.right, target.top)
 
         # ground sheet of the block carried down on TopMetal2 to the ground rail
-        block = group["block"].bbox(layout).transformed(group["block_trans"])
-        extra.add("TopMetal2", block.left, tracks["GND"][0], block.right, block.bottom)
+        for side in ("left", "right"):
+            band = group["block"].anchors[side].transformed(group["block_trans"])
+            extra.add("TopMetal2", band.left, tracks["GND"][0], band.right, band.bottom + 1000)
 
         # a port base strap runs on to the cell's edge
         base = group["transistors"][0].pins[1]
         if base in PORTS:
             strap = group["part"].anchors["strap"].transformed(trans)
-            parts.plate(extra, db.Box(left, strap.bottom, strap.left + 1000, strap.top), "Metal2", "Metal5")
+            parts.plate(extra, db.Box(left, strap.bottom, strap.left, strap.top), "Metal2", "Metal5")
             group["port"] = (base, db.Box(left, strap.bottom, strap.right, strap.top))
     shapes += extra.shapes
 
@@ -273,11 +316,23 @@ def draw(sizes):
             x1 = right
         top.shapes(layers["Metal3"]).insert(db.Box(x0, bottom, x1, upper_edge))
     rails = parts.Part("rails")
+
+    def crossed(stub):
+        # a lower-row Metal4 riser of another net passing over this track
+        bottom = tracks[stub["net"]][0]
+        return any(other["row"] == "B" and other["net"] != stub["net"] and tracks[other["net"]][1] > bottom
+                   and other["x0"] < stub["x1"] + METAL_GAP and other["x1"] > stub["x0"] - METAL_GAP
+                   for other in stubs)
+
     for stub in stubs:
         bottom, upper_edge = tracks[stub["net"]]
         x0, x1 = stub["x0"], stub["x1"]
-        if stub["net"] in ("VCC", "GND") and x1 - x0 >= 1000:
-            parts.via_stack(rails, db.Box(x0, bottom, x1, upper_edge), "Metal3", "TopMetal2")
+        if stub["net"] in ("VCC", "GND") and x1 - x0 >= 2000 and not crossed(stub):
+            if stub["row"] == "B":
+                parts.via_stack(rails, db.Box(x0, bottom, x1, upper_edge), "Metal4", "TopMetal2")
+            elif not any(other["row"] == "B" and other["net"] == stub["net"] and other["x0"] < x1 + METAL_GAP
+                         and other["x1"] > x0 - METAL_GAP for other in stubs):
+                parts.via_stack(rails, db.Box(x0, bottom, x1, upper_edge), "Metal3", "TopMetal2")
         if stub["row"] == "A":
             shapes.append(("Metal2", db.Box(x0, bottom, x1, 0)))
             shapes += parts.cut_array("Via2", db.Box(x0, bottom, x1, upper_edge))

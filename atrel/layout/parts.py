@@ -44,14 +44,14 @@ class Part:
         total = db.Box()
         for _, shape in self.shapes:
             total += shape.bbox()
-        for cell, trans in self.cells:
+        for cell, trans, _ in self.cells:
             total += layout.cell(cell).bbox().transformed(trans)
         return total
 
     def moved(self, dy):
         shift = db.Trans(0, dy)
         self.shapes = [(layer, shape.transformed(shift)) for layer, shape in self.shapes]
-        self.cells = [(cell, shift * trans) for cell, trans in self.cells]
+        self.cells = [(cell, shift * trans, name) for cell, trans, name in self.cells]
         self.anchors = {key: box.transformed(shift) for key, box in self.anchors.items()}
 
 
@@ -134,12 +134,12 @@ def guard_ring(part, inner, width=600, psd_start=None):
     return outer
 
 
-def npn(layout, device, nx, ring):
-    """An npn13G2 with its collector, base and emitter (and ring) brought down to Metal2 stubs at y = 0."""
+def npn(layout, device, nx):
+    """An npn13G2 with its collector, base and emitter brought down to Metal2 stubs at y = 0."""
     collector, base, emitter, _bulk = device.pins
     cell = pcell(layout, "npn13G2", {"Nx": nx})
     part = Part(device.name)
-    part.cells.append((cell.cell_index(), db.Trans()))
+    part.cells.append((cell.cell_index(), db.Trans(), device.name))
     bbox = cell.bbox()
     pins = shapes_of(layout, cell, 8, 2)
     base_strip, collector_strip = pins[0], pins[-1]
@@ -153,7 +153,7 @@ def npn(layout, device, nx, ring):
     part.add("Metal2", base_strip.left, band_bottom + 60, right, metal2_top)
     part.shapes.extend(cut_array("Via1", db.Box(base_strip.left, band_bottom + 60, right, metal2_top)))
 
-    # collector: Metal1 down the left side, to Metal2 above the ring
+    # collector: Metal1 down the left side, to a Metal2 stub
     column_left, column_right = bbox.left + 750, bbox.left + 1750
     via_bottom = bbox.bottom + 30
     part.add("Metal1", column_left, collector_strip.bottom, collector_strip.left + 10, collector_strip.top)
@@ -165,13 +165,7 @@ def npn(layout, device, nx, ring):
     split = snap((base_strip.left + right) / 2)
     part.shapes.extend(cut_array("Via2", emitter_block))
 
-    bottom = bbox.bottom
-    if ring:
-        outer = guard_ring(part, bbox.enlarged(400, 400), psd_start=bbox)
-        bottom = outer.bottom
-        tap = db.Box(right + 600, outer.bottom, outer.right, outer.bottom + 600)
-        part.shapes.extend(cut_array("Via1", tap))
-    stub_end = bottom - 1000
+    stub_end = bbox.bottom - 1000
 
     emitter_via = db.Box(split + 300, stub_end + 300, right, band_bottom - 600)
     part.add("Metal3", emitter_block.left, emitter_via.bottom, right, emitter_block.top)
@@ -183,9 +177,6 @@ def npn(layout, device, nx, ring):
     part.terminals += [Terminal(collector, column_left, column_right, "Metal2"),
                        Terminal(base, base_strip.left, split - 300, "Metal2"),
                        Terminal(emitter, emitter_via.left, emitter_via.right, "Metal2")]
-    if ring:
-        part.add("Metal2", tap.left, stub_end, tap.right, tap.top)
-        part.terminals.append(Terminal("GND", tap.left, tap.right, "Metal2"))
     part.moved(-stub_end)
     return part
 
@@ -195,7 +186,7 @@ def rppd(layout, device, w, l):
     first, second, _bulk = device.pins
     cell = pcell(layout, "rppd", {"w": um(w), "l": um(l), "b": 0})
     part = Part(device.name)
-    part.cells.append((cell.cell_index(), db.Trans()))
+    part.cells.append((cell.cell_index(), db.Trans(), device.name))
     contacts = shapes_of(layout, cell, 8, 2)
     low, high = contacts[0], contacts[-1]
     bottom = cell.bbox().bottom
@@ -231,7 +222,7 @@ def cmim(layout, device, w, l, units):
     first = reach + 1000
     for unit in range(units):
         column, level = divmod(unit, levels)
-        part.cells.append((cell.cell_index(), db.Trans(column * pitch_x, first + level * pitch_y)))
+        part.cells.append((cell.cell_index(), db.Trans(column * pitch_x, first + level * pitch_y), device.name))
 
     # plates joined down each column: Metal5 below, TopMetal1 above, enclosing every MIM
     for column in range(columns):
@@ -268,12 +259,15 @@ def plate(part, box, lower, upper, cuts=True):
             part.add(name, box.left, box.bottom, box.right, box.top)
 
 
-NPN_GAP = 2000
+NPN_GAP = 4000
 COLUMN = 2000
-STRAP_SPACE = 315
-PORT_STRAP = 6000
+STRAP_SPACE = 1500
+BASE_BAND = 900
+PORT_STRAP = 3000
 PLAIN_STRAP = 1500
-RESISTOR_CLEARANCE = 1000
+CONTACT_WIDENING = 4000
+RESISTOR_CLEARANCE = CONTACT_WIDENING + 1000
+FINGER_CLEARANCE = 110
 LANDING = 3500
 
 
@@ -287,7 +281,7 @@ def stage(layout, name, transistors, resistor, ring, port_base):
     the cell's edge with little resistance.
     """
     device, w, l = resistor
-    emitter_net, far_net = device.pins[0], device.pins[1]
+    far_net = device.pins[1]
     part = Part(name)
     units = []
     x = 0
@@ -296,10 +290,13 @@ def stage(layout, name, transistors, resistor, ring, port_base):
         box = cell.bbox()
         shift = x - box.left
         trans = db.Trans(shift, 0)
-        part.cells.append((cell.cell_index(), trans))
+        part.cells.append((cell.cell_index(), trans, transistor.name))
         pins = [pin.transformed(trans) for pin in shapes_of(layout, cell, 8, 2)]
+        emitter = shapes_of(layout, cell, 10, 0)[0].transformed(trans)
+        fingers = sorted((finger.transformed(trans) for finger in shapes_of(layout, cell, 8, 0)
+                          if finger.bottom >= emitter.bottom and finger.top <= emitter.top), key=lambda box: box.left)
         units.append({"device": transistor, "bbox": box.transformed(trans), "base": pins[0],
-                      "collector": pins[-1], "emitter": shapes_of(layout, cell, 10, 0)[0].transformed(trans)})
+                      "collector": pins[-1], "emitter": emitter, "fingers": fingers})
         x = shift + box.right + NPN_GAP
     base_net = units[0]["device"].pins[1]
     span = db.Box()
@@ -311,9 +308,9 @@ def stage(layout, name, transistors, resistor, ring, port_base):
     strap_bottom = strap_top - (PORT_STRAP if port_base else PLAIN_STRAP)
     for unit in units:
         strip = unit["base"]
-        band_bottom = strip.bottom - 940
+        band_bottom = strap_top - BASE_BAND
         part.add("Metal1", strip.left, band_bottom, strip.right, strip.top)
-        part.shapes.extend(cut_array("Via1", db.Box(strip.left, band_bottom + 60, strip.right, strap_top)))
+        part.shapes.extend(cut_array("Via1", db.Box(strip.left, band_bottom, strip.right, strap_top)))
 
     # collectors: Metal1 column on each device's left side, down past the strap to a Metal2 stub
     via_top = strap_bottom - 400
@@ -328,9 +325,11 @@ def stage(layout, name, transistors, resistor, ring, port_base):
         columns.append((unit["device"].pins[0], left, right))
 
     inner = db.Box(span.left, via_bottom, span.right, span.top).enlarged(400, 400)
-    outer = guard_ring(part, inner) if ring else inner
+    outer = guard_ring(part, inner, psd_start=inner) if ring else inner
     if ring:
-        for polygon in db.Region(outer.enlarged(200, 200)).each():
+        # pSD fills the ring up to the devices but never into them, where it would turn the collector p+
+        fill = db.Region(inner) - db.Region([unit["bbox"] for unit in units])
+        for polygon in fill.each():
             part.shapes.append(("pSD", polygon))
 
     # base stub left of the ring, and the strap itself
@@ -346,10 +345,15 @@ def stage(layout, name, transistors, resistor, ring, port_base):
     body = cell.bbox()
     centre = snap((span.left + span.right) / 2)
     origin = db.Trans(centre - snap(w / 2), outer.top + RESISTOR_CLEARANCE - body.bottom)
-    part.cells.append((cell.cell_index(), origin))
+    part.cells.append((cell.cell_index(), origin, device.name))
+    # contacts widened outwards on Metal1 with rows of Via1, because the extraction feeds the
+    # resistor's current into one point of each contact
     low, high = (contact.transformed(origin) for contact in (contacts[0], contacts[-1]))
+    low = db.Box(low.left, low.bottom - CONTACT_WIDENING, low.right, low.top)
+    high = db.Box(high.left, high.bottom, high.right, high.top + CONTACT_WIDENING)
     for contact in (low, high):
-        part.shapes.extend(cut_array("Via1", db.Box(contact.left, contact.bottom - 5, contact.right, contact.top + 5)))
+        part.add("Metal1", contact.left, contact.bottom, contact.right, contact.top)
+        part.shapes.extend(cut_array("Via1", contact))
 
     # emitter plates from the emitter blocks up to the resistor's lower contact
     emitter_left = min(unit["emitter"].left for unit in units)
@@ -359,12 +363,19 @@ def stage(layout, name, transistors, resistor, ring, port_base):
     upper_band = db.Box(min(low.left, emitter_left), outer.top, max(low.right, emitter_right), reach)
     plate(part, lower_band, "Metal2", "Metal5", cuts=False)
     plate(part, upper_band, "Metal2", "Metal5", cuts=False)
+    # emitter fingers joined on Metal1 with more Via1 between them: the extraction feeds a device's
+    # whole emitter current into one finger, so the fingers must share it through Metal1
     for unit in units:
         plate(part, unit["emitter"], "Metal2", "Metal5")
+        fingers = unit["fingers"]
+        part.add("Metal1", fingers[0].left, fingers[0].bottom, fingers[-1].right, fingers[0].top)
+        for first, second in zip(fingers, fingers[1:]):
+            part.shapes.extend(cut_array("Via1", db.Box(first.right + FINGER_CLEARANCE, first.bottom,
+                                                        second.left - FINGER_CLEARANCE, first.top)))
     plate(part, db.Box(upper_band.left, span.top + 200, upper_band.right, reach), "Metal2", "Metal5")
 
     # landing on the upper contact, up to TopMetal1, with the far net's Metal2 column to the channel
-    landing = db.Box(high.left, high.bottom, high.right, high.bottom + LANDING)
+    landing = db.Box(high.left, high.bottom, high.right, max(high.top, high.bottom + LANDING))
     plate(part, landing, "Metal2", "TopMetal1")
     column_left = max(upper_band.right, outer.right) + 800
     part.add("Metal2", landing.right - 1000, landing.bottom, column_left + COLUMN, landing.top)
@@ -383,48 +394,65 @@ def stage(layout, name, transistors, resistor, ring, port_base):
         part.shapes.extend(cut_array("Via1", tap))
         part.add("Metal2", tap.left, bottom, tap.right, tap.top)
         part.terminals.append(Terminal("GND", tap.left, tap.right, "Metal2"))
-    part.anchors["ring"] = outer
     part.moved(-bottom)
     return part
 
 
 CAP_SPACE = 2000
-CAP_BAND = 6000
+CAP_BAND = 12000
+CAP_TOP = 8000
 CAP_FOOT = 1600
 TOP_METAL1_SPACE = 1700
+EDGE = 500
 
 
 def cap_block(layout, device, w, l, units):
     """Repeated cap_cmim units under one TopMetal1 sheet (first pin) on one Metal5 sheet (second pin).
 
-    The second pin is brought up through a TopMetal1 band on the left, top and right sides to a
-    TopMetal2 sheet over the block. The first pin is joined from below the block (anchor "plate").
+    The second pin is brought up through TopMetal1 bands on the left, top and right sides to
+    TopMetal2 strips over those bands (anchors "left" and "right"). The first pin is joined from
+    below the block (anchor "plate"). No metal sheet is drawn where a unit is left out, because
+    Metal5 and TopMetal1 wider than 30 um need slits except over MIM.
     """
     cell = pcell(layout, "cmim", {"w": um(w), "l": um(l)})
     part = Part(device.name)
     levels = math.ceil(math.sqrt(units))
     columns = math.ceil(units / levels)
+    width = 2 * CAP_BAND + columns * w + (columns - 1) * CAP_SPACE
+    height = CAP_FOOT + levels * l + (levels - 1) * CAP_SPACE + CAP_TOP
+    half = CAP_SPACE // 2
+    metal5 = db.Region()
+    sheet = db.Region()
     for unit in range(units):
         column, level = divmod(unit, levels)
-        part.cells.append((cell.cell_index(), db.Trans(CAP_BAND + column * (w + CAP_SPACE),
-                                                        CAP_FOOT + level * (l + CAP_SPACE))))
-    width = 2 * CAP_BAND + columns * w + (columns - 1) * CAP_SPACE
-    height = CAP_FOOT + levels * l + (levels - 1) * CAP_SPACE + CAP_BAND
-    part.add("Metal5", 0, 0, width, height)
-    part.add("TopMetal2", 0, 0, width, height)
-    sheet = db.Box(CAP_BAND - 50, 0, width - CAP_BAND + 50, height - CAP_BAND + 50)
-    part.add("TopMetal1", sheet.left, sheet.bottom, sheet.right, sheet.top)
-    edge = 500
-    bands = [db.Box(edge, 2500, sheet.left - TOP_METAL1_SPACE, height - edge),
-             db.Box(sheet.right + TOP_METAL1_SPACE, 2500, width - edge, height - edge),
-             db.Box(edge, sheet.top + TOP_METAL1_SPACE, width - edge, height - edge)]
+        x, y = CAP_BAND + column * (w + CAP_SPACE), CAP_FOOT + level * (l + CAP_SPACE)
+        part.cells.append((cell.cell_index(), db.Trans(x, y), device.name))
+        tile = db.Box(x, y, x + w, y + l).enlarged(half, half)
+        metal5.insert(tile)
+        sheet.insert(tile)
+    sheet.insert(db.Box(CAP_BAND - half, 0, width - CAP_BAND + half, CAP_FOOT))
+    metal5.insert(db.Box(0, 0, width, CAP_FOOT))
+    bands = [db.Box(0, 0, CAP_BAND, height), db.Box(width - CAP_BAND, 0, width, height),
+             db.Box(0, height - CAP_TOP, width, height)]
     for band in bands:
+        metal5.insert(band)
+    for polygon in metal5.merged().each():
+        part.shapes.append(("Metal5", polygon))
+    for polygon in sheet.merged().each():
+        part.shapes.append(("TopMetal1", polygon))
+
+    # ground bands: TopMetal1 and TopMetal2 over the Metal5 sheet, clear of the first pin's sheet
+    reach = CAP_BAND - half - TOP_METAL1_SPACE
+    left = db.Box(EDGE, 2500, reach, height - EDGE)
+    right = db.Box(width - reach, 2500, width - EDGE, height - EDGE)
+    across = db.Box(left.left, height - CAP_TOP + half + TOP_METAL1_SPACE, right.right, height - EDGE)
+    for band in (left, right, across):
         part.add("TopMetal1", band.left, band.bottom, band.right, band.top)
-    for band in bands[:2]:
+        part.add("TopMetal2", band.left, band.bottom, band.right, band.top)
+    for band in (left, right, db.Box(left.right, across.bottom, right.left, across.top)):
         part.shapes.extend(cut_array("TopVia1", band))
         part.shapes.extend(cut_array("TopVia2", band))
-    middle = db.Box(bands[0].right + 1, bands[2].bottom, bands[1].left - 1, bands[2].top)
-    part.shapes.extend(cut_array("TopVia1", middle))
-    part.shapes.extend(cut_array("TopVia2", middle))
-    part.anchors["plate"] = sheet
+    part.anchors["plate"] = db.Box(CAP_BAND - half, 0, width - CAP_BAND + half, CAP_FOOT)
+    part.anchors["left"] = left
+    part.anchors["right"] = right
     return part
