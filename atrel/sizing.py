@@ -29,12 +29,12 @@ NX = {"Q1": 10, "Q1b": 10, "Q2": 4, "Q3": 4, "Q4": 10, "Qs1": 4, "Qs4": 8, "Qref
 START_OHMS = {"R1": 167, "R2a": 4.8, "R3": 520, "R4": 4000, "R5": 290, "R6a": 16, "R7": 100, "Rc2": 107,
               "Rpd": 570, "Rinj": 1500, "Rs1": 65, "Rs4": 10.4, "Rq": 50, "Rref": 5400, "Rsref": 530}
 # margins wanted at tt, in each row's scale, to leave room for the corners and mismatch
-GOAL = {"gain.s21_min_db": 0.2, "gain.s21_max_db": 1.4, "s11": 2.0, "s22": 2.0, "limits.nf_max_db": 1.0,
-        "limits.op1db_min_dbm": 2.0, "supply.idd_max_ma": 0.0, "limits.vce_max_v": 0.1, "sink headroom": 0.0,
+GOAL = {"gain.s21_min_db": 0.1, "gain.s21_max_db": 1.6, "s11": 2.0, "s22": 2.0, "limits.nf_max_db": 1.0,
+        "limits.op1db_min_dbm": 3.0, "supply.idd_max_ma": 0.3, "limits.vce_max_v": 0.1, "sink headroom": 0.0,
         "diode current": 0.0, "gain.s21_slow_min_db": 0.5}
 # an unmet row weighs this many times a missed goal
 HARD = 10.0
-CHECK_CORNERS = ("tt", "hbt_wcs", "hbt_bcs", "all_fast")
+CHECK_CORNERS = ("tt", "hbt_wcs", "hbt_bcs", "all_slow", "all_fast")
 SINKS = ("Qs1", "Qs4")
 
 

@@ -4,6 +4,7 @@ PORTS = ("RFIN", "RFOUT", "VCC", "GND")
 
 # the input transistor is two npn13G2 of ten emitters in parallel, which halves its base resistance
 INPUT_PAIR = ("Q1", "Q1b")
+INPUT_SINK = "Qs1"
 
 
 @dataclass(frozen=True)

@@ -4,7 +4,7 @@ import pytest
 
 from atrel import benches, spice
 from atrel.measure import p1db
-from atrel.topology import DEVICES, INPUT_PAIR
+from atrel.topology import DEVICES, INPUT_PAIR, INPUT_SINK
 
 LOSS = 2.0
 SUPPLY_V = 2.5
@@ -110,8 +110,10 @@ def test_op_bench_picks_the_largest_vce(tmp_path, largest, vce_q1, vce_q4):
     assert figures["vce_max_v"] == pytest.approx(expected[largest], abs=1e-6)
     supply_ma = sum((SUPPLY_V - volts[net]) / ohms for net, ohms in FEEDS.items()) * 1e3
     assert figures["idd_ma"] == pytest.approx(supply_ma, rel=0.01)
-    pair_ic_ma = sum(figures[f"ic_{name.lower()}_ma"] for name in INPUT_PAIR)
-    assert figures["q1_ie_ma"] == pytest.approx(pair_ic_ma, rel=0.02)
+    # the pair's emitter current is read at its sink, which has Vce 0.35 V and Vbe 0.5 V here
+    sink_ic_ma = figures[f"ic_{INPUT_SINK.lower()}_ma"]
+    assert sink_ic_ma > 0 and figures["q1_ie_ma"] == pytest.approx(sink_ic_ma, rel=1e-6)
+    assert not any(f"ic_{name.lower()}_ma" in figures for name in INPUT_PAIR)
 
 
 def cubic_amplifier(a1, a3):
