@@ -16,12 +16,13 @@ from the filtered rail vq sets the DC drop across R3. The sizes are in `design/l
 
 | corner | S21 (dB) | S11 (dB) | S22 (dB) | NF (dB) | input P1dB (dBm) | supply (mA) | largest Vce (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 17.60 | -12.51 | -15.53 | 3.20 | -19.08 | 13.93 | 1.37 |
-| hbt_wcs | 16.46 | -12.00 | -16.28 | 3.47 | -19.79 | 13.11 | 1.38 |
-| hbt_bcs | 18.57 | -12.93 | -14.19 | 2.96 | -19.08 | 14.70 | 1.35 |
-| all_fast | 17.99 | -12.73 | -16.88 | 3.07 | -18.49 | 15.86 | 1.35 |
+| tt | 16.99 | -12.13 | -16.35 | 3.18 | -18.89 | 13.73 | 1.39 |
+| hbt_wcs | 15.78 | -11.61 | -17.58 | 3.46 | -19.19 | 12.94 | 1.41 |
+| hbt_bcs | 18.13 | -12.62 | -14.26 | 2.95 | -19.43 | 14.48 | 1.37 |
+| all_slow | 15.85 | -11.16 | -15.23 | 3.40 | -19.51 | 12.06 | 1.40 |
+| all_fast | 17.52 | -12.47 | -17.28 | 3.05 | -18.70 | 15.62 | 1.38 |
 
-These are schematic figures over 0.5 GHz to 5 GHz from `make run` at commit 9f21243 (S21 least,
+These are schematic figures over 0.5 GHz to 5 GHz from `make run` at commit 12d8b8f (S21 least,
 S11, S22 and NF greatest). The signed-off figures come from the extracted layout, over every corner
 of the specification and 40 mismatch samples, in `reports/`.
 
