@@ -1,6 +1,5 @@
 import math
 import subprocess
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -167,8 +166,6 @@ def write_figures(path, table, command):
         lines.extend(f"{name} = {value:.6g}" for name, value in sorted(values.items()) if math.isfinite(value))
         lines.append("")
     Path(path).write_text("\n".join(lines))
-
-
 
 
 def hand_figures(design, target, corner="tt"):

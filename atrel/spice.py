@@ -3,6 +3,7 @@ import re
 import subprocess
 from pathlib import Path
 
+from atrel import pdk
 from atrel.netlist import subcircuit
 
 CORNER_LIBS = (("cornerHBT.lib", "hbt"), ("cornerRES.lib", "res"), ("cornerCAP.lib", "cap"),
@@ -16,13 +17,10 @@ class SimulationError(Exception):
 
 
 def kit_folder():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulationError("PDK_ROOT is not set")
-    folder = Path(root, "ihp-sg13g2", "libs.tech", "ngspice")
-    if not folder.is_dir():
-        raise SimulationError(f"{folder}: the IHP SG13G2 kit is not installed")
-    return folder
+    try:
+        return pdk.path("libs.tech", "ngspice")
+    except pdk.KitMissing as error:
+        raise SimulationError(str(error))
 
 
 def header(corner=None):

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
+from atrel import pdk
 from atrel.sizes import load, rppd_ohms
 from atrel.topology import DEVICES, PORTS
 
@@ -125,13 +126,10 @@ def render(sizes, sizes_path):
 
 
 def kit_rcfile():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ViewError("PDK_ROOT is not set")
-    rcfile = Path(root, "ihp-sg13g2", "libs.tech", "xschem", "xschemrc")
-    if not rcfile.is_file():
-        raise ViewError(f"{rcfile}: the IHP SG13G2 xschem set-up is not installed")
-    return rcfile
+    try:
+        return pdk.path("libs.tech", "xschem", "xschemrc")
+    except pdk.KitMissing as error:
+        raise ViewError(str(error))
 
 
 def netlist(folder):

@@ -1,5 +1,4 @@
 import ast
-import os
 import re
 from dataclasses import dataclass
 from functools import lru_cache
@@ -7,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from atrel import corners
+from atrel import corners, pdk
 
 
 HBT_FILE = "sg13g2_hbt_mod.lib"
@@ -33,13 +32,10 @@ class KitError(Exception):
 
 
 def folder():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitError("PDK_ROOT is not set")
-    path = Path(root, "ihp-sg13g2", "libs.tech", "ngspice", "models")
-    if not path.is_dir():
-        raise KitError(f"{path}: the IHP SG13G2 models are not installed")
-    return path
+    try:
+        return pdk.path("libs.tech", "ngspice", "models")
+    except pdk.KitMissing as error:
+        raise KitError(str(error))
 
 
 def _spice_numbers(text):
