@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from atrel.topology import INPUT_PAIR, PORTS
+from atrel.topology import DEVICES, INPUT_PAIR, PORTS
 
 ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = ROOT / "atrel" / "layout" / "lna.py"
@@ -120,6 +120,50 @@ def test_emitter_resistor_sits_on_the_input_pair(layout):
     assert resistor.left < hole.right and resistor.right > hole.left
 
 
+def sinks():
+    """Each transistor whose emitter net holds only its own rppd to ground, with that rppd."""
+    found = []
+    for device in DEVICES:
+        if device.kind != "npn13G2":
+            continue
+        emitter = device.pins[2]
+        users = [other for other in DEVICES if other is not device and emitter in other.pins]
+        if len(users) == 1 and users[0].kind == "rppd" and users[0].pins[:2] == (emitter, "GND"):
+            found.append((device.name, users[0].name))
+    return found
+
+
+def shared_bar(layout, resistors):
+    """A Metal2 shape that reaches into every named resistor, or None."""
+    boxes = [db.Region(device_box(layout, name)) for name in resistors]
+    for polygon in region(layout, 10).merged().each():
+        shape = db.Region(polygon)
+        if all(not (shape & box).is_empty() for box in boxes):
+            return polygon
+    return None
+
+
+def check_sinks(layout):
+    pairs = sinks()
+    assert len(pairs) >= 2, "the topology has fewer than two sinks to mirror"
+    for transistor, resistor in pairs:
+        device, body = device_box(layout, transistor), device_box(layout, resistor)
+        gap = max(device.bottom - body.top, body.bottom - device.top)
+        assert 0 <= gap < 8000, f"{resistor} is {gap / 1000} um from {transistor}"
+        assert body.left < device.right and body.right > device.left, f"{resistor} is not over {transistor}"
+    assert shared_bar(layout, [resistor for _, resistor in pairs]), "the sink resistors share no ground bar"
+
+
+def test_sink_resistors_sit_on_their_transistors_and_share_one_ground_bar(layout):
+    check_sinks(layout)
+
+
+def test_ground_bar_check_fails_for_a_resistor_outside_the_sinks(layout):
+    resistors = [resistor for _, resistor in sinks()]
+    assert shared_bar(layout, resistors + ["R6a"]) is None
+    assert shared_bar(layout, ["R6a"] + resistors) is None
+
+
 @pytest.fixture(scope="module")
 def varied(tmp_path_factory):
     out = tmp_path_factory.mktemp("varied") / "lna.gds"
@@ -134,6 +178,10 @@ def test_varied_sizes_keep_the_ring_and_the_ports(varied):
     check_ring(varied, INPUT_PAIR)
     found = labels(varied)
     assert set(PORTS) <= set(found)
+
+
+def test_varied_sizes_keep_the_sinks_on_one_ground_bar(varied):
+    check_sinks(varied)
 
 
 def with_cap_unit(tmp_path, side_um):

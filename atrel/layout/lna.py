@@ -108,6 +108,29 @@ def stages():
     return groups
 
 
+def sink_groups(taken):
+    """Transistors whose emitter net holds only their own rppd to ground, grouped by base net."""
+    groups = {}
+    for device in DEVICES:
+        if device.kind != "npn13G2" or device.name in taken:
+            continue
+        emitter = device.pins[2]
+        users = [other for other in DEVICES if other is not device and emitter in other.pins]
+        if len(users) != 1 or users[0].kind != "rppd" or users[0].pins[:2] != (emitter, "GND"):
+            continue
+        groups.setdefault(device.pins[1], []).append((device, users[0]))
+    return list(groups.values())
+
+
+def build_sinks(layout, members, sizes):
+    # the sink of most current (least resistance) goes next to the ground exit
+    ordered = sorted(members, key=lambda member: -sizes[member[1].name]["ohms"])
+    drawn = [(transistor, check_npn(transistor, sizes[transistor.name]), resistor,
+              *check_rppd(resistor, sizes[resistor.name])) for transistor, resistor in ordered]
+    name = "+".join(device.name for member in ordered for device in member)
+    return parts.sinks(layout, name, drawn)
+
+
 def build_stage(layout, group, sizes):
     transistors = [(device, check_npn(device, sizes[device.name])) for device in group["transistors"]]
     resistor = group["resistor"]
@@ -187,10 +210,19 @@ def draw(sizes):
     # signal devices above the channel, the emitter stages with their bypass blocks above those
     groups = stages()
     grouped = {device.name: group for group in groups for device in group["transistors"] + [group["resistor"], group["cap"]]}
+    sinking = {}
+    for members in sink_groups(grouped):
+        for member in members:
+            for device in member:
+                sinking[device.name] = members
     upper, lower = [], []
     for device in DEVICES:
         group = grouped.get(device.name)
-        if group is None:
+        members = sinking.get(device.name)
+        if members is not None:
+            if device is members[0][0]:
+                lower.append(build_sinks(layout, members, sizes))
+        elif group is None:
             part = build_part(layout, device, sizes[device.name])
             (lower if in_bias_row(device) else upper).append(part)
         elif device is group["transistors"][0]:
@@ -343,6 +375,10 @@ def draw(sizes):
             shapes += parts.cut_array("Via2", band) + parts.cut_array("Via3", band)
         shapes.append(("Metal4", db.Box(x0, edge, x1, upper_edge)))
         shapes += parts.cut_array("Via3", db.Box(x0, bottom, x1, upper_edge))
+        if stub["net"] == "GND" and stub["layer"] == "Metal2" and x1 - x0 >= WIDE and not crossed(stub):
+            # a wide ground return crosses the supply track on Metal4, Metal5 and TopMetal1 together
+            parts.plate(rails, db.Box(x0, edge, x1, bottom), "Metal4", "TopMetal1", cuts=False)
+            parts.plate(rails, db.Box(x0, edge, x1, band_top), "Metal4", "TopMetal1")
 
     # supply and ground rails on TopMetal2, tied to their tracks at both ends and at every stub
     for net in ("VCC", "GND"):

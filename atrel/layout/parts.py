@@ -181,6 +181,9 @@ def npn(layout, device, nx):
     return part
 
 
+RPPD_WIDENING = 1000
+
+
 def rppd(layout, device, w, l):
     """A straight rppd standing on its first contact, the second brought down beside it."""
     first, second, _bulk = device.pins
@@ -195,9 +198,12 @@ def rppd(layout, device, w, l):
     leg = snap(min(max(w / 2, 1000), 6000))
     leg_left = low.right + METAL_SPACE
 
-    for contact in (low, high):
-        cuts = cut_array("Via1", db.Box(contact.left, contact.bottom - 5, contact.right, contact.top + 5))
-        part.shapes.extend(cuts)
+    # contacts widened on Metal1 under their own Metal2 with rows of Via1, because the extraction
+    # feeds each contact's current into one point
+    for contact in (db.Box(low.left, low.bottom - RPPD_WIDENING, low.right, low.top),
+                    db.Box(high.left, high.bottom, high.right, high.top + strap)):
+        part.add("Metal1", contact.left, contact.bottom, contact.right, contact.top)
+        part.shapes.extend(cut_array("Via1", contact))
     part.add("Metal2", low.left, stub_end, low.right, low.top)
     part.add("Metal2", high.left, high.bottom, leg_left + leg, high.top + strap)
     part.add("Metal2", leg_left, stub_end, leg_left + leg, high.top + strap)
@@ -269,6 +275,86 @@ CONTACT_WIDENING = 4000
 RESISTOR_CLEARANCE = CONTACT_WIDENING + 1000
 FINGER_CLEARANCE = 110
 LANDING = 3500
+GROUND_EXIT = 10000
+
+
+def place_npn(layout, part, transistor, nx, x):
+    """An npn13G2 whose left edge is at x, with its pins, emitter block and emitter fingers."""
+    cell = pcell(layout, "npn13G2", {"Nx": nx})
+    box = cell.bbox()
+    trans = db.Trans(x - box.left, 0)
+    part.cells.append((cell.cell_index(), trans, transistor.name))
+    pins = [pin.transformed(trans) for pin in shapes_of(layout, cell, 8, 2)]
+    emitter = shapes_of(layout, cell, 10, 0)[0].transformed(trans)
+    fingers = sorted((finger.transformed(trans) for finger in shapes_of(layout, cell, 8, 0)
+                      if finger.bottom >= emitter.bottom and finger.top <= emitter.top), key=lambda box: box.left)
+    return {"device": transistor, "bbox": box.transformed(trans), "base": pins[0],
+            "collector": pins[-1], "emitter": emitter, "fingers": fingers}
+
+
+def base_and_collectors(part, units, port_base):
+    """A base strap below the devices, tied to each base strip by a Metal1 band, and a Metal1
+    collector column down each device's left side to a Via1 array below the strap."""
+    strap_top = units[0]["emitter"].bottom - STRAP_SPACE
+    strap_bottom = strap_top - (PORT_STRAP if port_base else PLAIN_STRAP)
+    for unit in units:
+        strip = unit["base"]
+        band_bottom = strap_top - BASE_BAND
+        part.add("Metal1", strip.left, band_bottom, strip.right, strip.top)
+        part.shapes.extend(cut_array("Via1", db.Box(strip.left, band_bottom, strip.right, strap_top)))
+
+    via_top = strap_bottom - 400
+    via_bottom = via_top - 800
+    columns = []
+    for unit in units:
+        box, strip = unit["bbox"], unit["collector"]
+        left, right = box.left + 750, box.left + 1750
+        part.add("Metal1", left, strip.bottom, strip.left + 10, strip.top)
+        part.add("Metal1", left, via_bottom, right, strip.top)
+        part.shapes.extend(cut_array("Via1", db.Box(left, via_bottom, right, via_top)))
+        columns.append((unit["device"].pins[0], left, right))
+    return strap_bottom, strap_top, via_bottom, via_top, columns
+
+
+def join_fingers(part, unit):
+    # the extraction feeds a device's whole emitter current into one finger, so the fingers are
+    # joined on Metal1 across the emitter block with more Via1 between and beside them
+    plate(part, unit["emitter"], "Metal2", "Metal5")
+    fingers = unit["fingers"]
+    emitter = unit["emitter"]
+    part.add("Metal1", emitter.left, fingers[0].bottom, emitter.right, fingers[0].top)
+    edges = [emitter.left] + [edge for finger in fingers for edge in (finger.left, finger.right)] + [emitter.right]
+    for index in range(0, len(edges), 2):
+        left = edges[index] + (FINGER_CLEARANCE if index else 0)
+        right = edges[index + 1] - (FINGER_CLEARANCE if index + 2 < len(edges) else 0)
+        part.shapes.extend(cut_array("Via1", db.Box(left, fingers[0].bottom, right, fingers[0].top)))
+
+
+def widened_contacts(part, contacts, origin):
+    """Both rppd contacts widened outwards on Metal1 and covered with Via1, because the extraction
+    feeds the resistor's current into one point of each contact."""
+    low, high = (contact.transformed(origin) for contact in (contacts[0], contacts[-1]))
+    low = db.Box(low.left, low.bottom - CONTACT_WIDENING, low.right, low.top)
+    high = db.Box(high.left, high.bottom, high.right, high.top + CONTACT_WIDENING)
+    for contact in (low, high):
+        part.add("Metal1", contact.left, contact.bottom, contact.right, contact.top)
+        part.shapes.extend(cut_array("Via1", contact))
+    return low, high
+
+
+def emitter_plates(part, units, outer, low):
+    """Metal2 to Metal5 from the emitter blocks straight up to the resistor's lower contact."""
+    emitter_left = min(unit["emitter"].left for unit in units)
+    emitter_right = max(unit["emitter"].right for unit in units)
+    span_top = max(unit["bbox"].top for unit in units)
+    lower_band = db.Box(emitter_left, units[0]["emitter"].bottom, emitter_right, outer.top)
+    upper_band = db.Box(min(low.left, emitter_left), outer.top, max(low.right, emitter_right), low.top)
+    plate(part, lower_band, "Metal2", "Metal5", cuts=False)
+    plate(part, upper_band, "Metal2", "Metal5", cuts=False)
+    for unit in units:
+        join_fingers(part, unit)
+    plate(part, db.Box(upper_band.left, span_top + 200, upper_band.right, low.top), "Metal2", "Metal5")
+    return upper_band
 
 
 def stage(layout, name, transistors, resistor, ring, port_base):
@@ -286,43 +372,14 @@ def stage(layout, name, transistors, resistor, ring, port_base):
     units = []
     x = 0
     for transistor, nx in transistors:
-        cell = pcell(layout, "npn13G2", {"Nx": nx})
-        box = cell.bbox()
-        shift = x - box.left
-        trans = db.Trans(shift, 0)
-        part.cells.append((cell.cell_index(), trans, transistor.name))
-        pins = [pin.transformed(trans) for pin in shapes_of(layout, cell, 8, 2)]
-        emitter = shapes_of(layout, cell, 10, 0)[0].transformed(trans)
-        fingers = sorted((finger.transformed(trans) for finger in shapes_of(layout, cell, 8, 0)
-                          if finger.bottom >= emitter.bottom and finger.top <= emitter.top), key=lambda box: box.left)
-        units.append({"device": transistor, "bbox": box.transformed(trans), "base": pins[0],
-                      "collector": pins[-1], "emitter": emitter, "fingers": fingers})
-        x = shift + box.right + NPN_GAP
+        unit = place_npn(layout, part, transistor, nx, x)
+        units.append(unit)
+        x = unit["bbox"].right + NPN_GAP
     base_net = units[0]["device"].pins[1]
     span = db.Box()
     for unit in units:
         span += unit["bbox"]
-
-    # base strap below the devices, tied to each base strip by a Metal1 band
-    strap_top = units[0]["emitter"].bottom - STRAP_SPACE
-    strap_bottom = strap_top - (PORT_STRAP if port_base else PLAIN_STRAP)
-    for unit in units:
-        strip = unit["base"]
-        band_bottom = strap_top - BASE_BAND
-        part.add("Metal1", strip.left, band_bottom, strip.right, strip.top)
-        part.shapes.extend(cut_array("Via1", db.Box(strip.left, band_bottom, strip.right, strap_top)))
-
-    # collectors: Metal1 column on each device's left side, down past the strap to a Metal2 stub
-    via_top = strap_bottom - 400
-    via_bottom = via_top - 800
-    columns = []
-    for unit in units:
-        box, strip = unit["bbox"], unit["collector"]
-        left, right = box.left + 750, box.left + 1750
-        part.add("Metal1", left, strip.bottom, strip.left + 10, strip.top)
-        part.add("Metal1", left, via_bottom, right, strip.top)
-        part.shapes.extend(cut_array("Via1", db.Box(left, via_bottom, right, via_top)))
-        columns.append((unit["device"].pins[0], left, right))
+    strap_bottom, strap_top, via_bottom, via_top, columns = base_and_collectors(part, units, port_base)
 
     inner = db.Box(span.left, via_bottom, span.right, span.top).enlarged(400, 400)
     outer = guard_ring(part, inner, psd_start=inner) if ring else inner
@@ -339,40 +396,15 @@ def stage(layout, name, transistors, resistor, ring, port_base):
     plate(part, strap, "Metal2", "Metal5")
     part.anchors["strap"] = strap
 
-    # resistor above the devices
+    # resistor above the devices, its emitter plates and contacts
     cell = pcell(layout, "rppd", {"w": um(w), "l": um(l), "b": 0})
     contacts = shapes_of(layout, cell, 8, 2)
     body = cell.bbox()
     centre = snap((span.left + span.right) / 2)
     origin = db.Trans(centre - snap(w / 2), outer.top + RESISTOR_CLEARANCE - body.bottom)
     part.cells.append((cell.cell_index(), origin, device.name))
-    # contacts widened outwards on Metal1 with rows of Via1, because the extraction feeds the
-    # resistor's current into one point of each contact
-    low, high = (contact.transformed(origin) for contact in (contacts[0], contacts[-1]))
-    low = db.Box(low.left, low.bottom - CONTACT_WIDENING, low.right, low.top)
-    high = db.Box(high.left, high.bottom, high.right, high.top + CONTACT_WIDENING)
-    for contact in (low, high):
-        part.add("Metal1", contact.left, contact.bottom, contact.right, contact.top)
-        part.shapes.extend(cut_array("Via1", contact))
-
-    # emitter plates from the emitter blocks up to the resistor's lower contact
-    emitter_left = min(unit["emitter"].left for unit in units)
-    emitter_right = max(unit["emitter"].right for unit in units)
-    reach = low.top
-    lower_band = db.Box(emitter_left, units[0]["emitter"].bottom, emitter_right, outer.top)
-    upper_band = db.Box(min(low.left, emitter_left), outer.top, max(low.right, emitter_right), reach)
-    plate(part, lower_band, "Metal2", "Metal5", cuts=False)
-    plate(part, upper_band, "Metal2", "Metal5", cuts=False)
-    # emitter fingers joined on Metal1 with more Via1 between them: the extraction feeds a device's
-    # whole emitter current into one finger, so the fingers must share it through Metal1
-    for unit in units:
-        plate(part, unit["emitter"], "Metal2", "Metal5")
-        fingers = unit["fingers"]
-        part.add("Metal1", fingers[0].left, fingers[0].bottom, fingers[-1].right, fingers[0].top)
-        for first, second in zip(fingers, fingers[1:]):
-            part.shapes.extend(cut_array("Via1", db.Box(first.right + FINGER_CLEARANCE, first.bottom,
-                                                        second.left - FINGER_CLEARANCE, first.top)))
-    plate(part, db.Box(upper_band.left, span.top + 200, upper_band.right, reach), "Metal2", "Metal5")
+    low, high = widened_contacts(part, contacts, origin)
+    upper_band = emitter_plates(part, units, outer, low)
 
     # landing on the upper contact, up to TopMetal1, with the far net's Metal2 column to the channel
     landing = db.Box(high.left, high.bottom, high.right, max(high.top, high.bottom + LANDING))
@@ -394,6 +426,79 @@ def stage(layout, name, transistors, resistor, ring, port_base):
         part.shapes.extend(cut_array("Via1", tap))
         part.add("Metal2", tap.left, bottom, tap.right, tap.top)
         part.terminals.append(Terminal("GND", tap.left, tap.right, "Metal2"))
+    part.moved(-bottom)
+    return part
+
+
+def sinks(layout, name, members):
+    """Current sinks of one base net, each with its degeneration resistor right above its emitter.
+
+    members holds (transistor, nx, resistor, w, l), the resistor's first pin on the emitter and
+    its second on ground. The resistors' ground contacts are joined by one bar of Metal2 to
+    Metal5, so that the mirror compares its Vbe and IR drops at one ground point, and the bar
+    leaves on a wide column beside the last member, which should be the one of most current.
+    Only the column carries the sinks' current to the ground rail.
+    """
+    part = Part(name)
+    resistors = []
+    units = []
+    x = 0
+    for transistor, nx, device, w, l in members:
+        cell = pcell(layout, "rppd", {"w": um(w), "l": um(l), "b": 0})
+        npn_box = pcell(layout, "npn13G2", {"Nx": nx}).bbox()
+        extent = max(npn_box.width(), cell.bbox().width())
+        unit = place_npn(layout, part, transistor, nx, x + snap_down((extent - npn_box.width()) / 2))
+        units.append(unit)
+        resistors.append((device, w, cell))
+        x += extent + NPN_GAP
+    base_net = units[0]["device"].pins[1]
+    span = db.Box()
+    for unit in units:
+        span += unit["bbox"]
+    strap_bottom, strap_top, via_bottom, via_top, columns = base_and_collectors(part, units, False)
+    outer = db.Box(span.left, via_bottom, span.right, span.top).enlarged(400, 400)
+
+    stub_right = columns[0][1] - METAL_SPACE
+    stub_left = stub_right - COLUMN
+    strap = db.Box(stub_left, strap_bottom, max(unit["base"].right for unit in units), strap_top)
+    plate(part, strap, "Metal2", "Metal5")
+
+    # each resistor right above its own emitter
+    grounds = []
+    right = span.right
+    for unit, (device, w, cell) in zip(units, resistors):
+        contacts = shapes_of(layout, cell, 8, 2)
+        centre = snap((unit["emitter"].left + unit["emitter"].right) / 2)
+        origin = db.Trans(centre - snap(w / 2), outer.top + RESISTOR_CLEARANCE - cell.bbox().bottom)
+        part.cells.append((cell.cell_index(), origin, device.name))
+        low, high = widened_contacts(part, contacts, origin)
+        band = emitter_plates(part, [unit], outer, low)
+        plate(part, high, "Metal2", "Metal5")
+        grounds.append(high)
+        right = max(right, band.right, high.right)
+
+    # ground bar above the longest resistor, reached from every shorter one by a plate as wide as
+    # its contact, and the exit column beside the last member
+    bar_bottom = max(high.bottom for high in grounds)
+    bar_top = max(high.top for high in grounds)
+    for high in grounds:
+        if high.top < bar_top:
+            plate(part, db.Box(high.left, high.top, high.right, bar_top), "Metal2", "Metal5", cuts=False)
+    exit_left = right + METAL_SPACE + 400
+    exit_right = exit_left + GROUND_EXIT
+    bottom = outer.bottom - 1000
+    bar = db.Box(min(high.left for high in grounds), bar_bottom, exit_right, bar_top)
+    plate(part, bar, "Metal2", "Metal5", cuts=False)
+    plate(part, db.Box(exit_left, bar.bottom, exit_right, bar.top), "Metal2", "Metal5")
+    plate(part, db.Box(exit_left, bottom, exit_right, bar.bottom), "Metal2", "Metal5", cuts=False)
+    plate(part, db.Box(exit_left, bottom, exit_right, bottom + LANDING), "Metal2", "Metal5")
+
+    for net, left, right in columns:
+        part.add("Metal2", left, bottom, right, via_top)
+        part.terminals.append(Terminal(net, left, right, "Metal2"))
+    part.add("Metal2", stub_left, bottom, stub_right, strap_bottom + 5)
+    part.terminals += [Terminal(base_net, stub_left, stub_right, "Metal2"),
+                       Terminal("GND", exit_left, exit_right, "Metal2")]
     part.moved(-bottom)
     return part
 
