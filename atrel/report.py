@@ -63,3 +63,38 @@ def table(design_dir="design", limits_path=LIMITS):
         lines.append(f"{name:20s} {limit:>10s} " + " ".join(f"{cell:>16s}" for cell in cells))
     lines.append("values with their margins to the specification's limits; negative margins are unmet")
     return "\n".join(lines)
+
+
+def signoff_table(values_path, rows_wanted=("s21", "s11", "s22", "nf", "ip1db", "idd", "vce")):
+    """The binding rows of a signoff run, one column a corner, from its values.csv."""
+    import csv
+    path = Path(values_path)
+    try:
+        records = list(csv.DictReader(path.open()))
+    except FileNotFoundError:
+        raise ReportError(f"{path}: no such file")
+    if not records or set(records[0]) < {"row", "where", "value"}:
+        raise ReportError(f"{path}: not a signoff values table")
+    corners, values = [], {}
+    for record in records:
+        if record["row"] in rows_wanted and " " not in record["where"]:
+            if record["where"] not in corners:
+                corners.append(record["where"])
+            try:
+                values[record["row"], record["where"]] = float(record["value"])
+            except ValueError:
+                raise ReportError(f"{path}: {record['row']} at {record['where']} is not a number")
+    lines = ["| row | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for row in rows_wanted:
+        cells = []
+        for corner in corners:
+            if (row, corner) not in values:
+                raise ReportError(f"{path}: no value of {row} at {corner}")
+            cells.append(f"{values[row, corner]:.2f}")
+        lines.append(f"| {row} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    import sys
+    print(signoff_table(sys.argv[1]))

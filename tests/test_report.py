@@ -124,3 +124,35 @@ def printed_names():
                    "prints while lna has no sg13_lv device; listed in signoff/pending")
 def test_benches_print_every_figure_of_the_table():
     assert {figure for _, figure, _, _, _ in report.rows()} <= printed_names()
+
+
+def write_values(tmp_path, lines):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{line}\n" for line in lines))
+    return path
+
+
+def test_signoff_table_has_a_column_a_corner(tmp_path):
+    rows = ("s21", "nf")
+    path = write_values(tmp_path, ["s21,tt,16.85,dB,layout", "s21,all_slow,15.58,dB,layout",
+                                   "nf,tt,3.15,dB,layout", "nf,all_slow,3.46,dB,layout",
+                                   "s21,tt temp=125,14.0,dB,layout", "area,lna,1,um2,layout"])
+    text = report.signoff_table(path, rows)
+    assert text.splitlines()[0] == "| row | tt | all_slow |"
+    assert "| s21 | 16.85 | 15.58 |" in text and "| nf | 3.15 | 3.46 |" in text
+    assert "14.00" not in text
+
+
+def test_signoff_table_refuses_gaps_and_garbage(tmp_path):
+    with pytest.raises(report.ReportError, match="no such file"):
+        report.signoff_table(tmp_path / "absent.csv")
+    path = write_values(tmp_path, ["s21,tt,16.85,dB,layout", "s21,all_slow,15.58,dB,layout", "nf,tt,3.15,dB,layout"])
+    with pytest.raises(report.ReportError, match="no value of nf at all_slow"):
+        report.signoff_table(path, ("s21", "nf"))
+    path = write_values(tmp_path, ["s21,tt,high,dB,layout"])
+    with pytest.raises(report.ReportError, match="not a number"):
+        report.signoff_table(path, ("s21",))
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("this is not a table\n")
+    with pytest.raises(report.ReportError, match="not a signoff values table"):
+        report.signoff_table(garbled)
