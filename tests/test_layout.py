@@ -26,14 +26,18 @@ def generate(sizes, out):
                           capture_output=True, text=True, env=env, cwd=ROOT, timeout=600)
 
 
-@pytest.fixture(scope="module")
-def layout(tmp_path_factory):
-    out = tmp_path_factory.mktemp("layout") / "lna.gds"
-    run = generate(ROOT / "design" / "lna" / "sizes.toml", out)
+def built(tmp_path_factory, sizes, name):
+    out = tmp_path_factory.mktemp(name) / "lna.gds"
+    run = generate(sizes, out)
     assert run.returncode == 0, run.stderr
     result = db.Layout()
     result.read(str(out))
     return result
+
+
+@pytest.fixture(scope="module")
+def layout(tmp_path_factory):
+    return built(tmp_path_factory, ROOT / "design" / "lna" / "sizes.toml", "layout")
 
 
 def region(layout, number, purpose=0):
@@ -166,12 +170,7 @@ def test_ground_bar_check_fails_for_a_resistor_outside_the_sinks(layout):
 
 @pytest.fixture(scope="module")
 def varied(tmp_path_factory):
-    out = tmp_path_factory.mktemp("varied") / "lna.gds"
-    run = generate(ROOT / "tests" / "cases" / "sizes_varied.toml", out)
-    assert run.returncode == 0, run.stderr
-    result = db.Layout()
-    result.read(str(out))
-    return result
+    return built(tmp_path_factory, ROOT / "tests" / "cases" / "sizes_varied.toml", "varied")
 
 
 def test_varied_sizes_keep_the_ring_and_the_ports(varied):

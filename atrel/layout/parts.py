@@ -278,6 +278,13 @@ LANDING = 3500
 GROUND_EXIT = 10000
 
 
+def spanned(units):
+    span = db.Box()
+    for unit in units:
+        span += unit["bbox"]
+    return span
+
+
 def place_npn(layout, part, transistor, nx, x):
     """An npn13G2 whose left edge is at x, with its pins, emitter block and emitter fingers."""
     cell = pcell(layout, "npn13G2", {"Nx": nx})
@@ -376,9 +383,7 @@ def stage(layout, name, transistors, resistor, ring, port_base):
         units.append(unit)
         x = unit["bbox"].right + NPN_GAP
     base_net = units[0]["device"].pins[1]
-    span = db.Box()
-    for unit in units:
-        span += unit["bbox"]
+    span = spanned(units)
     strap_bottom, strap_top, via_bottom, via_top, columns = base_and_collectors(part, units, port_base)
 
     inner = db.Box(span.left, via_bottom, span.right, span.top).enlarged(400, 400)
@@ -452,9 +457,7 @@ def sinks(layout, name, members):
         resistors.append((device, w, cell))
         x += extent + NPN_GAP
     base_net = units[0]["device"].pins[1]
-    span = db.Box()
-    for unit in units:
-        span += unit["bbox"]
+    span = spanned(units)
     strap_bottom, strap_top, via_bottom, via_top, columns = base_and_collectors(part, units, False)
     outer = db.Box(span.left, via_bottom, span.right, span.top).enlarged(400, 400)
 
