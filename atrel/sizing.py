@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize
 
-from atrel import benches, corners, runner, sizes as sizes_module
+from atrel import benches, corners, runner, sizes as sizes_module, spice
+from atrel.hand.dc import ConvergenceError
 from atrel.measure import p1db
 from atrel.runner import Job
 from atrel.target import UnreachableTarget
@@ -72,19 +73,19 @@ def figures(design, target, corner, root, workers, tag, names=("op", "sp")):
     for job, result in zip(jobs, results):
         merged.update(result)
         if job.name.endswith("_p1db"):
-            merged.update(p1db_figures(Path(root) / job.name))
+            merged.update(p1db_figures(Path(root) / job.name, target))
     return merged
 
 
 def sizes_deck(design, bench, sections):
-    from atrel import spice
     return spice.deck(design, bench, sections, title="atrel sizing")
 
 
-def p1db_figures(folder):
+def p1db_figures(folder, target):
     settings = benches.P1DB
     return p1db.measure(Path(folder) / "p1db.dat", settings["f_hz"], settings["first_dbm"], settings["step_db"],
-                        settings["periods"], settings["settle_periods"], settings["first_settle_ns"], 50.0, 50.0)
+                        settings["periods"], settings["settle_periods"], settings["first_settle_ns"],
+                        target.ports.rs_ohm, target.ports.rl_ohm)
 
 
 def margins(result, target, op1db_dbm):
@@ -204,9 +205,10 @@ def hand_size(target, start=None, evaluations=400):
         return build(NX, ohms)
 
     def objective(x):
+        # a point where the operating point does not converge is only a bad point of the search
         try:
             rows, typical = hand_rows(design_of(x), target)
-        except Exception:
+        except ConvergenceError:
             return 1e6
         return cost(rows, typical["idd_ma"])
 

@@ -1,10 +1,14 @@
 import math
+import tomllib
+from pathlib import Path
 
 import pytest
 
 from atrel import benches, spice
 from atrel.measure import p1db
 from atrel.topology import DEVICES, INPUT_PAIR, INPUT_SINK
+
+ROOT = Path(__file__).resolve().parent.parent
 
 LOSS = 2.0
 SUPPLY_V = 2.5
@@ -135,3 +139,9 @@ def test_p1db_bench_on_a_cubic_amplifier(tmp_path):
                             settings["periods"], settings["settle_periods"], settings["first_settle_ns"], 50.0, 50.0)
     assert measured["ip1db_dbm"] == pytest.approx(expected, abs=0.1)
     assert measured["p1db_gain_db"] == pytest.approx(20 * math.log10(a1), abs=0.05)
+
+
+def test_signoff_configuration_runs_the_post_script_of_the_bench():
+    configuration = tomllib.loads((ROOT / "signoff" / "lna.toml").read_text())
+    posts = [bench.get("post") for bench in configuration["bench"] if bench["name"] == "p1db"]
+    assert posts == [benches.post_command()]
