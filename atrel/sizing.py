@@ -14,7 +14,7 @@ from atrel.topology import DEVICES
 
 # resistor widths by role: wide where the current or a low value needs it
 WIDTH_UM = {"R1": 4, "R2a": 100, "Rc2": 10, "R4": 2, "R3": 2, "Rinj": 2, "R6a": 30, "R7": 4, "R5": 2,
-            "Rpd": 2, "Rs1": 10, "Rs4": 40, "Rq": 4, "Rref": 2, "Rsref": 2}
+            "Rpd": 2, "Rs1": 10, "Rs4": 20, "Rq": 4, "Rref": 2, "Rsref": 2}
 L_MIN_UM = 0.5
 # cap_cmim units stay within the kit's 5625 um2 for one device (MIM.g)
 CAPACITORS = {"C2": (72.0, 5), "C3": (72.0, 5), "Cc2": (30.0, 1), "Cq": (30.0, 1)}
