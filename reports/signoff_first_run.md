@@ -36,3 +36,8 @@ all_slow (0.58 dB) and the supply current at all_fast (0.92 mA). The rows of the
 thin-oxide rows are open because bgr is not built, and the stretch rows that missed are listed in
 `signoff/pending` with their figures. The wires of the npn13G2 devices carry no resistance in this
 extraction, which the 'tool:' row of the pending list records.
+
+A second sizing with Rs4 drawn 40 um wide instead of 20 um (commit 4bde48d) moved the search to a
+point with 0.26 dB more gain at hbt_bcs, where the extracted input P1dB fell to -20.28 dBm. It was
+reverted (commit 1419112), and `.ci/run` at 1419112 in a fresh clone gave the same table as above
+and `SIGNOFF OPEN`.
