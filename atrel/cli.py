@@ -1,6 +1,6 @@
 import argparse
-import importlib
 import contextlib
+import importlib
 import os
 import shutil
 import sys
@@ -12,6 +12,8 @@ from atrel.runner import BatchError
 from atrel.sizes import SizesError
 from atrel.spice import SimulationError
 from atrel.corners import CornerError
+from atrel.hand.dc import ConvergenceError
+from atrel.hand.kit import KitError
 from atrel.measure.p1db import MeasureError
 from atrel.report import ReportError
 from atrel.target import DEFAULT, TargetError, load
@@ -110,7 +112,8 @@ def main(argv=None):
     except TargetError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    except (SimulationError, SizesError, BatchError, ViewError, ReportError, CornerError, MeasureError) as error:
+    except (SimulationError, SizesError, BatchError, ViewError, ReportError, CornerError, MeasureError, KitError,
+            ConvergenceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from atrel import corners, sizing
@@ -119,4 +121,14 @@ def test_unreachable_target_leaves_the_design(design_copy):
     assert "unreachable.toml" in result.stderr
     assert "gain.s21_min_db" in result.stderr
     assert "cannot be met" in result.stderr
+    assert snapshot(design_copy) == before
+
+
+def test_missing_kit_is_an_error_that_leaves_the_design(design_copy):
+    before = snapshot(design_copy)
+    environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    result = atrel("size", ROOT / "targets" / "uwb_lna.toml", "--design", design_copy, "--trials", 1,
+                   env=environment)
+    assert result.returncode == 1, result.stderr
+    assert result.stderr.strip() == "error: PDK_ROOT is not set"
     assert snapshot(design_copy) == before
