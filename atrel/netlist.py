@@ -13,6 +13,10 @@ def instances(sizes):
             for unit in range(1, int(entry["units"]) + 1):
                 yield (f"x{device.name}_{unit} {' '.join(device.pins)} cap_cmim "
                        f"w={entry['w_um']:.3f}u l={entry['l_um']:.3f}u m=1")
+        elif device.kind == "sg13_lv_nmos":
+            for unit in range(1, int(entry["units"]) + 1):
+                yield (f"x{device.name}_{unit} {' '.join(device.pins)} sg13_lv_nmos "
+                       f"w={entry['w_um']:.3f}u l={entry['l_um']:.3f}u ng={int(entry['ng'])} m=1")
         else:
             raise ValueError(f"unknown device kind {device.kind} of {device.name}")
 

@@ -33,7 +33,8 @@ def load(path):
         entry = sizes.get(device.name)
         if entry is None:
             raise SizesError(f"{path}: no entry for {device.name}")
-        wanted = {"npn13G2": ("nx",), "rppd": ("w_um", "l_um"), "cap_cmim": ("w_um", "l_um", "units")}[device.kind]
+        wanted = {"npn13G2": ("nx",), "rppd": ("w_um", "l_um"), "cap_cmim": ("w_um", "l_um", "units"),
+                  "sg13_lv_nmos": ("w_um", "l_um", "ng", "units")}[device.kind]
         for key in wanted:
             if not isinstance(entry.get(key), (int, float)) or isinstance(entry.get(key), bool):
                 raise SizesError(f"{path}: {device.name}.{key} missing or not a number")

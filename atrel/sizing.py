@@ -14,10 +14,15 @@ from atrel.topology import DEVICES
 
 # resistor widths by role: wide where the current or a low value needs it
 WIDTH_UM = {"R1": 4, "R2a": 100, "Rc2": 10, "R4": 2, "R3": 2, "Rinj": 2, "R6a": 30, "R7": 4, "R5": 2,
-            "Rpd": 2, "Rs1": 10, "Rs4": 20, "Rq": 4, "Rref": 2, "Rsref": 2}
+            "Rq": 20, "Rr1": 1, "Rr4": 1}
 L_MIN_UM = 0.5
 # cap_cmim units stay within the kit's 5625 um2 for one device (MIM.g)
-CAPACITORS = {"C2": (72.0, 5), "C3": (72.0, 5), "Cc2": (30.0, 1), "Cq": (30.0, 1)}
+CAPACITORS = {"C2": (72.0, 5), "C3": (72.0, 5), "Cc2": (30.0, 1), "Cq": (72.0, 3), "Cg1": (30.0, 1),
+              "Cg4": (30.0, 1)}
+# sg13_lv_nmos units (w, l, fingers) and their counts; each mirror's outputs share its reference's unit,
+# so that the ratios hold at equal density
+NMOS = {"Mr1": (20.0, 1.0, 4, 1), "Ms1": (20.0, 1.0, 4, 11),
+        "Mr4": (40.0, 0.5, 8, 1), "Ms4": (40.0, 0.5, 8, 45), "Mf4": (40.0, 0.5, 8, 8)}
 SINK_VCE_MIN_V = 0.28
 # Q3 must conduct to act as 1/gm in the shunt path; switched off, it lets the gain move with the swing
 DIODE_MIN_MA = 0.3
@@ -25,9 +30,9 @@ S11_MAX_DB = -10.0
 S22_MAX_DB = -10.0
 # emitter counts: Q1 (two units) and Q4 at the kit's largest for low rb and high current, the sinks at about
 # 1 mA per emitter so they stay out of saturation at 0.3 V
-NX = {"Q1": 10, "Q1b": 10, "Q2": 4, "Q3": 4, "Q4": 10, "Qs1": 4, "Qs4": 8, "Qref": 1}
-START_OHMS = {"R1": 167, "R2a": 4.8, "R3": 520, "R4": 4000, "R5": 290, "R6a": 16, "R7": 100, "Rc2": 107,
-              "Rpd": 570, "Rinj": 1500, "Rs1": 65, "Rs4": 10.4, "Rq": 50, "Rref": 5400, "Rsref": 530}
+NX = {"Q1": 10, "Q1b": 10, "Q2": 4, "Q3": 4, "Q4": 10}
+START_OHMS = {"R1": 143.5, "R2a": 5.5, "R3": 473, "R4": 3012, "R5": 339, "R6a": 16.8, "R7": 101.4, "Rc2": 130.5,
+              "Rinj": 1649, "Rq": 12, "Rr1": 12500, "Rr4": 10000}
 # margins wanted at tt, in each row's scale, to leave room for the corners and mismatch
 GOAL = {"gain.s21_min_db": 0.1, "gain.s21_max_db": 1.6, "s11": 2.0, "s22": 2.0, "limits.nf_max_db": 1.0,
         "limits.op1db_min_dbm": 3.0, "supply.idd_max_ma": 0.3, "limits.vce_max_v": 0.1, "sink headroom": 0.0,
@@ -52,6 +57,9 @@ def build(nx, ohms):
             result[device.name] = {"nx": int(nx[device.name])}
         elif device.kind == "rppd":
             result[device.name] = resistor(device.name, ohms[device.name])
+        elif device.kind == "sg13_lv_nmos":
+            w, l, fingers, units = NMOS[device.name]
+            result[device.name] = {"w_um": w, "l_um": l, "ng": fingers, "units": units}
         else:
             side, units = CAPACITORS[device.name]
             result[device.name] = {"w_um": side, "l_um": side, "units": units}

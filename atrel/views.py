@@ -16,10 +16,10 @@ XSCHEM = "xschem"
 CELL = "lna"
 
 # each section starts at the named device and takes the devices after it in topology order
-SECTIONS = {"Q1": ("stage 1", 0), "Q4": ("stage 2", 0), "Qs1": ("emitter sinks", 1),
-            "Rq": ("bias reference", 1)}
-PITCH = {"npn13G2": 300, "rppd": 200, "cap_cmim": 200}
-OFFSET = {"npn13G2": 80, "rppd": 40, "cap_cmim": 80}
+SECTIONS = {"Q1": ("stage 1", 0), "Q4": ("stage 2", 0), "Ms1": ("emitter sinks", 1),
+            "Rq": ("filtered rail and bias reference", 1)}
+PITCH = {"npn13G2": 300, "rppd": 200, "cap_cmim": 200, "sg13_lv_nmos": 300}
+OFFSET = {"npn13G2": 80, "rppd": 40, "cap_cmim": 80, "sg13_lv_nmos": 80}
 BAND_Y = (0, 420)
 SECTION_GAP = 120
 
@@ -51,6 +51,9 @@ def properties(device, entry):
     if device.kind == "cap_cmim":
         return [("model", "cap_cmim"), ("spiceprefix", "X"), ("w", metres(entry["w_um"])),
                 ("l", metres(entry["l_um"])), ("m", 1)]
+    if device.kind == "sg13_lv_nmos":
+        return [("model", "sg13_lv_nmos"), ("spiceprefix", "X"), ("w", metres(entry["w_um"])),
+                ("l", metres(entry["l_um"])), ("ng", int(entry["ng"])), ("m", 1)]
     raise ViewError(f"no xschem symbol for kind {device.kind} of {device.name}")
 
 
@@ -68,7 +71,7 @@ def placed(sizes):
         band = sections[-1]["band"]
         entry = sizes[device.name]
         names = [device.name]
-        if device.kind == "cap_cmim":
+        if device.kind in ("cap_cmim", "sg13_lv_nmos"):
             names = [f"{device.name}_{unit}" for unit in range(1, int(entry["units"]) + 1)]
         for name in names:
             instances.append({"name": name, "kind": device.kind, "nets": device.pins,

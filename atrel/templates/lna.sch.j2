@@ -3,6 +3,7 @@
   "npn13G2": [(20, -30, "up"), (-20, 0, "left"), (20, 30, "down"), (20, 0, "right")],
   "rppd": [(0, -30, "up"), (0, 30, "down")],
   "cap_cmim": [(0, -30, "up"), (0, 30, "down")],
+  "sg13_lv_nmos": [(20, -30, "up"), (-20, 0, "left"), (20, 30, "down"), (20, 0, "right")],
 } -%}
 {#- wire stub from the pin outward, then a label whose text points away from the device -#}
 {%- set STUB = {"up": (0, -20, 1, 0), "down": (0, 20, 3, 0), "left": (-20, 0, 0, 0), "right": (60, 0, 0, 1)} -%}
