@@ -9,12 +9,14 @@ import numpy as np
 import pytest
 
 from atrel import hand, sizes as sizes_file
-from atrel.hand import check, kit
+from atrel.hand import check, circuit, kit, mos, mosfit
+from atrel.topology import DEVICES, Device
 
-from conftest import ROOT
+from conftest import CASES, ROOT
 
 SIZES = ROOT / "design" / "lna" / "sizes.toml"
 FAULTS = ROOT / "tests" / "faults"
+HAND_CASES = CASES / "hand"
 
 
 @pytest.fixture(scope="module")
@@ -42,7 +44,7 @@ def patched_copy(tmp_path, patch):
     project = tmp_path / "project"
     for part in ("atrel", "design", "signoff"):
         shutil.copytree(ROOT / part, project / part, ignore=shutil.ignore_patterns("__pycache__"))
-    applied = subprocess.run(["patch", "-p1", "--batch", "-i", str(FAULTS / patch)], cwd=project,
+    applied = subprocess.run(["patch", "-p1", "--batch", "-i", str(patch)], cwd=project,
                              capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     return project
@@ -52,14 +54,42 @@ def patched_copy(tmp_path, patch):
 
 def test_operating_point_against_ngspice(sizes, typical, tmp_path):
     reference = check.spice_op(sizes, tmp_path / "op")
-    print(f"{'device':8s} {'hand Vce':>9s} {'ngspice':>9s}")
+    print(f"{'device':8s} {'hand Vce':>9s} {'ngspice':>9s} {'hand Ic mA':>11s} {'ngspice':>9s}")
     for name, value in reference["vce"].items():
-        print(f"{name:8s} {typical.vce[name]:9.4f} {value:9.4f}")
+        print(f"{name:8s} {typical.vce[name]:9.4f} {value:9.4f} {1e3 * typical.currents[f'{name}.ic']:11.4f} "
+              f"{1e3 * reference['ic'][name]:9.4f}")
+    for name, value in reference["vbc"].items():
+        print(f"Vbc {name:8s} hand {typical.vbc[name]:8.4f} ngspice {value:8.4f}")
+    for name, point in reference["mos"].items():
+        print(f"{name:5s} Id hand {1e3 * typical.currents[f'{name}.id']:7.4f} mA, ngspice {1e3 * point['id']:7.4f} mA")
+    for name, point in typical.sinks.items():
+        print(f"{name:5s} Vds hand {point['vds']:.4f} ngspice {reference['mos'][name]['vds']:.4f}, "
+              f"Vdsat hand {point['vdsat']:.4f} vdss {reference['mos'][name]['vdsat']:.4f}")
     print(f"idd hand {1e3 * typical.idd_a:.3f} mA, ngspice {1e3 * reference['idd_a']:.3f} mA")
     assert set(reference["vce"]) == set(typical.vce)
+    assert set(reference["vbc"]) == set(typical.vbc)
     for name, value in reference["vce"].items():
         assert abs(typical.vce[name] - value) < 0.020, name
+        assert abs(typical.currents[f"{name}.ic"] / reference["ic"][name] - 1) < 0.03, name
+    for name, value in reference["vbc"].items():
+        assert abs(typical.vbc[name] - value) < 0.020, name
+    for name, point in reference["mos"].items():
+        assert abs(typical.currents[f"{name}.id"] / point["id"] - 1) < 0.03, name
+    for name, point in typical.sinks.items():
+        assert abs(point["vds"] - reference["mos"][name]["vds"]) < 0.010, name
+        assert abs(point["vdsat"] - reference["mos"][name]["vdsat"]) < 0.010, name
     assert abs(typical.idd_a / reference["idd_a"] - 1) < 0.02
+
+
+def test_result_reports_vbc_and_sinks(typical):
+    assert set(typical.vbc) == {"Q1", "Q1b", "Q2", "Q4"}
+    assert set(typical.sinks) == {"Ms1", "Ms4", "Mf4"}
+    for name, point in typical.sinks.items():
+        assert set(point) == {"vds", "vdsat", "id"}
+        assert point["vds"] > point["vdsat"] > 0 and point["id"] > 0, name
+    # every mirror output carries its units times the reference's current, give or take DIBL
+    ratio = typical.sinks["Ms4"]["id"] / typical.currents["Mr4.id"]
+    assert 45 * 0.9 < ratio < 45 * 1.1
 
 
 def test_evaluation_returns_every_figure(sizes):
@@ -82,25 +112,22 @@ def test_noise_against_ngspice(typical, tmp_path):
     spice_nf = 10 * np.log10(1 + outcome["spice"])
     print(f"F - 1 hand {outcome['hand']:.4f} ({hand_nf:.2f} dB), ngspice {outcome['spice']:.4f} "
           f"({spice_nf:.2f} dB)")
-    devices = {}
-    for term in typical.noise_terms:
-        devices[term.device] = devices.get(term.device, 0.0) + term.value
     for name, value in sorted(outcome["spice_devices"].items(), key=lambda item: -item[1]):
-        print(f"{name:8s} hand {devices.get(name, 0.0):8.4f} ngspice {value:8.4f}")
-    assert outcome["within"], outcome
-    for name, value in outcome["spice_devices"].items():
-        if value >= 0.05 * outcome["spice"]:
-            assert check.within(devices[name], value), name
+        print(f"{name:8s} hand {outcome['hand_devices'].get(name, 0.0):8.4f} ngspice {value:8.4f}")
+    assert set(outcome["hand_devices"]) == {device.name for device in DEVICES}
+    assert {"Q1", "Q1b", "R2a", "R3", "R1"} <= set(outcome["terms"])
+    assert outcome["within"], outcome["terms"]
 
 
 def test_noise_fault_is_caught(typical, tmp_path):
     share = typical.noise.q1_total / typical.noise.f_minus_1
     print(f"Q1 share of F - 1: {share:.2f}")
     assert share >= 0.30
-    project = patched_copy(tmp_path, "hand_noise_q1_doubled.patch")
+    project = patched_copy(tmp_path, FAULTS / "hand_noise_q1_doubled.patch")
     outcome = run_comparison(project, "noise", tmp_path / "run")
     print(f"patched hand F - 1 {outcome['hand']:.4f}, ngspice {outcome['spice']:.4f}")
     assert not outcome["within"]
+    assert not outcome["terms"]["Q1"]["within"] and not outcome["terms"]["Q1b"]["within"]
 
 
 # output resistance against ngspice
@@ -116,9 +143,22 @@ def test_rout_fault_is_caught(sizes, typical, tmp_path):
     share = typical.rout_ohm / load
     print(f"R7 share of the output conductance: {share:.2f}")
     assert share >= 0.30
-    project = patched_copy(tmp_path, "hand_rout_r7_doubled.patch")
+    project = patched_copy(tmp_path, FAULTS / "hand_rout_r7_doubled.patch")
     outcome = run_comparison(project, "rout", tmp_path / "run")
     print(f"patched hand Rout {outcome['hand']:.2f} ohm, ngspice {outcome['spice']:.2f} ohm")
+    assert not outcome["within"]
+
+
+def test_two_load_rout_against_s22(tmp_path):
+    outcome = run_comparison(ROOT, "two_load", tmp_path)
+    print(f"two-load Rout {outcome['two_load']:.2f} ohm, Re(Zout) from S22 {outcome['spice']:.2f} ohm")
+    assert outcome["within"], outcome
+
+
+def test_two_load_fault_is_caught(tmp_path):
+    project = patched_copy(tmp_path, HAND_CASES / "two_load_second_load_doubled.patch")
+    outcome = run_comparison(project, "two_load", tmp_path / "run")
+    print(f"patched two-load Rout {outcome['two_load']:.2f} ohm, Re(Zout) {outcome['spice']:.2f} ohm")
     assert not outcome["within"]
 
 
@@ -131,6 +171,15 @@ def test_within_limits():
         check.within(float("nan"), 1.0)
     with pytest.raises(check.CheckError):
         check.within(1.0, 0.0)
+
+
+def test_two_load_tolerance():
+    assert check.close(1.099, 1.0) and check.close(0.901, 1.0)
+    assert not check.close(1.101, 1.0) and not check.close(0.899, 1.0)
+    with pytest.raises(check.CheckError):
+        check.close(float("inf"), 1.0)
+    with pytest.raises(check.CheckError):
+        check.close(-1.0, 1.0)
 
 
 # worst picks
@@ -215,32 +264,157 @@ def test_expression_with_an_unknown_name_fails():
 
 # noise summary parser
 
-NOISE_LOG = """onoise_spectrum = 4.0e-09
+NOISE_LOG = """inoise_spectrum = 1.0e-09
+onoise_spectrum = 4.0e-09
 onoise_rsource = 2.0e-09
+onoise_rsource_thermal = 2.0e-09
 onoise_q.x1.xq1.qnpn13g2 = 1.0e-09
 onoise_q.x1.xq1.qnpn13g2_rbi = 6.0e-10
+onoise_q.x1.xq1.qnpn13g2_ic = 4.0e-10
 onoise_r.x1.xq1.rsub = 1.0e-10
+onoise_r.x1.xq1.rsub_thermal = 1.0e-10
 onoise_n.x1.xr3.nr1 = 1.0e-09
 onoise_n.x1.xr3.nr1_body thermal noise = 9.0e-10
 onoise_r.x1.xc2_1.r1 = 1.0e-11
 onoise_r.x1.xc2_2.r1 = 1.0e-11
+onoise_n.x1.xms4_1.nsg13_lv_nmos = 4.0e-10
+onoise_n.x1.xms4_1.nsg13_lv_nmos_flicker = 0.000000e+00
+onoise_n.x1.xms4_1.nsg13_lv_nmos_flicker = 2.0e-10
+onoise_n.x1.xms4_1.nsg13_lv_nmos_idid = 3.0e-10
+onoise_n.x1.xms4_2.nsg13_lv_nmos = 2.0e-10
+onoise_n.x1.xms4_2.nsg13_lv_nmos_idid = 2.0e-10
 """
+LOG_DEVICES = (
+    Device("Q1", "npn13G2", (), ""), Device("R3", "rppd", (), ""), Device("C2", "cap_cmim", (), ""),
+    Device("Ms4", "sg13_lv_nmos", (), ""),
+)
 
 
 def test_noise_summary_is_parsed():
-    parsed = check.parse_noise(NOISE_LOG)
+    parsed = check.parse_noise(NOISE_LOG, devices=LOG_DEVICES)
     assert parsed["f_minus_1"] == pytest.approx(3.0)
     assert parsed["devices"]["Q1"] == pytest.approx(0.25 + 0.0025)
     assert parsed["devices"]["R3"] == pytest.approx(0.25)
     assert parsed["devices"]["C2"] == pytest.approx(2 * 2.5e-5)
+    assert parsed["devices"]["Ms4"] == pytest.approx(0.04 + 0.01)
     assert parsed["sources"]["Q1.rbi"] == pytest.approx(0.09)
+    assert parsed["sources"]["Q1.shot_c"] == pytest.approx(0.04)
+    assert parsed["sources"]["Ms4.idid"] == pytest.approx(0.0225 + 0.01)
+    assert parsed["sources"]["Ms4.flicker"] == pytest.approx(0.01)
 
 
 def test_noise_summary_without_source_fails():
     with pytest.raises(check.CheckError):
-        check.parse_noise(NOISE_LOG.replace("onoise_rsource", "onoise_other"))
+        check.parse_noise(NOISE_LOG.replace("onoise_rsource =", "onoise_other ="), devices=LOG_DEVICES)
 
 
 def test_noise_summary_with_unknown_device_fails():
     with pytest.raises(check.CheckError, match="xq9"):
-        check.parse_noise(NOISE_LOG + "onoise_q.x1.xq9.qnpn13g2 = 1.0e-10\n")
+        check.parse_noise(NOISE_LOG + "onoise_q.x1.xq9.qnpn13g2 = 1.0e-10\n", devices=LOG_DEVICES)
+
+
+def test_noise_summary_with_unknown_element_fails():
+    with pytest.raises(check.CheckError, match="element"):
+        check.parse_noise(NOISE_LOG + "onoise_n.x1.xms4_3.nsg13_hv_nmos = 1.0e-10\n", devices=LOG_DEVICES)
+
+
+def test_noise_summary_with_garbled_value_fails():
+    for value in ("nan", "1.0e-1o", ""):
+        with pytest.raises(check.CheckError, match="cannot read"):
+            check.parse_noise(NOISE_LOG + f"onoise_n.x1.xms4_3.nsg13_lv_nmos = {value}\n", devices=LOG_DEVICES)
+
+
+def test_noise_summary_without_a_device_fails():
+    text = "".join(line + "\n" for line in NOISE_LOG.splitlines() if ".xms4_" not in line)
+    with pytest.raises(check.CheckError, match="Ms4"):
+        check.parse_noise(text, devices=LOG_DEVICES)
+
+
+# sg13_lv_nmos law
+
+def test_law_against_ngspice(tmp_path):
+    for w_um, l_um, ng in mosfit.FITTED_UNITS:
+        law = mos.unit(w_um, l_um, ng, 1)
+        data, _ = mosfit.sweep(w_um, l_um, ng, tmp_path / f"l{l_um:g}")
+        for name, (error, place) in mosfit.law_error(law, data).items():
+            print(f"l={l_um:g} um {name}: largest error {100 * error:+.2f} % at Vgs {place[0]:.2f} V, "
+                  f"Vds {place[1]:.2f} V")
+            assert abs(error) < 0.02, (l_um, name)
+        at = (np.abs(data["drain_v"] - mosfit.WORK_DRAIN_V) < 1e-9) & (data["gate_v"] > 0.3 - 1e-9) \
+            & (data["gate_v"] < 0.5 + 1e-9)
+        vdsat = law.vdsat(data["gate_v"][at])
+        print(f"l={l_um:g} um Vdsat: largest error {1e3 * np.max(np.abs(vdsat - data['vdss_v'][at])):.1f} mV")
+        assert np.max(np.abs(vdsat - data["vdss_v"][at])) < 0.005, l_um
+
+
+def synthetic_sweep(law, errors):
+    """A diode and an output point at each gate voltage, whose currents miss the law by the given errors."""
+    gate = np.array([0.35, 0.45, 0.35, 0.45])
+    drain = np.array([0.0, 0.0, 0.4, 0.4])
+    diode = law.drain_current(gate, gate)[0]
+    output = law.drain_current(gate, drain)[0]
+    expected = np.array(errors)
+    return {"gate_v": gate, "drain_v": drain, "diode_a": diode / (1 + expected),
+            "out_a": output / (1 + expected)}
+
+
+def test_law_error_picks_the_largest_in_both_orders():
+    law = mos.unit(40.0, 0.5, 8, 1)
+    first = mosfit.law_error(law, synthetic_sweep(law, [0.01, -0.03, 0.02, 0.005]))
+    second = mosfit.law_error(law, synthetic_sweep(law, [-0.03, 0.01, 0.005, 0.02]))
+    assert first["diode"][0] == pytest.approx(-0.03) and first["diode"][1][0] == pytest.approx(0.45)
+    assert second["diode"][0] == pytest.approx(-0.03) and second["diode"][1][0] == pytest.approx(0.35)
+    assert first["output"][0] == pytest.approx(0.02) and first["output"][1] == pytest.approx((0.35, 0.4))
+    assert second["output"][0] == pytest.approx(0.02) and second["output"][1] == pytest.approx((0.45, 0.4))
+
+
+def test_law_error_without_points_fails():
+    law = mos.unit(40.0, 0.5, 8, 1)
+    with pytest.raises(mosfit.SweepError, match="diode"):
+        mosfit.law_error(law, synthetic_sweep(law, [0.0] * 4), gates=(0.6, 0.7))
+
+
+def test_sweep_file_is_read():
+    data = mosfit.read_sweep(HAND_CASES / "sweep_good.dat")
+    assert list(data["gate_v"]) == [0.3, 0.3, 0.4, 0.4]
+    assert data["out_a"][3] == pytest.approx(2.4e-4)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("sweep_nan.dat", "finite"), ("sweep_short_row.dat", "finite"), ("sweep_no_column.dat", "no column"),
+    ("sweep_garbled.dat", "not a row"), ("sweep_missing.dat", "no such file")])
+def test_bad_sweep_file_fails(case, message):
+    with pytest.raises(mosfit.SweepError, match=message):
+        mosfit.read_sweep(HAND_CASES / case)
+
+
+def test_diode_voltage_inverts_the_law():
+    law = mos.unit(20.0, 1.0, 4, 1)
+    for current in (2e-5, 1.6e-4, 6e-4):
+        volts = law.diode_voltage(current)
+        assert float(law.drain_current(volts, volts)[0]) == pytest.approx(current, rel=1e-6)
+    with pytest.raises(ValueError):
+        law.diode_voltage(0.0)
+
+
+def test_units_scale_the_current():
+    single, many = mos.unit(40.0, 0.5, 8, 1), mos.unit(40.0, 0.5, 8, 45)
+    one, gm, gds = single.drain_current(0.4, 0.3)
+    assert float(many.drain_current(0.4, 0.3)[0]) == pytest.approx(45 * float(one))
+    # gm and gds from the law against finite differences
+    step = 1e-6
+    assert float(gm) == pytest.approx((single.drain_current(0.4 + step, 0.3)[0] - one) / step, rel=1e-3)
+    assert float(gds) == pytest.approx((single.drain_current(0.4, 0.3 + step)[0] - one) / step, rel=1e-3)
+
+
+def test_unfitted_unit_fails():
+    with pytest.raises(kit.KitError, match="l=0.13"):
+        mos.unit(40.0, 0.13, 8, 1)
+    with pytest.raises(kit.KitError, match="10 um fingers"):
+        mos.unit(40.0, 0.5, 4, 1)
+
+
+def test_nmos_with_its_bulk_off_its_source_fails(sizes):
+    devices = [d if d.name != "Ms4" else Device("Ms4", d.kind, ("e4b", "g4", "GND", "e4b"), d.role) for d in DEVICES]
+    with pytest.raises(kit.KitError, match="Ms4"):
+        circuit.build(sizes, devices=devices)

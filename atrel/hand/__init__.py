@@ -5,6 +5,7 @@ import numpy as np
 from atrel.hand import circuit, dc, noise, small
 from atrel.hand.kit import KitError
 from atrel.hand.noise import print_terms
+from atrel.topology import MIRRORS
 
 SPOT_HZ = 2e9
 BAND_HZ = np.linspace(0.5e9, 5e9, 19)
@@ -16,6 +17,8 @@ class Result:
     freqs_hz: np.ndarray
     voltages: dict
     vce: dict
+    vbc: dict
+    sinks: dict
     currents: dict
     idd_a: float
     s21_db: np.ndarray
@@ -39,6 +42,20 @@ def worst(values, largest=True):
     pick = max if largest else min
     name = pick(values, key=values.get)
     return name, values[name]
+
+
+def base_collector(op):
+    """Vbc at the terminals of every HBT whose base is not its collector."""
+    nodes, volts = op.circuit.nodes, op.voltages
+    return {t.name: volts[nodes[t.b]] - volts[nodes[t.c]] for t in op.circuit.transistors if t.b != t.c}
+
+
+def sinks(op):
+    outputs = [name for _, names in MIRRORS.values() for name in names]
+    missing = [name for name in outputs if name not in op.mos]
+    if missing:
+        raise KitError(f"no operating point for the mirror output {', '.join(missing)}")
+    return {name: {key: op.mos[name][key] for key in ("vds", "vdsat", "id")} for name in outputs}
 
 
 def analyse(sizes, corner="tt", freqs_hz=BAND_HZ, rs=50.0, rl=50.0, vcc=2.5, models=None):
@@ -67,6 +84,8 @@ def analyse(sizes, corner="tt", freqs_hz=BAND_HZ, rs=50.0, rl=50.0, vcc=2.5, mod
         freqs_hz=freqs,
         voltages=op.voltages,
         vce=op.vce,
+        vbc=base_collector(op),
+        sinks=sinks(op),
         currents=op.currents,
         idd_a=op.idd_a,
         s21_db=small.db(result.s21[last]),

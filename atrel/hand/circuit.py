@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from atrel.hand import kit
+from atrel.hand import kit, mos
 from atrel.topology import DEVICES
 
 
@@ -31,12 +31,23 @@ class Transistor:
     model: kit.Hbt
 
 
+@dataclass(frozen=True)
+class Mosfet:
+    name: str
+    d: int
+    g: int
+    s: int
+    b: int
+    model: mos.Unit
+
+
 @dataclass
 class Circuit:
     nodes: list
     resistors: list = field(default_factory=list)
     capacitors: list = field(default_factory=list)
     transistors: list = field(default_factory=list)
+    mosfets: list = field(default_factory=list)
 
     def index(self, name):
         return self.nodes.index(name)
@@ -67,6 +78,12 @@ def build(sizes, corner="tt", models=None, devices=DEVICES):
             c, b, e, s = (node(pin) for pin in device.pins)
             circuit.transistors.append(Transistor(device.name, c, b, e, s,
                                                   kit.hbt(int(entry["nx"]), sections["hbt"], models)))
+        elif device.kind == "sg13_lv_nmos":
+            d, g, s, b = (node(pin) for pin in device.pins)
+            if b != s:
+                raise kit.KitError(f"{device.name}: the hand model needs the bulk of an sg13_lv_nmos on its source")
+            circuit.mosfets.append(Mosfet(device.name, d, g, s, b,
+                                          mos.unit(entry["w_um"], entry["l_um"], entry["ng"], entry["units"])))
         else:
             raise kit.KitError(f"{device.name}: the hand model has no kind {device.kind}")
     return circuit

@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -10,6 +10,10 @@ SEED_VBE = 0.85
 SEED_BETA = 100.0
 SEED_VBC = 0.5
 MAX_RISE = 200.0
+SEED_VGS = 0.4
+SEED_MOS_S = 1e-3
+# largest change of a MOS gate or drain voltage in one Newton step
+MOS_STEP = 0.3
 
 
 class ConvergenceError(Exception):
@@ -127,6 +131,7 @@ class OperatingPoint:
     params: dict
     rise: np.ndarray
     iterations: int
+    mos: dict = field(default_factory=dict)
 
 
 class _Layout:
@@ -144,6 +149,9 @@ class _Layout:
         self.ra = np.array([r.a for r in circuit.resistors], dtype=int)
         self.rb = np.array([r.b for r in circuit.resistors], dtype=int)
         self.rg = np.array([1 / r.ohms for r in circuit.resistors])
+        self.md = np.array([m.d for m in circuit.mosfets], dtype=int)
+        self.mg = np.array([m.g for m in circuit.mosfets], dtype=int)
+        self.ms = np.array([m.s for m in circuit.mosfets], dtype=int)
         self.free = np.arange(2, self.size)
 
 
@@ -182,6 +190,11 @@ def _seed(layout, vcc, p):
     np.add.at(rhs, layout.ei, -SEED_VBE * conductance)
     np.add.at(rhs, layout.ci, SEED_BETA * SEED_VBE * conductance)
     np.add.at(rhs, layout.ei, -SEED_BETA * SEED_VBE * conductance)
+    # every MOS as a linear transconductance about SEED_VGS, scaled by its units
+    units = np.array([m.model.units for m in layout.circuit.mosfets], dtype=float)
+    _stamp_source(matrix, layout.md, layout.ms, layout.mg, layout.ms, SEED_MOS_S * units)
+    np.add.at(rhs, layout.md, SEED_MOS_S * units * SEED_VGS)
+    np.add.at(rhs, layout.ms, -SEED_MOS_S * units * SEED_VGS)
     matrix[np.arange(size), np.arange(size)] += GMIN
     free = layout.free
     voltages = np.zeros(size)
@@ -189,6 +202,19 @@ def _seed(layout, vcc, p):
     rhs = rhs - matrix[:, 1] * vcc
     voltages[free] = np.linalg.solve(matrix[np.ix_(free, free)], rhs[free])
     return voltages
+
+
+def mos_currents(mosfets, vgs, vds):
+    """Drain current, gm and gds of every MOS."""
+    values = [m.model.drain_current(vgs[k], vds[k]) for k, m in enumerate(mosfets)]
+    if not values:
+        return np.zeros(0), np.zeros(0), np.zeros(0)
+    return tuple(np.array(column, dtype=float) for column in zip(*values))
+
+
+def limit_step(new, old, step=MOS_STEP):
+    limited = old + np.clip(new - old, -step, step)
+    return limited, bool(np.any(np.abs(new - old) > step))
 
 
 def limit_junction(new, old, vt, critical):
@@ -216,10 +242,13 @@ def solve(circuit, vcc=2.5, self_heating=True, tolerance=1e-9, limit=200):
     # the seed may put a collector junction deep into forward bias, so Newton starts it at most at SEED_VBC
     vbei = v[layout.bi] - v[layout.ei]
     vbci = np.minimum(v[layout.bi] - v[layout.ci], SEED_VBC)
+    vgs = v[layout.mg] - v[layout.ms]
+    vds = v[layout.md] - v[layout.ms]
     for iteration in range(1, limit + 1):
         flow = transport(p, vbei, vbci)
         ibe, gbe, ibc, gbc = base_currents(p, vbei, vbci)
         icc = flow["itzf"] - flow["itzr"]
+        ids, gm, gds = mos_currents(circuit.mosfets, vgs, vds)
 
         # companion model of every junction at its limited voltage
         matrix = np.zeros((size, size))
@@ -236,6 +265,11 @@ def solve(circuit, vcc=2.5, self_heating=True, tolerance=1e-9, limit=200):
         transfer = icc - flow["gm"] * vbei - flow["gmu"] * vbci
         np.add.at(equivalent, layout.ci, transfer - (ibc - gbc * vbci))
         np.add.at(equivalent, layout.ei, -transfer)
+        _stamp_source(matrix, layout.md, layout.ms, layout.mg, layout.ms, gm)
+        _stamp_source(matrix, layout.md, layout.ms, layout.md, layout.ms, gds)
+        channel = ids - gm * vgs - gds * vds
+        np.add.at(equivalent, layout.md, channel)
+        np.add.at(equivalent, layout.ms, -channel)
         rhs = -equivalent - matrix[:, 1] * vcc
         solved = v.copy()
         solved[free] = np.linalg.solve(matrix[np.ix_(free, free)], rhs[free])
@@ -247,11 +281,14 @@ def solve(circuit, vcc=2.5, self_heating=True, tolerance=1e-9, limit=200):
                                          vt_f * np.log(vt_f / (np.sqrt(2) * p["is"])))
         vbci, limited_c = limit_junction(v[layout.bi] - v[layout.ci], vbci, vt_r,
                                          vt_r * np.log(vt_r / (np.sqrt(2) * p["is"])))
-        settled = not (limited_e or limited_c) and change < tolerance
+        vgs, limited_g = limit_step(v[layout.mg] - v[layout.ms], vgs)
+        vds, limited_d = limit_step(v[layout.md] - v[layout.ms], vds)
+        limited = limited_e or limited_c or limited_g or limited_d
+        settled = not limited and change < tolerance
 
         moved = 0.0
         # the temperature follows only once no junction is limited
-        if self_heating and not (limited_e or limited_c):
+        if self_heating and not limited:
             ic = (v[layout.c] - v[layout.ci]) / (p["rcx"] + p["rci"])
             ib = (v[layout.b] - v[layout.bi]) * flow["qb"] / (flow["qb"] * p["rbx"] + p["rbi"])
             power = ic * (v[layout.c] - v[layout.e]) + ib * (v[layout.b] - v[layout.e])
@@ -288,6 +325,16 @@ def _report(circuit, layout, v, p, rise, iterations):
         supply += current * ((r.a == 1) - (r.b == 1))
     for k, t in enumerate(circuit.transistors):
         supply += ic[k] * (t.c == 1) + ib[k] * (t.b == 1) - (ic[k] + ib[k]) * (t.e == 1)
+    vgs = v[layout.mg] - v[layout.ms]
+    vds = v[layout.md] - v[layout.ms]
+    ids, gm, gds = mos_currents(circuit.mosfets, vgs, vds)
+    mosfets = {}
+    for k, m in enumerate(circuit.mosfets):
+        currents[f"{m.name}.id"] = float(ids[k])
+        supply += ids[k] * ((m.d == 1) - (m.s == 1))
+        mosfets[m.name] = {"vgs": float(vgs[k]), "vds": float(vds[k]), "id": float(ids[k]),
+                           "gm": float(gm[k]), "gds": float(gds[k]),
+                           "vdsat": float(m.model.vdsat(vgs[k]))}
     # bx is between rbx and rbi, bp sits on cx because rbp carries no DC current
     bx = v[layout.b] - ib * p["rbx"]
     cx = v[layout.c] - ic * p["rcx"]
@@ -295,4 +342,4 @@ def _report(circuit, layout, v, p, rise, iterations):
         "vbei": vbei, "vbci": vbci, "vbep": bx - cx, "vbcp": v[[t.s for t in circuit.transistors]] - cx,
         "ibe": ibe, "gbe": gbe, "ibc": ibc, "gbc": gbc, "ic": ic, "ib": ib, **flow,
     }
-    return OperatingPoint(circuit, voltages, vce, currents, float(supply), state, p, rise, iterations)
+    return OperatingPoint(circuit, voltages, vce, currents, float(supply), state, p, rise, iterations, mosfets)

@@ -5,7 +5,7 @@ import numpy as np
 from atrel.hand.small import BOLTZMANN, KELVIN
 from atrel.topology import INPUT_PAIR
 
-STAGE_2 = ("Q2", "Q3", "Q4", "R4", "R5", "R6a", "R7", "Rpd")
+STAGE_2 = ("Q2", "Q3", "Q4", "R4", "R5", "R6a", "R7", "Mf4")
 
 
 @dataclass(frozen=True)

@@ -85,6 +85,16 @@ class Network:
             self.capacitance(s1, t.s, p["csub"][k])
             self.sources.append(Source(f"{t.name}.shot_c", t.name, ci, ei, 2 * CHARGE * s["itzf"][k]))
             self.sources.append(Source(f"{t.name}.shot_b", t.name, bi, ei, 2 * CHARGE * s["ibe"][k]))
+        for m in circuit.mosfets:
+            point = op.mos[m.name]
+            self.controlled(m.d, m.s, m.g, m.s, point["gm"])
+            self.conductance(m.d, m.s, point["gds"])
+            gate, gate_drain, drain = m.model.capacitances()
+            self.capacitance(m.g, m.s, gate)
+            self.capacitance(m.g, m.d, gate_drain)
+            self.capacitance(m.d, m.b, drain)
+            # channel noise of every unit of the device in one source
+            self.sources.append(Source(m.name, m.name, m.d, m.s, thermal * m.model.fit.gamma * point["gm"]))
         self.active = np.setdiff1d(np.arange(2, size), unused)
         self.position = np.full(size, -1)
         self.position[self.active] = np.arange(len(self.active))
