@@ -40,11 +40,11 @@ FITS = (
 )
 
 
-def _softplus(x):
+def softplus(x):
     return np.logaddexp(0.0, x)
 
 
-def _sigmoid(x):
+def sigmoid(x):
     return 0.5 * (1 + np.tanh(0.5 * x))
 
 
@@ -63,8 +63,8 @@ class Unit:
 
     def _branch(self, v):
         scale = 2 * self.fit.slope * VT
-        soft = _softplus(v / scale)
-        return soft ** 2, 2 * soft * _sigmoid(v / scale) / scale
+        soft = softplus(v / scale)
+        return soft ** 2, 2 * soft * sigmoid(v / scale) / scale
 
     def _shift(self, vds):
         # DIBL that levels off with Vds; linear below zero, where Newton may pass on its way
@@ -98,7 +98,7 @@ class Unit:
     def vdsat(self, vgs):
         fit = self.fit
         scale = 2 * fit.slope * VT
-        return fit.vdsat_floor + fit.vdsat_gain * scale * _softplus((vgs - fit.vth) / scale)
+        return fit.vdsat_floor + fit.vdsat_gain * scale * softplus((vgs - fit.vth) / scale)
 
     def capacitances(self):
         """Gate to source, gate to drain and drain to bulk, in F."""

@@ -9,7 +9,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from atrel import spice
-from atrel.hand.mos import VT, Fit, Unit, _softplus
+from atrel.hand.mos import VT, Fit, Unit, softplus
 
 BOLTZMANN = 1.380662e-23
 KELVIN = 300.15
@@ -119,7 +119,7 @@ def fit_unit(w_um, l_um, ng, folder):
     # vdss of the kit depends on Vgs alone
     at = _window(gate, GATE_VOLTS) & np.isclose(drain, WORK_DRAIN_V)
     scale = 2 * solved[1] * VT
-    pinch = scale * _softplus((gate[at] - solved[0]) / scale)
+    pinch = scale * softplus((gate[at] - solved[0]) / scale)
     floor, gain = np.linalg.lstsq(np.vstack([np.ones_like(pinch), pinch]).T, data["vdss_v"][at], rcond=None)[0]
 
     saturated = _window(gate, GATE_VOLTS) & _window(drain, (0.25, 0.50))
