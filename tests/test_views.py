@@ -98,7 +98,7 @@ def test_schematic_ports_and_order(written):
     places = {name: (float(x), float(y)) for x, y, name in
               re.findall(r"C \{sg13g2_pr/\w+\.sym\} (\S+) (\S+) 0 0 \{name=(\w+)", text)}
     assert places["Q1"][0] < places["Q2"][0] < places["Q4"][0] < places["Q3"][0]
-    assert places["Q1"][1] == places["Q4"][1] < places["Qs1"][1] == places["Qref"][1]
+    assert places["Q1"][1] == places["Q4"][1] < places["Ms1_1"][1] == places["Mr4_1"][1]
 
 
 def test_missing_sizes_file_raises(tmp_path):
