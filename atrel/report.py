@@ -5,10 +5,6 @@ from pathlib import Path
 from atrel.corners import LIMITS
 
 
-# figures of the specification that no bench of the amplifier prints yet, with the reason
-NOT_MEASURED = {"lv_vmax_v": "not measured: lna has no sg13_lv device until bgr is placed in it"}
-
-
 class ReportError(Exception):
     pass
 
@@ -51,9 +47,6 @@ def table(design_dir="design", limits_path=LIMITS):
     lines = [f"{'row':20s} {'limit':>10s} " + " ".join(f"{name:>16s}" for name in corners)]
     for name, figure, low, high, unit in rows(limits_path):
         limit = f">= {low:g}" if low is not None else f"<= {high:g}"
-        if figure in NOT_MEASURED:
-            lines.append(f"{name:20s} {limit:>10s} {NOT_MEASURED[figure]}")
-            continue
         cells = []
         for corner in corners:
             value = figures[corner].get(figure)

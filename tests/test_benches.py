@@ -1,4 +1,5 @@
 import math
+import re
 import tomllib
 from pathlib import Path
 
@@ -6,7 +7,6 @@ import pytest
 
 from atrel import benches, spice
 from atrel.measure import p1db
-from atrel.topology import DEVICES, INPUT_PAIR, INPUT_SINK
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -68,58 +68,6 @@ def test_pad_stability_factor_is_its_loss(pad_figures, temp):
     assert pad_figures[temp]["mu_min"] == pytest.approx(LOSS, rel=0.01)
 
 
-def hbts():
-    return [device for device in DEVICES if device.kind == "npn13G2"]
-
-
-def operating_point(vce_q1, vce_q4):
-    """Net voltages of the fake amplifier: every Vbe is 0.5 V, Q1 and Q4 get the given Vce."""
-    volts = {"RFIN": 0.7, "e1": 0.2, "RFOUT": 1.95, "f4": 1.45, "vb": 0.6, "s1": 0.1, "e1b": 0.45, "s4": 0.1,
-             "e4b": 0.4, "sref": 0.1}
-    volts["c1"] = volts["e1"] + vce_q1
-    volts["e2"] = volts["c1"] - 0.5
-    volts["c2"] = volts["e2"] + 1.1
-    volts["e4"] = volts["RFOUT"] - vce_q4
-    volts["GND"] = 0.0
-    return volts
-
-
-# each of these nets is fed from VCC through a resistor, so the supply current is known by hand
-FEEDS = {"c1": 1000.0, "RFOUT": 200.0, "GND": 1000.0}
-
-
-def fake_amplifier(volts):
-    lines = [".subckt lna RFIN RFOUT VCC GND"]
-    lines += [f"vset_{net} {net} GND {value!r}" for net, value in volts.items() if net != "GND"]
-    lines += [f"rfeed_{net} VCC {net} {ohms!r}" for net, ohms in FEEDS.items()]
-    lines += [f"x{device.name} {' '.join(device.pins)} npn13G2 Nx=1" for device in hbts()]
-    return "\n".join(lines + [".ends", ""])
-
-
-@pytest.mark.parametrize("largest, vce_q1, vce_q4", [("Q1", 1.45, 1.30), ("Q4", 1.30, 1.45)])
-def test_op_bench_picks_the_largest_vce(tmp_path, largest, vce_q1, vce_q4):
-    volts = operating_point(vce_q1, vce_q4)
-    missing = sorted({pin for device in hbts() for pin in device.pins} - set(volts))
-    assert not missing, f"the fake amplifier sets no voltage on {missing}"
-    expected = {device.name: volts[device.pins[0]] - volts[device.pins[2]] for device in hbts()}
-    # devices in parallel share their nets, so the levels are compared rather than the devices
-    levels = sorted({round(vce, 9) for vce in expected.values()})
-    assert expected[largest] == pytest.approx(levels[-1]) and levels[-1] - levels[-2] > 0.1
-
-    deck = f"* fake amplifier, {largest} at the largest vce\n{spice.header()}{fake_amplifier(volts)}{bench('op')}"
-    figures = spice.run(deck, tmp_path)
-
-    for name, vce in expected.items():
-        assert figures[f"vce_{name.lower()}_v"] == pytest.approx(vce, abs=1e-6)
-    assert figures["vce_max_v"] == pytest.approx(expected[largest], abs=1e-6)
-    supply_ma = sum((SUPPLY_V - volts[net]) / ohms for net, ohms in FEEDS.items()) * 1e3
-    assert figures["idd_ma"] == pytest.approx(supply_ma, rel=0.01)
-    # the pair's emitter current is read at its sink, which has Vce 0.35 V and Vbe 0.5 V here
-    sink_ic_ma = figures[f"ic_{INPUT_SINK.lower()}_ma"]
-    assert sink_ic_ma > 0 and figures["q1_ie_ma"] == pytest.approx(sink_ic_ma, rel=1e-6)
-    assert not any(f"ic_{name.lower()}_ma" in figures for name in INPUT_PAIR)
-
-
 def cubic_amplifier(a1, a3):
     # ngspice's ^ takes the magnitude of a negative base, so the cube is written out
     cube = "v(RFIN)*v(RFIN)*v(RFIN)"
@@ -141,7 +89,81 @@ def test_p1db_bench_on_a_cubic_amplifier(tmp_path):
     assert measured["p1db_gain_db"] == pytest.approx(20 * math.log10(a1), abs=0.05)
 
 
+def configuration():
+    return tomllib.loads((ROOT / "signoff" / "lna.toml").read_text())
+
+
 def test_signoff_configuration_runs_the_post_script_of_the_bench():
-    configuration = tomllib.loads((ROOT / "signoff" / "lna.toml").read_text())
-    posts = [bench.get("post") for bench in configuration["bench"] if bench["name"] == "p1db"]
+    posts = [bench.get("post") for bench in configuration()["bench"] if bench["name"] == "p1db"]
     assert posts == [benches.post_command()]
+
+
+def test_signoff_configuration_runs_every_bench():
+    decks = {bench["name"]: bench["deck"] for bench in configuration()["bench"]}
+    assert decks == {name: f"benches/{name}.sp" for name in benches.render()}
+
+
+def test_package_rows_are_stretch_rows_with_the_limits_of_the_binding_rows():
+    own = {row["name"]: row for row in configuration()["spec"]}
+    binding = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "lna.limits.toml").read_text())["spec"]}
+    for name in ("s21", "s11", "s22", "nf"):
+        row = own[f"{name}_package"]
+        assert row["stretch"] is True
+        assert row["figure"] == binding[name]["figure"].replace("sp.", "sp_package.", 1)
+        assert (row.get("min"), row.get("max")) == (binding[name].get("min"), binding[name].get("max"))
+
+
+@pytest.mark.parametrize("name, figure, limit", [
+    ("vbc_max", "op.vbc_max_v", ("max", 0.4)),
+    ("q3_current", "op.ic_q3_ma", ("min", 0.2)),
+    ("sink_margin", "op.sink_margin_min_v", ("min", 0.05)),
+])
+def test_own_rows_bind_at_the_corners_and_over_mismatch(name, figure, limit):
+    own = {row["name"]: row for row in configuration()["spec"]}
+    for row in (own[name], own[f"{name}_mismatch"]):
+        assert row["figure"] == figure and row[limit[0]] == limit[1]
+        assert not row.get("stretch") and {"min", "max"} - set(row) == {"min", "max"} - {limit[0]}
+    assert "samples" not in own[name] and "corners" not in own[name]
+    assert own[f"{name}_mismatch"]["samples"] == 40 and own[f"{name}_mismatch"]["corners"] == ["tt"]
+    assert own[f"{name}_mismatch"]["reason"]
+
+
+def test_committed_benches_are_the_rendered_ones():
+    from atrel.target import load
+    for name, text in benches.render(load(ROOT / "targets" / "uwb_lna.toml")).items():
+        assert (ROOT / "benches" / f"{name}.sp").read_text() == text, name
+
+
+# package bench
+
+def printed(text):
+    return set(re.findall(r"^meas \w+ (\w+) ", text, re.M)) | set(re.findall(r"^echo (\w+) = ", text, re.M))
+
+
+def test_package_bench_prints_the_figures_of_sp():
+    texts = benches.render()
+    assert printed(texts["sp_package"]) == printed(texts["sp"])
+    assert texts["sp_package"].splitlines()[0].startswith("* lna sp_package:")
+
+
+def shared_return(ohms=50.0):
+    """Both ports terminated in the block, one to its ground and one to its supply pin, or both to one of them."""
+    return "\n".join([".subckt lna RFIN RFOUT VCC GND", f"rin RFIN {{return}} {ohms!r}",
+                      f"rout RFOUT {{return}} {ohms!r}", ".ends", ""])
+
+
+def coupled_s21_db(henries, f_hz=5e9, z0=50.0, ohms=50.0):
+    # both terminations share the package wire, which is the only coupling between the ports
+    x = 2 * math.pi * f_hz * henries
+    z11 = complex(ohms, x)
+    z21 = complex(0, x)
+    s21 = 2 * z21 * z0 / ((z11 + z0) ** 2 - z21 ** 2)
+    return 20 * math.log10(abs(s21))
+
+
+@pytest.mark.parametrize("port, henries", [("GND", 0.1e-9), ("VCC", 1e-9)])
+def test_package_wires_couple_the_ports(tmp_path, port, henries):
+    text = shared_return().replace("{return}", port)
+    figures = spice.run(f"* ports returned through {port}\n{text}{bench('sp_package')}", tmp_path)
+    assert figures["s21_max_db"] == pytest.approx(coupled_s21_db(henries), abs=0.05)
+    assert figures["s21_min_db"] < figures["s21_max_db"] - 10

@@ -120,8 +120,6 @@ def printed_names():
     return names | {"ip1db_dbm", "op1db_dbm", "p1db_gain_db"}
 
 
-@pytest.mark.xfail(strict=True, reason="the specification's row lna_lv_mos_voltage needs op.lv_vmax_v, which no bench "
-                   "prints while lna has no sg13_lv device; listed in signoff/pending")
 def test_benches_print_every_figure_of_the_table():
     assert {figure for _, figure, _, _, _ in report.rows()} <= printed_names()
 

@@ -1,12 +1,25 @@
-* lna sp: s-parameters, noise figure and stability, 0.1 GHz to 30 GHz
+{% if package %}
+{% set board = "board" %}
+* lna {{ name }}: s-parameters, noise figure and stability in a package, 0.1 GHz to 30 GHz
+* {{ generated }}
+* ngspice reads every node named GND as node 0, the block's own ground port too, so node 0 is the
+* down-bonded paddle here and the supply and both ports return to a board ground of their own
+vvcc vcc {{ board }} {vdd}
+lvcc vcc vcc_pad {{ package.vcc }}
+lgnd {{ board }} 0 {{ package.gnd }}
+xdut in out vcc_pad 0 lna
+{% else %}
+{% set board = "0" %}
+* lna {{ name }}: s-parameters, noise figure and stability, 0.1 GHz to 30 GHz
 * {{ generated }}
 vvcc vcc 0 {vdd}
 xdut in out vcc 0 lna
+{% endif %}
 * blocks large enough to stay out of the ports down to 0.1 GHz
 cin pin in 1u
 cout out pout 1u
-vp1 pin 0 dc 0 ac 1 portnum 1 z0 {{ rs }}
-vp2 pout 0 dc 0 ac 0 portnum 2 z0 {{ rl }}
+vp1 pin {{ board }} dc 0 ac 1 portnum 1 z0 {{ rs }}
+vp2 pout {{ board }} dc 0 ac 0 portnum 2 z0 {{ rl }}
 * circuit temperature, for the noise figure against a 290 K source
 btemp tcel 0 v=temper
 rtemp tcel 0 1meg
