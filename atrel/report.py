@@ -88,6 +88,73 @@ def signoff_table(values_path, rows_wanted=("s21", "s11", "s22", "nf", "ip1db", 
     return "\n".join(lines)
 
 
+# margins aimed for at the worst corner and sample, inside the specification's limits
+AIMS = {"s21": 1.0, "s11": 1.5, "s22": 1.5, "nf": 0.5, "ip1db": 0.5, "idd": 1.0, "vce": 0.05}
+CONFIG = LIMITS.parent / "lna.toml"
+
+
+def binding_rows(paths=(LIMITS, CONFIG)):
+    """Every binding row of lna in the specification and the project's own configuration."""
+    found = {}
+    for path in paths:
+        try:
+            spec = tomllib.loads(Path(path).read_text())
+        except FileNotFoundError:
+            raise ReportError(f"{path}: no such file")
+        except tomllib.TOMLDecodeError as error:
+            raise ReportError(f"{path}: {error}")
+        for row in spec.get("spec", []):
+            if row.get("cell") == "lna" and not row.get("stretch") and not row.get("at"):
+                found[row["name"]] = (row.get("min"), row.get("max"), row.get("unit", ""))
+    return found
+
+
+def worst(values, low, high):
+    """The (where, value) nearest to failing a row with a lower or an upper limit."""
+    if not values:
+        raise ReportError("no values to pick from")
+    if (low is None) == (high is None):
+        raise ReportError("a row needs exactly one of min and max")
+    pick = min if low is not None else max
+    return pick(values, key=lambda item: item[1])
+
+
+def margin_table(values_path, rows=None):
+    """Worst value of every binding row over corners and samples, its margin and the margin aimed for."""
+    import csv
+    path = Path(values_path)
+    rows = binding_rows() if rows is None else rows
+    try:
+        records = list(csv.DictReader(path.open()))
+    except FileNotFoundError:
+        raise ReportError(f"{path}: no such file")
+    if not records or set(records[0]) < {"row", "where", "value"}:
+        raise ReportError(f"{path}: not a signoff values table")
+    values = {}
+    for record in records:
+        if record["row"] in rows:
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise ReportError(f"{path}: {record['row']} at {record['where']} is not a number")
+            if not math.isfinite(value):
+                raise ReportError(f"{path}: {record['row']} at {record['where']} is {record['value']}")
+            values.setdefault(record["row"], []).append((record["where"], value))
+    lines = ["| row | worst | where | limit | margin | aimed for |", "|---|---|---|---|---|---|"]
+    for name, (low, high, unit) in rows.items():
+        if name not in values:
+            raise ReportError(f"{path}: no value of the row {name}")
+        where, value = worst(values[name], low, high)
+        limit = f">= {low:g}" if low is not None else f"<= {high:g}"
+        aim = AIMS.get(name.removesuffix("_mismatch"))
+        aimed = "" if aim is None else f"{aim:g}" + ("" if margin(value, low, high) >= aim else " (short)")
+        lines.append(f"| {name} | {value:.4g} {unit} | {where} | {limit} | {margin(value, low, high):+.3g} | {aimed} |")
+    return "\n".join(lines)
+
+
 if __name__ == "__main__":
     import sys
-    print(signoff_table(sys.argv[1]))
+    if sys.argv[1:2] == ["margins"]:
+        print(margin_table(sys.argv[2]))
+    else:
+        print(signoff_table(sys.argv[1]))

@@ -154,3 +154,51 @@ def test_signoff_table_refuses_gaps_and_garbage(tmp_path):
     garbled.write_text("this is not a table\n")
     with pytest.raises(report.ReportError, match="not a signoff values table"):
         report.signoff_table(garbled)
+
+
+MARGIN_ROWS = {"s21": (15, None, "dB"), "idd": (None, 16, "mA"), "q3_current": (0.2, None, "mA")}
+
+
+def margin_lines(text):
+    return {line.split(" | ")[0].strip("| "): line.split(" | ") for line in text.splitlines()[2:]}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_margin_table_picks_the_worst_either_way(tmp_path, order):
+    lines = ["s21,tt,16.85,dB,layout", "s21,all_slow,15.58,dB,layout", "s21,tt sample 3,15.90,dB,layout",
+             "idd,tt,13.3,mA,layout", "idd,all_fast,15.2,mA,layout",
+             "q3_current,tt,0.41,mA,layout", "q3_current,hbt_bcs,0.26,mA,layout"]
+    text = report.margin_table(write_values(tmp_path, lines[::order]), MARGIN_ROWS)
+    rows = margin_lines(text)
+    assert rows["s21"][1:4] == ["15.58 dB", "all_slow", ">= 15"] and rows["s21"][4] == "+0.58"
+    assert rows["s21"][5].strip(" |") == "1 (short)"
+    assert rows["idd"][2] == "all_fast" and rows["idd"][4] == "+0.8"
+    assert rows["q3_current"][2] == "hbt_bcs" and rows["q3_current"][5].strip(" |") == ""
+
+
+def test_margin_table_just_past_a_limit(tmp_path):
+    path = write_values(tmp_path, ["s21,tt,14.99,dB,layout", "idd,tt,16.01,mA,layout",
+                                   "q3_current,tt,0.199,mA,layout"])
+    rows = margin_lines(report.margin_table(path, MARGIN_ROWS))
+    assert rows["s21"][4] == "-0.01" and rows["idd"][4] == "-0.01" and rows["q3_current"][4] == "-0.001"
+
+
+def test_margin_table_refuses_gaps_and_garbage(tmp_path):
+    with pytest.raises(ReportError, match="no such file"):
+        report.margin_table(tmp_path / "absent.csv", MARGIN_ROWS)
+    path = write_values(tmp_path, ["s21,tt,16.85,dB,layout", "idd,tt,13.3,mA,layout"])
+    with pytest.raises(ReportError, match="no value of the row q3_current"):
+        report.margin_table(path, MARGIN_ROWS)
+    path = write_values(tmp_path, ["s21,tt,nan,dB,layout", "idd,tt,13.3,mA,layout", "q3_current,tt,0.4,mA,layout"])
+    with pytest.raises(ReportError, match="is nan"):
+        report.margin_table(path, MARGIN_ROWS)
+    path = write_values(tmp_path, ["s21,tt,high,dB,layout"])
+    with pytest.raises(ReportError, match="not a number"):
+        report.margin_table(path, MARGIN_ROWS)
+
+
+def test_binding_rows_hold_the_own_rows_and_leave_out_stretch_rows():
+    rows = report.binding_rows()
+    assert {"s21", "ip1db", "vce_mismatch", "vbc_max", "q3_current", "sink_margin_mismatch"} <= set(rows)
+    assert not {"s21_temp", "s11_package", "iip3"} & set(rows)
+    assert rows["sink_margin"][:2] == (0.05, None) and rows["vbc_max"][:2] == (None, 0.4)
