@@ -1,15 +1,18 @@
 import os
+import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from atrel.topology import DEVICES, INPUT_PAIR, PORTS
+from atrel.topology import INPUT_PAIR, MIRRORS, PORTS
 
 ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = ROOT / "atrel" / "layout" / "lna.py"
+VARIED = ROOT / "tests" / "cases" / "sizes_varied.toml"
 METALS = {8, 10, 30, 50, 67, 126, 134}
 DEVICE_PROPERTY = 1
 
@@ -27,12 +30,39 @@ def generate(sizes, out):
 
 
 def built(tmp_path_factory, sizes, name):
-    out = tmp_path_factory.mktemp(name) / "lna.gds"
+    return built_at(tmp_path_factory.mktemp(name), sizes)
+
+
+def built_at(folder, sizes):
+    out = folder / "lna.gds"
     run = generate(sizes, out)
     assert run.returncode == 0, run.stderr
     result = db.Layout()
     result.read(str(out))
     return result
+
+
+def patched(tmp_path, source, name, **values):
+    """A copy of a sizes file with keys of the entry name set to values, or the entry left out without them."""
+    text = Path(source).read_text()
+    start = text.index(f"[{name}]")
+    end = text.find("\n\n", start)
+    end = len(text) if end < 0 else end
+    block = text[start:end]
+    for key, value in values.items():
+        block, count = re.subn(rf"^{key} = .*$", f"{key} = {value}", block, flags=re.M)
+        assert count == 1, f"{name} has no key {key}"
+    path = tmp_path / "sizes.toml"
+    path.write_text(text[:start] + (block if values else "") + text[end:])
+    return path
+
+
+def failed(tmp_path, sizes):
+    out = tmp_path / "lna.gds"
+    run = generate(sizes, out)
+    assert run.returncode != 0
+    assert not out.exists()
+    return run.stderr
 
 
 @pytest.fixture(scope="module")
@@ -124,53 +154,91 @@ def test_emitter_resistor_sits_on_the_input_pair(layout):
     assert resistor.left < hole.right and resistor.right > hole.left
 
 
-def sinks():
-    """Each transistor whose emitter net holds only its own rppd to ground, with that rppd."""
+def marked(layout, name):
+    return [instance for instance in layout.cell("lna").each_inst() if instance.property(DEVICE_PROPERTY) == name]
+
+
+def spanned(layout, name):
+    span = db.Box()
+    for instance in marked(layout, name):
+        span += instance.bbox()
+    return span
+
+
+def units(layout, name):
+    """Gate count, gate lengths and total width in um of every instance marked as name."""
+    poly, active = layout.find_layer(5, 0), layout.find_layer(1, 0)
     found = []
-    for device in DEVICES:
-        if device.kind != "npn13G2":
-            continue
-        emitter = device.pins[2]
-        users = [other for other in DEVICES if other is not device and emitter in other.pins]
-        if len(users) == 1 and users[0].kind == "rppd" and users[0].pins[:2] == (emitter, "GND"):
-            found.append((device.name, users[0].name))
+    for instance in marked(layout, name):
+        cell = layout.cell(instance.cell_index)
+        gates = (db.Region(cell.begin_shapes_rec(poly)) & db.Region(cell.begin_shapes_rec(active))).merged()
+        boxes = [gate.bbox() for gate in gates.each()]
+        found.append((len(boxes), {box.width() / 1000 for box in boxes}, sum(box.height() for box in boxes) / 1000))
     return found
 
 
-def shared_bar(layout, resistors):
-    """A Metal2 shape that reaches into every named resistor, or None."""
-    boxes = [db.Region(device_box(layout, name)) for name in resistors]
-    for polygon in region(layout, 10).merged().each():
-        shape = db.Region(polygon)
-        if all(not (shape & box).is_empty() for box in boxes):
-            return polygon
-    return None
+def check_mirrors(layout, sizes_path):
+    sizes = tomllib.loads(Path(sizes_path).read_text())
+    for reference, outputs in MIRRORS.values():
+        for name in (reference,) + outputs:
+            entry = sizes[name]
+            drawn = units(layout, name)
+            assert len(drawn) == entry["units"], f"{name}: {len(drawn)} units drawn for {entry['units']}"
+            for gates, lengths, width in drawn:
+                assert gates == entry["ng"], f"{name}: {gates} gates for ng = {entry['ng']}"
+                assert all(abs(length - entry["l_um"]) < 0.001 for length in lengths), \
+                    f"{name}: gate lengths {lengths} for l = {entry['l_um']}"
+                assert abs(width - entry["w_um"]) < 0.01, f"{name}: {width} um wide for w = {entry['w_um']}"
 
 
-def check_sinks(layout):
-    pairs = sinks()
-    assert len(pairs) >= 2, "the topology has fewer than two sinks to mirror"
-    for transistor, resistor in pairs:
-        device, body = device_box(layout, transistor), device_box(layout, resistor)
-        gap = max(device.bottom - body.top, body.bottom - device.top)
-        assert 0 <= gap < 8000, f"{resistor} is {gap / 1000} um from {transistor}"
-        assert body.left < device.right and body.right > device.left, f"{resistor} is not over {transistor}"
-    assert shared_bar(layout, [resistor for _, resistor in pairs]), "the sink resistors share no ground bar"
+def mean_distance(layout, name, other):
+    ours = [instance.bbox().center() for instance in marked(layout, name)]
+    theirs = [instance.bbox().center() for instance in marked(layout, other)]
+    return sum(a.distance(b) for a in ours for b in theirs) / (len(ours) * len(theirs))
 
 
-def test_sink_resistors_sit_on_their_transistors_and_share_one_ground_bar(layout):
-    check_sinks(layout)
+def check_taps(layout):
+    """Every mirror unit has a contacted p+ tap within 1 um above or below its active area."""
+    contacts = region(layout, 6) & region(layout, 1) & region(layout, 14) & region(layout, 8)
+    for reference, outputs in MIRRORS.values():
+        for name in (reference,) + outputs:
+            for instance in marked(layout, name):
+                near = db.Region(instance.bbox().enlarged(0, 1000))
+                assert not (contacts & near).is_empty(), f"a unit of {name} at {instance.bbox()} has no tap beside it"
 
 
-def test_ground_bar_check_fails_for_a_resistor_outside_the_sinks(layout):
-    resistors = [resistor for _, resistor in sinks()]
-    assert shared_bar(layout, resistors + ["R6a"]) is None
-    assert shared_bar(layout, ["R6a"] + resistors) is None
+def test_mirror_units_follow_the_sizes(layout):
+    check_mirrors(layout, ROOT / "design" / "lna" / "sizes.toml")
+
+
+def test_mirror_check_fails_for_another_unit_count(layout, tmp_path):
+    sizes = patched(tmp_path, ROOT / "design" / "lna" / "sizes.toml", "Ms4", units=44)
+    with pytest.raises(AssertionError, match="Ms4"):
+        check_mirrors(layout, sizes)
+
+
+def test_reference_sits_among_its_outputs(layout):
+    for reference, outputs in MIRRORS.values():
+        inside = spanned(layout, reference).center()
+        for name in outputs:
+            assert spanned(layout, name).contains(inside), f"{reference} is not among the units of {name}"
+
+
+def test_every_mirror_unit_has_a_tap(layout):
+    check_taps(layout)
+
+
+def test_tap_check_fails_without_the_taps(layout):
+    bare = db.Layout()
+    bare.assign(layout)
+    bare.cell("lna").shapes(bare.find_layer(14, 0)).clear()
+    with pytest.raises(AssertionError, match="no tap"):
+        check_taps(bare)
 
 
 @pytest.fixture(scope="module")
 def varied(tmp_path_factory):
-    return built(tmp_path_factory, ROOT / "tests" / "cases" / "sizes_varied.toml", "varied")
+    return built(tmp_path_factory, VARIED, "varied")
 
 
 def test_varied_sizes_keep_the_ring_and_the_ports(varied):
@@ -179,25 +247,53 @@ def test_varied_sizes_keep_the_ring_and_the_ports(varied):
     assert set(PORTS) <= set(found)
 
 
-def test_varied_sizes_keep_the_sinks_on_one_ground_bar(varied):
-    check_sinks(varied)
-
-
-def with_cap_unit(tmp_path, side_um):
-    text = (ROOT / "tests" / "cases" / "sizes_varied.toml").read_text()
-    start = text.index("[C2]")
-    end = text.index("\n\n", start)
-    block = f"[C2]\nw_um = {side_um}\nl_um = 75.0\nunits = 6"
-    path = tmp_path / "sizes.toml"
-    path.write_text(text[:start] + block + text[end:])
-    return path
+def test_varied_sizes_keep_the_mirror_units(varied):
+    check_mirrors(varied, VARIED)
+    check_taps(varied)
 
 
 def test_cap_unit_past_the_mim_area_limit_fails(tmp_path):
-    run = generate(with_cap_unit(tmp_path, 75.01), tmp_path / "lna.gds")
-    assert run.returncode != 0
-    assert "MIM.g" in run.stderr
-    assert not (tmp_path / "lna.gds").exists()
+    assert "MIM.g" in failed(tmp_path, patched(tmp_path, VARIED, "C2", w_um=75.01))
+
+
+def test_changed_unit_counts_give_those_counts(tmp_path):
+    sizes = patched(tmp_path, VARIED, "Ms4", units=46)
+    sizes = patched(tmp_path, sizes, "Mf4", units=5)
+    drawn = built_at(tmp_path, sizes)
+    check_mirrors(drawn, sizes)
+
+
+@pytest.mark.parametrize("shunt_units, sink_units", [(4, 30), (40, 6)])
+def test_output_of_fewer_units_sits_nearer_the_reference(tmp_path, shunt_units, sink_units):
+    sizes = patched(tmp_path, VARIED, "Mf4", units=shunt_units)
+    sizes = patched(tmp_path, sizes, "Ms4", units=sink_units)
+    drawn = built_at(tmp_path, sizes)
+    shunt, sink = mean_distance(drawn, "Mr4", "Mf4"), mean_distance(drawn, "Mr4", "Ms4")
+    assert (shunt < sink) == (shunt_units < sink_units)
+
+
+def test_missing_mirror_entry_fails(tmp_path):
+    assert "Mf4" in failed(tmp_path, patched(tmp_path, VARIED, "Mf4"))
+
+
+@pytest.mark.parametrize("key, value", [("units", 2.5), ("units", 0), ("ng", 0), ("units", '"many"')])
+def test_garbled_mirror_entry_fails(tmp_path, key, value):
+    assert "Ms1" in failed(tmp_path, patched(tmp_path, VARIED, "Ms1", **{key: value}))
+
+
+def test_finger_just_under_the_minimum_fails(tmp_path):
+    message = failed(tmp_path, patched(tmp_path, VARIED, "Ms4", w_um=4.49, ng=6))
+    assert "Ms4" in message and "finger" in message
+
+
+def test_finger_at_the_minimum_is_drawn(tmp_path):
+    sizes = patched(tmp_path, VARIED, "Ms4", w_um=4.5, ng=6)
+    check_mirrors(built_at(tmp_path, sizes), sizes)
+
+
+def test_gate_just_under_the_kit_minimum_fails(tmp_path):
+    message = failed(tmp_path, patched(tmp_path, VARIED, "Mf4", l_um=0.125))
+    assert "Mf4" in message and "0.13" in message
 
 
 def test_missing_sizes_file_fails(tmp_path):

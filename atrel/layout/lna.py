@@ -13,11 +13,10 @@ except ImportError:
 from atrel import sizes as sizes_file
 from atrel.layout import parts
 from atrel.layout.parts import snap
-from atrel.layout.kit import (CMIM_MAX_AREA_UM2, CMIM_MIN_UM, GRID, LAYERS, NPN_NX, PIN_PURPOSE,
+from atrel.layout.kit import (CMIM_MAX_AREA_UM2, CMIM_MIN_UM, GRID, LAYERS, NMOS_L_MIN_UM, NPN_NX, PIN_PURPOSE,
                               RPPD_MIN_UM, TEXT_PURPOSE, TOP_METAL2_WIDE_SPACE)
-from atrel.topology import DEVICES, INPUT_PAIR, PORTS
+from atrel.topology import DEVICES, INPUT_PAIR, MIRRORS, PORTS
 
-BIAS_ROLES = ("sink", "degeneration", "reference", "quiet", "bypass", "decoupling")
 PART_GAP = 2000
 CHANNEL_MARGIN = 8000
 TRACK_SPACE = 1000
@@ -42,7 +41,7 @@ def nm(value_um):
 
 
 def in_bias_row(device):
-    return device.kind == "cap_cmim" or any(word in device.role for word in BIAS_ROLES)
+    return device.kind == "cap_cmim" or "reference" in device.role
 
 
 def check_npn(device, entry):
@@ -69,6 +68,20 @@ def check_cmim(device, entry):
     if w * l > CMIM_MAX_AREA_UM2:
         raise LayoutError(f"{device.name}: a {w} x {l} um unit exceeds the kit's {CMIM_MAX_AREA_UM2} um2 for one MIM (MIM.g)")
     return nm(w), nm(l), int(units)
+
+
+def check_nmos(device, entry):
+    w, l, ng, units = entry["w_um"], entry["l_um"], entry["ng"], entry["units"]
+    if int(ng) != ng or ng < 1 or int(units) != units or units < 1:
+        raise LayoutError(f"{device.name}: sg13_lv_nmos needs a whole number of at least 1 for ng and for units")
+    if l < NMOS_L_MIN_UM:
+        raise LayoutError(f"{device.name}: l = {l} um is below the kit's {NMOS_L_MIN_UM} um")
+    if nm(w) < ng * nm(parts.FINGER_MIN_UM):
+        raise LayoutError(f"{device.name}: a finger of {w / ng:.3f} um is narrower than the {parts.FINGER_MIN_UM} um "
+                          "that its drain vias need")
+    if device.pins[2:] != ("GND", "GND"):
+        raise LayoutError(f"{device.name}: source and substrate must both be GND, not {device.pins[2:]}")
+    return nm(w), nm(l), int(ng), int(units)
 
 
 def build_part(layout, device, entry):
@@ -108,27 +121,25 @@ def stages():
     return groups
 
 
-def sink_groups(taken):
-    """Transistors whose emitter net holds only their own rppd to ground, grouped by base net."""
-    groups = {}
-    for device in DEVICES:
-        if device.kind != "npn13G2" or device.name in taken:
-            continue
-        emitter = device.pins[2]
-        users = [other for other in DEVICES if other is not device and emitter in other.pins]
-        if len(users) != 1 or users[0].kind != "rppd" or users[0].pins[:2] != (emitter, "GND"):
-            continue
-        groups.setdefault(device.pins[1], []).append((device, users[0]))
-    return list(groups.values())
+def mirror_of(device):
+    for gate, (reference, outputs) in MIRRORS.items():
+        if device.name == reference or device.name in outputs:
+            return gate
+    raise LayoutError(f"{device.name}: an sg13_lv_nmos that belongs to no mirror")
 
 
-def build_sinks(layout, members, sizes):
-    # the sink of most current (least resistance) goes next to the ground exit
-    ordered = sorted(members, key=lambda member: -sizes[member[1].name]["ohms"])
-    drawn = [(transistor, check_npn(transistor, sizes[transistor.name]), resistor,
-              *check_rppd(resistor, sizes[resistor.name])) for transistor, resistor in ordered]
-    name = "+".join(device.name for member in ordered for device in member)
-    return parts.sinks(layout, name, drawn)
+def build_mirror(layout, gate, sizes):
+    reference, outputs = MIRRORS[gate]
+    members = []
+    for name in (reference,) + outputs:
+        device = next((device for device in DEVICES if device.name == name), None)
+        if device is None or device.kind != "sg13_lv_nmos":
+            raise LayoutError(f"mirror {gate}: {name} is no sg13_lv_nmos of the topology")
+        wanted = (gate, gate) if name == reference else (device.pins[0], gate)
+        if device.pins[:2] != wanted:
+            raise LayoutError(f"mirror {gate}: {name} has drain and gate on {device.pins[:2]}, not {wanted}")
+        members.append((device, *check_nmos(device, sizes[name])))
+    return parts.mirror(layout, "+".join(member[0].name for member in members), members)
 
 
 def build_stage(layout, group, sizes):
@@ -210,18 +221,15 @@ def draw(sizes):
     # signal devices above the channel, the emitter stages with their bypass blocks above those
     groups = stages()
     grouped = {device.name: group for group in groups for device in group["transistors"] + [group["resistor"], group["cap"]]}
-    sinking = {}
-    for members in sink_groups(grouped):
-        for member in members:
-            for device in member:
-                sinking[device.name] = members
     upper, lower = [], []
+    mirrors = set()
     for device in DEVICES:
         group = grouped.get(device.name)
-        members = sinking.get(device.name)
-        if members is not None:
-            if device is members[0][0]:
-                lower.append(build_sinks(layout, members, sizes))
+        if device.kind == "sg13_lv_nmos":
+            gate = mirror_of(device)
+            if gate not in mirrors:
+                mirrors.add(gate)
+                lower.append(build_mirror(layout, gate, sizes))
         elif group is None:
             part = build_part(layout, device, sizes[device.name])
             (lower if in_bias_row(device) else upper).append(part)

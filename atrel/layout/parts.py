@@ -275,7 +275,7 @@ CONTACT_WIDENING = 4000
 RESISTOR_CLEARANCE = CONTACT_WIDENING + 1000
 FINGER_CLEARANCE = 110
 LANDING = 3500
-GROUND_EXIT = 10000
+SINK_COLUMN = 8000
 
 
 def spanned(units):
@@ -411,21 +411,24 @@ def stage(layout, name, transistors, resistor, ring, port_base):
     low, high = widened_contacts(part, contacts, origin)
     upper_band = emitter_plates(part, units, outer, low)
 
-    # landing on the upper contact, up to TopMetal1, with the far net's Metal2 column to the channel
+    # landing on the upper contact, up to TopMetal1, with the far net's Metal2 column to the channel; the
+    # column and its link carry the whole current of the emitter's sink, so they are wider than the others
     landing = db.Box(high.left, high.bottom, high.right, max(high.top, high.bottom + LANDING))
     plate(part, landing, "Metal2", "TopMetal1")
     column_left = max(upper_band.right, outer.right) + 800
-    part.add("Metal2", landing.right - 1000, landing.bottom, column_left + COLUMN, landing.top)
+    column_right = column_left + SINK_COLUMN
+    plate(part, db.Box(landing.right - 1000, landing.bottom, column_right, landing.top), "Metal2", "Metal3", cuts=False)
+    part.shapes.extend(cut_array("Via2", db.Box(column_left, landing.bottom, column_right, landing.top)))
     part.anchors["landing"] = landing
 
     bottom = outer.bottom - 1000
-    part.add("Metal2", column_left, bottom, column_left + COLUMN, landing.top)
+    part.add("Metal2", column_left, bottom, column_right, landing.top)
     for net, left, right in columns:
         part.add("Metal2", left, bottom, right, via_top)
         part.terminals.append(Terminal(net, left, right, "Metal2"))
     part.add("Metal2", stub_left, bottom, stub_right, strap_bottom + 5)
     part.terminals += [Terminal(base_net, stub_left, stub_right, "Metal2"),
-                       Terminal(far_net, column_left, column_left + COLUMN, "Metal2")]
+                       Terminal(far_net, column_left, column_right, "Metal2")]
     if ring:
         tap = db.Box(outer.right - 600 - COLUMN, outer.bottom, outer.right - 600, outer.bottom + 600)
         part.shapes.extend(cut_array("Via1", tap))
@@ -435,74 +438,221 @@ def stage(layout, name, transistors, resistor, ring, port_base):
     return part
 
 
-def sinks(layout, name, members):
-    """Current sinks of one base net, each with its degeneration resistor right above its emitter.
+# a finger must leave room for the drain strap's Via2 inside the strap's insets
+FINGER_MIN_UM = 0.75
+MOS_GAP = 1000
+STRIP_MIN = 290
+STRIP_MAX = 600
+GATE_SPACE = 250
+GATE_LINE = 400
+POLY_REACH = 100
+TAP_SPACE = 400
+TAP = 3000
+PSD_OVER = 80
+STRAP_INSET = 200
+VIA_ENDCAP = 50
+STUB = 2500
+STUB_SPACE = 1000
+COLUMN_INSET = 500
+COLUMN_GAP = 1000
+GROUND_COLUMN = 6000
 
-    members holds (transistor, nx, resistor, w, l), the resistor's first pin on the emitter and
-    its second on ground. The resistors' ground contacts are joined by one bar of Metal2 to
-    Metal5, so that the mirror compares its Vbe and IR drops at one ground point, and the bar
-    leaves on a wide column beside the last member, which should be the one of most current.
-    Only the column carries the sinks' current to the ground rail.
+
+def nmos_unit(layout, device, w, l, ng, units):
+    cell = pcell(layout, "nmos", {"w": um(w), "l": um(l), "ng": ng})
+    activ = max(shapes_of(layout, cell, 1), key=lambda box: box.area())
+    strips = sorted(shapes_of(layout, cell, 8), key=lambda box: box.left)
+    fingers = sorted(shapes_of(layout, cell, 5), key=lambda box: box.left)
+    pitch = strips[1].left - strips[0].left
+    return {"device": device, "cell": cell, "activ": activ, "strips": strips, "fingers": fingers, "units": units,
+            "strip": min(max(STRIP_MIN, pitch - 400), STRIP_MAX)}
+
+
+def via_column(part, cut, x, y0, y1):
+    size, space = CUTS[cut].size, CUTS[cut].space
+    room = y1 - y0 - 2 * VIA_ENDCAP
+    count = (room + space) // (size + space)
+    if count < 1:
+        raise ValueError(f"no room for {cut} between {y0} and {y1}")
+    start = snap_down(y0 + VIA_ENDCAP + (room - count * size - (count - 1) * space) / 2)
+    left = snap_down(x - size / 2)
+    for i in range(count):
+        bottom = start + i * (size + space)
+        part.add(cut, left, bottom, left + size, bottom + size)
+
+
+def contact_array(part, box, inset=100):
+    nx = (box.width() - 2 * inset - CONT_SIZE) // CONT_PITCH + 1
+    ny = (box.height() - 2 * inset - CONT_SIZE) // CONT_PITCH + 1
+    x0 = snap_down(box.left + (box.width() - CONT_SIZE - (nx - 1) * CONT_PITCH) / 2)
+    y0 = snap_down(box.bottom + (box.height() - CONT_SIZE - (ny - 1) * CONT_PITCH) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            x, y = x0 + i * CONT_PITCH, y0 + j * CONT_PITCH
+            part.add("Cont", x, y, x + CONT_SIZE, y + CONT_SIZE)
+
+
+def mirror_rows(kinds, slot, height):
+    """Rows and columns of unit slots for a block about as tall as it is wide."""
+    total = sum(kind["units"] for kind in kinds)
+    pitch = height + GATE_SPACE + GATE_LINE // 2 + TAP_SPACE + TAP // 2
+    rows = max(1, round(math.sqrt(total * slot / pitch)))
+    columns = math.ceil(total / rows)
+    return math.ceil(total / columns), columns, pitch
+
+
+def mirror(layout, name, members):
+    """An NMOS mirror of repeated units: members holds (device, w, l, ng, units), the reference diode first.
+
+    The reference takes the slots nearest the block's centre, then each output in turn from the one of
+    fewest units. Rows alternate so that two rows share a p+ tap under the ground bar on one side and
+    a gate line on the other. Each row joins the drains of a device's neighbouring units by a Metal2
+    strap over their active area, and Metal3 columns carry the straps down to the Metal2 stubs. The
+    reference's straps drop onto their gate line, the gate lines join on a Metal2 column on the right
+    and the ground bars on a Metal2 and Metal3 column on the left.
     """
+    gate_net = members[0][0].pins[1]
+    kinds = [nmos_unit(layout, *member) for member in members]
+    slot = max(kind["activ"].width() for kind in kinds) + MOS_GAP
+    height = max(kind["activ"].height() for kind in kinds)
+    rows, columns, pitch = mirror_rows(kinds, slot, height)
+    width = columns * slot
     part = Part(name)
-    resistors = []
-    units = []
-    x = 0
-    for transistor, nx, device, w, l in members:
-        cell = pcell(layout, "rppd", {"w": um(w), "l": um(l), "b": 0})
-        npn_box = pcell(layout, "npn13G2", {"Nx": nx}).bbox()
-        extent = max(npn_box.width(), cell.bbox().width())
-        unit = place_npn(layout, part, transistor, nx, x + snap_down((extent - npn_box.width()) / 2))
-        units.append(unit)
-        resistors.append((device, w, cell))
-        x += extent + NPN_GAP
-    base_net = units[0]["device"].pins[1]
-    span = spanned(units)
-    strap_bottom, strap_top, via_bottom, via_top, columns = base_and_collectors(part, units, False)
-    outer = db.Box(span.left, via_bottom, span.right, span.top).enlarged(400, 400)
 
-    stub_right = columns[0][1] - METAL_SPACE
-    stub_left = stub_right - COLUMN
-    strap = db.Box(stub_left, strap_bottom, max(unit["base"].right for unit in units), strap_top)
-    plate(part, strap, "Metal2", "Metal5")
+    # slots by distance from the centre
+    centre = ((columns - 1) / 2, (rows - 1) / 2)
+    order = sorted(((row, column) for row in range(rows) for column in range(columns)),
+                   key=lambda place: (((place[1] - centre[0]) * slot) ** 2 + ((place[0] - centre[1]) * pitch) ** 2,
+                                      place))
+    grid = {}
+    ranked = [kinds[0]] + sorted(kinds[1:], key=lambda kind: kind["units"])
+    for kind in ranked:
+        for _ in range(kind["units"]):
+            grid[order[len(grid)]] = kind
 
-    # each resistor right above its own emitter
-    grounds = []
-    right = span.right
-    for unit, (device, w, cell) in zip(units, resistors):
-        contacts = shapes_of(layout, cell, 8, 2)
-        centre = snap((unit["emitter"].left + unit["emitter"].right) / 2)
-        origin = db.Trans(centre - snap(w / 2), outer.top + RESISTOR_CLEARANCE - cell.bbox().bottom)
-        part.cells.append((cell.cell_index(), origin, device.name))
-        low, high = widened_contacts(part, contacts, origin)
-        band = emitter_plates(part, [unit], outer, low)
-        plate(part, high, "Metal2", "Metal5")
-        grounds.append(high)
-        right = max(right, band.right, high.right)
+    # rows from the stubs upwards: even rows have their gate line below, odd rows above
+    lines, taps, bands = {}, {}, []
+    y = STUB + STUB_SPACE
+    line = (y, y + GATE_LINE)
+    y = line[1] + GATE_SPACE
+    for row in range(rows):
+        bands.append((y, y + height))
+        top = y + height
+        if row % 2 == 0:
+            lines[row] = line
+            taps[row] = (top + TAP_SPACE, top + TAP_SPACE + TAP)
+            y = taps[row][1] + TAP_SPACE
+        else:
+            taps[row] = taps[row - 1]
+            line = (top + GATE_SPACE, top + GATE_SPACE + GATE_LINE)
+            lines[row] = line
+            y = line[1] + GATE_SPACE
 
-    # ground bar above the longest resistor, reached from every shorter one by a plate as wide as
-    # its contact, and the exit column beside the last member
-    bar_bottom = max(high.bottom for high in grounds)
-    bar_top = max(high.top for high in grounds)
-    for high in grounds:
-        if high.top < bar_top:
-            plate(part, db.Box(high.left, high.top, high.right, bar_top), "Metal2", "Metal5", cuts=False)
-    exit_left = right + METAL_SPACE + 400
-    exit_right = exit_left + GROUND_EXIT
-    bottom = outer.bottom - 1000
-    bar = db.Box(min(high.left for high in grounds), bar_bottom, exit_right, bar_top)
-    plate(part, bar, "Metal2", "Metal5", cuts=False)
-    plate(part, db.Box(exit_left, bar.bottom, exit_right, bar.top), "Metal2", "Metal5")
-    plate(part, db.Box(exit_left, bottom, exit_right, bar.bottom), "Metal2", "Metal5", cuts=False)
-    plate(part, db.Box(exit_left, bottom, exit_right, bottom + LANDING), "Metal2", "Metal5")
+    # gate lines: poly bar under Metal1, out to the gate column
+    gate_left = width + COLUMN_GAP
+    gate_right = gate_left + COLUMN
+    edges = {edge for band in bands for edge in band}
+    for low, high in sorted(set(lines.values())):
+        poly_low = low - GATE_SPACE + POLY_REACH if low - GATE_SPACE in edges else low
+        poly_high = high + GATE_SPACE - POLY_REACH if high + GATE_SPACE in edges else high
+        part.add("GatPoly", 0, poly_low, width, poly_high)
+        contact_array(part, db.Box(0, low, width, high), inset=120)
+        part.add("Metal1", 0, low, gate_right, high)
+        part.shapes.extend(cut_array("Via1", db.Box(gate_left, low, gate_right, high)))
+    part.add("Metal2", gate_left, 0, gate_right, max(high for _, high in lines.values()))
 
-    for net, left, right in columns:
-        part.add("Metal2", left, bottom, right, via_top)
-        part.terminals.append(Terminal(net, left, right, "Metal2"))
-    part.add("Metal2", stub_left, bottom, stub_right, strap_bottom + 5)
-    part.terminals += [Terminal(base_net, stub_left, stub_right, "Metal2"),
-                       Terminal("GND", exit_left, exit_right, "Metal2")]
-    part.moved(-bottom)
+    # ground bars: p+ tap under Metal1 and Metal2, out to the ground column
+    ground_right = -COLUMN_GAP
+    ground_left = ground_right - GROUND_COLUMN
+    for low, high in sorted(set(taps.values())):
+        tap = db.Box(ground_left, low, width, high)
+        part.add("Activ", tap.left, tap.bottom, tap.right, tap.top)
+        part.add("pSD", tap.left - PSD_OVER, low - PSD_OVER, tap.right + PSD_OVER, high + PSD_OVER)
+        contact_array(part, tap)
+        part.add("Metal1", tap.left, tap.bottom, tap.right, tap.top)
+        part.add("Metal2", tap.left, tap.bottom, tap.right, tap.top)
+        part.shapes.extend(cut_array("Via1", tap))
+    plate(part, db.Box(ground_left, 0, ground_right, max(high for _, high in taps.values())), "Metal2", "Metal3")
+
+    # units, with widened strips: sources down to the tap, drains up to the strap on Via1
+    straps = {}
+    for (row, column), kind in sorted(grid.items()):
+        activ, strip = kind["activ"], kind["strip"]
+        band_low, band_high = bands[row]
+        ground_above = row % 2 == 0
+        bottom = band_high - activ.height() if ground_above else band_low
+        left = column * slot + snap_down((slot - activ.width()) / 2)
+        trans = db.Trans(left - activ.left, bottom - activ.bottom)
+        part.cells.append((kind["cell"].cell_index(), trans, kind["device"].name))
+        top = bottom + activ.height()
+        tap_low, tap_high = taps[row]
+        strap = (bottom + STRAP_INSET, top - STRAP_INSET)
+        straps[(row, column)] = db.Box(left, strap[0], left + activ.width(), strap[1])
+        for index, box in enumerate(kind["strips"]):
+            x = (box.transformed(trans).left + box.transformed(trans).right) // 2
+            x0, x1 = x - strip // 2, x + strip // 2
+            part.add("Metal1", x0, bottom, x1, top)
+            if index % 2 == 0:
+                part.add("Metal1", x0, top if ground_above else tap_low, x1, tap_high if ground_above else bottom)
+            else:
+                via_column(part, "Via1", x, *strap)
+        bar_edge = band_low - GATE_SPACE + POLY_REACH if ground_above else band_high + GATE_SPACE - POLY_REACH
+        for finger in kind["fingers"]:
+            finger = finger.transformed(trans)
+            if ground_above and finger.bottom > bar_edge:
+                part.add("GatPoly", finger.left, bar_edge, finger.right, finger.bottom)
+            elif not ground_above and finger.top < bar_edge:
+                part.add("GatPoly", finger.left, finger.top, finger.right, bar_edge)
+
+    # drain straps over neighbouring units of one device in a row
+    runs = []
+    for row in range(rows):
+        for column in range(columns):
+            kind = grid.get((row, column))
+            if kind is None:
+                continue
+            if runs and runs[-1]["kind"] is kind and runs[-1]["row"] == row and runs[-1]["columns"][-1] == column - 1:
+                runs[-1]["columns"].append(column)
+                runs[-1]["strap"] += straps[(row, column)]
+            else:
+                runs.append({"kind": kind, "row": row, "columns": [column], "strap": db.Box(straps[(row, column)])})
+    for run in runs:
+        strap = run["strap"]
+        part.add("Metal2", strap.left, strap.bottom, strap.right, strap.top)
+
+    # the reference's drains drop onto their own gate line
+    for run in runs:
+        if run["kind"] is not kinds[0]:
+            continue
+        strap, (low, high) = run["strap"], lines[run["row"]]
+        part.add("Metal2", strap.left, min(low, strap.bottom), strap.right, max(high, strap.top))
+        part.shapes.extend(cut_array("Via1", db.Box(strap.left, low, strap.right, high)))
+
+    # drain columns: each output's runs reached from the fewest columns, one column each, the inner
+    # outputs first and on the columns that the others need least
+    taken = set()
+    for kind in ranked[1:]:
+        open_runs = [run for run in runs if run["kind"] is kind]
+        others = [run for run in runs if run["kind"] is not kind and run["kind"] is not kinds[0]]
+        while open_runs:
+            free = sorted({column for run in open_runs for column in run["columns"]} - taken)
+            if not free:
+                raise ValueError(f"{name}: no free column left for the drains of {kind['device'].name}")
+            column = max(free, key=lambda column: (sum(column in run["columns"] for run in open_runs),
+                                                   -sum(column in run["columns"] for run in others)))
+            taken.add(column)
+            x0, x1 = column * slot + COLUMN_INSET, (column + 1) * slot - COLUMN_INSET
+            reached = [run for run in runs if run["kind"] is kind and column in run["columns"]]
+            part.add("Metal3", x0, 0, x1, max(run["strap"].top for run in reached))
+            for run in reached:
+                part.shapes.extend(cut_array("Via2", db.Box(x0, 0, x1, run["strap"].top) & run["strap"]))
+            part.add("Metal2", x0, 0, x1, STUB)
+            part.shapes.extend(cut_array("Via2", db.Box(x0, 0, x1, STUB)))
+            part.terminals.append(Terminal(kind["device"].pins[0], x0, x1, "Metal2"))
+            open_runs = [run for run in open_runs if column not in run["columns"]]
+
+    part.terminals += [Terminal(gate_net, gate_left, gate_right, "Metal2"),
+                       Terminal("GND", ground_left, ground_right, "Metal2")]
     return part
 
 
