@@ -17,7 +17,7 @@ WIDTH_UM = {"R1": 4, "R2a": 100, "Rc2": 10, "R4": 2, "R3": 2, "Rinj": 2, "R6a": 
             "Rq": 20, "Rr1": 1, "Rr4": 1}
 L_MIN_UM = 0.5
 # cap_cmim units stay within the kit's 5625 um2 for one device (MIM.g)
-CAPACITORS = {"C2": (72.0, 5), "C3": (72.0, 5), "Cc2": (30.0, 1), "Cq": (72.0, 3), "Cg1": (30.0, 1),
+CAPACITORS = {"C2": (72.0, 6), "C3": (72.0, 6), "Cc2": (30.0, 1), "Cq": (72.0, 2), "Cg1": (30.0, 1),
               "Cg4": (30.0, 1)}
 # sg13_lv_nmos units (w, l, fingers) and their counts; each mirror's outputs share its reference's unit,
 # so that the ratios hold at equal density

@@ -221,7 +221,8 @@ def cmim(layout, device, w, l, units):
     pad = snap_down(min(10000, (w - 1000 - METAL_SPACE) / 2))
     if pad < 1400:
         raise ValueError(f"{device.name}: a {w / 1000:.3f} um wide cap_cmim unit leaves no room for its plate stubs")
-    levels = math.ceil(math.sqrt(units))
+    # a few units stand side by side, so that a bias row of small parts is not made tall by one of them
+    levels = max(1, math.floor(math.sqrt(units)))
     columns = math.ceil(units / levels)
     pitch_x, pitch_y = w + 2000, l + 2000
     reach = 3600
