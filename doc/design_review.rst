@@ -2,9 +2,11 @@ Design review findings
 ======================
 
 The plan of the amplifier and its bias was reviewed before design work started, and a second
-reading of the plan and the specification added two cases (S1 and S2). Each finding is listed with
-the case that fails, its severity, the fix, and the test or sign-off row that covers it. A row of
-``signoff/pending`` is named where the part it needs is not built yet.
+reading of the plan and the specification added two cases (S1 and S2). The first signed-off
+amplifier was then reviewed as a circuit (C1 to C6), and the plan revised for it was read once more
+(P1 to P5). Each finding is listed with the case that fails, its severity, the fix, and the test or
+sign-off row that covers it. A row of ``signoff/pending`` is named where the part it needs is not
+built yet.
 
 .. list-table::
    :header-rows: 1
@@ -97,6 +99,89 @@ the case that fails, its severity, the fix, and the test or sign-off row that co
        nf = 10 log10(1 + (F - 1) T/290).
      - ``tests/test_benches.py::test_pad_noise_figure_against_290_k`` (a matched 3 dB pad at
        -40 C, 27 C and 125 C against the hand value) and ``test_hot_pad_noise_figure_is_above_its_loss``
+   * - C1
+     - Input P1dB at rppd and MIM wcs with HBT bcs was -20.59 dBm on the extracted netlist of the
+       first sizing, while every corner of the specification held.
+     - serious
+     - The corners ``passives_slow`` and ``passives_fast`` are in the specification and in every
+       trial of the refinement, and the refinement runs p1db at passives_slow with hbt_bcs and
+       all_fast.
+     - spec row ip1db at passives_slow and passives_fast; ``tests/test_sizing.py`` (the corner
+       batch of a trial)
+   * - C2
+     - The Q4 sink Qs4 ran at a Vce of 0.25 V to 0.29 V at the corners and 0.16 V at all_slow and
+       -40 C, with its internal base-collector junction forward-biased.
+     - serious
+     - Every current sink is an sg13_lv_nmos mirror output (Ms1, Ms4, Mf4), and the op bench prints
+       Vds - Vdsat of each from a replica unit at the output's own bias. Vbc of every non-diode HBT
+       is a row.
+     - own rows sink_margin, sink_margin_mismatch, vbc_max and vbc_max_mismatch;
+       ``tests/test_op_bench.py::test_margin_agrees_with_the_unit_on_the_schematic``
+   * - C3
+     - The diode Q3 carried 0.053 mA to 0.44 mA over 40 samples at tt and 0.08 mA at
+       passives_slow, so the shunt path of stage 2 could open.
+     - serious
+     - Rpd is replaced by Mf4, an output of the g4 mirror that also sets Q4's current, so
+       Isink R5 tracks R7 Ic4 over supply, temperature and the resistor corners.
+     - own rows q3_current and q3_current_mismatch
+   * - C4
+     - The bias mirror was ratioed 1:4:8 in area against 1:8.8:63 in degeneration, so Q1's current
+       moved by +4.2 % and -6.0 % from -40 C to 125 C with an ideal reference current.
+     - serious
+     - Both mirrors are repeated units of one width, length and finger count (Mr1 with Ms1, Mr4 with
+       Ms4 and Mf4), so their ratios hold at equal density.
+     - ``tests/test_mirror_bench.py::test_q1_current_with_an_ideal_reference_stays_within_2_pct``;
+       the stretch row q1_ie_drift waits for its op_temp bench (``atrel:benches:op_temp``)
+   * - C5
+     - With 1 nH in series with VCC and 50 pF across the block, S11 at tt rose to -8.56 dB at
+       0.70 GHz, because every bias and stage 1 resistor hung on the pad.
+     - serious
+     - Stage 1, Iinj and both references take their supply from the filtered rail vq (Rq and Cq),
+       so that only R7 and Q4 hang on the pad.
+     - ``tests/test_supply.py`` (the same case, and its variant with vq tied to the pad, which must
+       fail); the stretch rows of the sp_package bench
+   * - C6
+     - NF was 4.33 dB at all_fast, 125 C and 2.375 V, and Vce of Q1 1.508 V at all_slow and -40 C.
+     - moderate
+     - Stretch rows hot at low supply in the specification, and the op bench of every trial runs at
+       all_slow and -40 C, all_fast and 125 C at 2.375 V, and tt at 2.375 V and 2.625 V.
+     - stretch rows s21_hot_low_supply, s11_hot_low_supply, nf_hot_low_supply and vce_temp;
+       ``reports/crossings.md``
+   * - P1
+     - No HBT sink fits under Q4, because Ic1 R1 + Ie4 R6a <= 2.7 V - 3 Vbe is about 0 V at tt.
+     - serious
+     - Ms4 is an sg13_lv_nmos sink at a low overdrive (Vgs about 0.38 V, Vdsat about 0.16 V), with
+       no degeneration.
+     - own rows sink_margin and sink_margin_mismatch
+   * - P2
+     - The R3 drop floor was wrong for an HBT sink under Q1, and a mirror cannot feed Iinj in the
+       0.7 V left across it.
+     - serious
+     - I1 is the sg13_lv_nmos sink Ms1 at an overdrive of about 0.2 V, so the relation
+       I3 R3 >= Ic1 R1 + Ie1 R2a + 0.19 V of an HBT sink does not apply. The R3 drop is bounded
+       above by Vce of Q1 and below by the saturation margin of Ms1. Iinj flows through the rppd
+       Rinj from vq, a named term of the noise budget.
+     - spec rows vce and vce_mismatch; own rows sink_margin and sink_margin_mismatch;
+       ``reports/noise_budget.md`` (the Rinj term)
+   * - P3
+     - The refinement ran every corner at 27 C and 2.5 V, while the sinks lose headroom at -40 C
+       and at low supply.
+     - serious
+     - Each trial runs op at the temperature and supply ends, with Vce, Vbc, Q3's current and the
+       sink margins in the cost, and p1db only where it binds.
+     - ``tests/test_sizing.py`` (the corner batch of a trial)
+   * - P4
+     - Damped decoupling of the pad resonates inside the band with the MIM that is left.
+     - serious
+     - The loop through the pad is broken by the filtered rail (see C5).
+     - ``tests/test_supply.py``
+   * - P5
+     - A ground wire shared by input and output fails S11 for any amplifier of this gain.
+     - moderate
+     - The package form of the sp bench models a down-bonded paddle of 0.1 nH, and its figures are
+       stretch rows of the project's own.
+     - stretch rows s21_package, s11_package, s22_package, nf_package and stability_package; their
+       misses are in ``signoff/pending``
 
 The minor findings of the first review are in the benches: the sp bench prints flatness_11g_db,
 Zout is taken from S22 in the hand model's Rout test, and the NF vector of ``.sp`` is used as a
