@@ -14,7 +14,7 @@ PORT_NODES = {"RFIN": "in", "RFOUT": "out", "VCC": "vcc"}
 SP = dict(f_start=0.1e9, f_stop=30e9, f_step=0.05e9,
           bands={"": (0.5e9, 5e9), "_11g": (0.5e9, 11e9)})
 P1DB = dict(f_hz=2e9, first_dbm=-35.0, last_dbm=-5.0, step_db=0.5, periods=6, settle_periods=2,
-            first_settle_ns=10.0, block="100p", t_step="5p")
+            first_settle_ns=10.0, block="100p", t_step="10p")
 
 
 # temperature sweep of the mirror case, with the feed of the stage 1 reference replaced by an ideal current

@@ -21,8 +21,10 @@ CAPACITORS = {"C2": (72.0, 6), "C3": (72.0, 6), "Cc2": (30.0, 1), "Cq": (72.0, 2
               "Cg4": (30.0, 1)}
 # sg13_lv_nmos units (w, l, fingers) and their counts; each mirror's outputs share its reference's unit,
 # so that the ratios hold at equal density
-NMOS = {"Mr1": (20.0, 1.0, 4, 1), "Ms1": (20.0, 1.0, 4, 11),
-        "Mr4": (40.0, 0.5, 8, 1), "Ms4": (40.0, 0.5, 8, 45), "Mf4": (40.0, 0.5, 8, 8)}
+# one finger to a unit, because signoff's extraction writes every finger as a device of its own and
+# a p1db transient of 480 PSP fingers ran 16 times longer than one of 65 units
+NMOS = {"Mr1": (20.0, 1.0, 1, 1), "Ms1": (20.0, 1.0, 1, 11),
+        "Mr4": (40.0, 0.5, 1, 1), "Ms4": (40.0, 0.5, 1, 45), "Mf4": (40.0, 0.5, 1, 8)}
 SINK_VCE_MIN_V = 0.28
 # Q3 must conduct to act as 1/gm in the shunt path; switched off, it lets the gain move with the swing
 DIODE_MIN_MA = 0.3

@@ -359,7 +359,7 @@ def synthetic_sweep(law, errors):
 
 
 def test_law_error_picks_the_largest_in_both_orders():
-    law = mos.unit(40.0, 0.5, 8, 1)
+    law = mos.unit(40.0, 0.5, 1, 1)
     first = mosfit.law_error(law, synthetic_sweep(law, [0.01, -0.03, 0.02, 0.005]))
     second = mosfit.law_error(law, synthetic_sweep(law, [-0.03, 0.01, 0.005, 0.02]))
     assert first["diode"][0] == pytest.approx(-0.03) and first["diode"][1][0] == pytest.approx(0.45)
@@ -369,7 +369,7 @@ def test_law_error_picks_the_largest_in_both_orders():
 
 
 def test_law_error_without_points_fails():
-    law = mos.unit(40.0, 0.5, 8, 1)
+    law = mos.unit(40.0, 0.5, 1, 1)
     with pytest.raises(mosfit.SweepError, match="diode"):
         mosfit.law_error(law, synthetic_sweep(law, [0.0] * 4), gates=(0.6, 0.7))
 
@@ -389,7 +389,7 @@ def test_bad_sweep_file_fails(case, message):
 
 
 def test_diode_voltage_inverts_the_law():
-    law = mos.unit(20.0, 1.0, 4, 1)
+    law = mos.unit(20.0, 1.0, 1, 1)
     for current in (2e-5, 1.6e-4, 6e-4):
         volts = law.diode_voltage(current)
         assert float(law.drain_current(volts, volts)[0]) == pytest.approx(current, rel=1e-6)
@@ -398,7 +398,7 @@ def test_diode_voltage_inverts_the_law():
 
 
 def test_units_scale_the_current():
-    single, many = mos.unit(40.0, 0.5, 8, 1), mos.unit(40.0, 0.5, 8, 45)
+    single, many = mos.unit(40.0, 0.5, 1, 1), mos.unit(40.0, 0.5, 1, 45)
     one, gm, gds = single.drain_current(0.4, 0.3)
     assert float(many.drain_current(0.4, 0.3)[0]) == pytest.approx(45 * float(one))
     # gm and gds from the law against finite differences
@@ -409,7 +409,7 @@ def test_units_scale_the_current():
 
 def test_unfitted_unit_fails():
     with pytest.raises(kit.KitError, match="l=0.13"):
-        mos.unit(40.0, 0.13, 8, 1)
+        mos.unit(40.0, 0.13, 1, 1)
     with pytest.raises(kit.KitError, match="10 um fingers"):
         mos.unit(40.0, 0.5, 4, 1)
 

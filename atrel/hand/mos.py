@@ -27,16 +27,16 @@ class Fit:
     c_drain_f_um: float
 
 
-# fit of `python -m atrel.hand.mosfit` to sg13_lv_nmos at mos_tt and 27 C, on units of 40 um / 0.5 um in
-# 8 fingers and 20 um / 1 um in 4 fingers. The hand model ignores the MOS corner, so ss, ff, sf and fs
+# fit of `python -m atrel.hand.mosfit` to sg13_lv_nmos at mos_tt and 27 C, on single-finger units of
+# 40 um / 0.5 um and 20 um / 1 um. The hand model ignores the MOS corner, so ss, ff, sf and fs
 # use these constants as well.
 FITS = (
-    Fit(l_um=0.5, finger_um=5, vth=0.277337, slope=1.21591, kp=0.000330686, dibl=0.0794451,
-        dibl_volts=0.551789, vdsat_floor=0.0905944, vdsat_gain=0.573084, gamma=0.771703,
-        c_gate_f_um=3.26317e-15, c_gate_drain_f_um=4.51582e-16, c_drain_f_um=2.10773e-16),
-    Fit(l_um=1, finger_um=5, vth=0.24519, slope=1.25459, kp=0.00037715, dibl=0.0620258,
-        dibl_volts=0.60234, vdsat_floor=0.0848452, vdsat_gain=0.607245, gamma=0.771145,
-        c_gate_f_um=6.97201e-15, c_gate_drain_f_um=4.85332e-16, c_drain_f_um=2.1807e-16),
+    Fit(l_um=0.5, finger_um=40, vth=0.233279, slope=1.26184, kp=0.000379178, dibl=0.0806658,
+        dibl_volts=0.477342, vdsat_floor=0.0875813, vdsat_gain=0.620635, gamma=0.772396,
+        c_gate_f_um=3.62682e-15, c_gate_drain_f_um=6.44791e-16, c_drain_f_um=3.80833e-16),
+    Fit(l_um=1, finger_um=20, vth=0.214044, slope=1.2569, kp=0.000395753, dibl=0.0623438,
+        dibl_volts=0.56326, vdsat_floor=0.0828524, vdsat_gain=0.631335, gamma=0.770935,
+        c_gate_f_um=7.31153e-15, c_gate_drain_f_um=6.53113e-16, c_drain_f_um=3.88158e-16),
 )
 
 
