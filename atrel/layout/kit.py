@@ -26,23 +26,30 @@ TEXT_PURPOSE = 25
 
 
 class Cut:
-    def __init__(self, layer, size, space, below, above):
+    def __init__(self, layer, size, space, below, above, run=None, lines=None):
         self.layer = layer
         self.size = size
         self.space = space
         self.below = below
         self.above = above
+        self.run = run
+        self.lines = lines
 
 
-# spaces are the array values (V1.b1, Vn.b1), enclosures at least the end-cap values
+# space is the array value (V1.b1, Vn.b1) and run the least space (V1.b, Vn.b, TV1.b), at which Magic's
+# input rules merge neighbouring cuts into one contact; lines is how many lines at the least space may
+# lie side by side before they count as an array, and enclosures are at least the end-cap values
 CUTS = {
-    "Via1": Cut("Via1", 190, 290, 60, 60),
-    "Via2": Cut("Via2", 190, 290, 60, 60),
-    "Via3": Cut("Via3", 190, 290, 60, 60),
-    "Via4": Cut("Via4", 190, 290, 60, 60),
-    "TopVia1": Cut("TopVia1", 420, 500, 150, 450),
+    "Via1": Cut("Via1", 190, 290, 60, 60, 220, 3),
+    "Via2": Cut("Via2", 190, 290, 60, 60, 220, 3),
+    "Via3": Cut("Via3", 190, 290, 60, 60, 220, 3),
+    "Via4": Cut("Via4", 190, 290, 60, 60, 220, 3),
+    "TopVia1": Cut("TopVia1", 420, 500, 150, 450, 420),
     "TopVia2": Cut("TopVia2", 900, 1100, 550, 550),
 }
+
+# bars of cuts at the least space keep this far from each other and from any other cut of their layer
+BAR_SPACE = 300
 
 STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
          "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")

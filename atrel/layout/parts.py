@@ -6,7 +6,7 @@ try:
 except ImportError:
     import klayout.db as db
 
-from atrel.layout.kit import CONT_PITCH, CONT_SIZE, CUTS, GRID, METAL_SPACE, STACK
+from atrel.layout.kit import BAR_SPACE, CONT_PITCH, CONT_SIZE, CUTS, GRID, METAL_SPACE, STACK
 
 
 def snap(value):
@@ -55,22 +55,52 @@ class Part:
         self.anchors = {key: box.transformed(shift) for key, box in self.anchors.items()}
 
 
+def spread(count, size, space, low, high):
+    """Starts of count cuts of size at pitch size + space, centred between low and high."""
+    used = count * size + (count - 1) * space
+    start = snap_down(low + (high - low - used) / 2)
+    return [start + i * (size + space) for i in range(count)]
+
+
+def bar_lines(room, size, run, lines):
+    """Offsets of the lines of cuts across room, in bars of at most lines lines at the space run."""
+    offsets, position = [], 0
+    while position + size <= room:
+        offsets.append(position)
+        position += size + (run if lines is None or len(offsets) % lines else BAR_SPACE)
+    return offsets
+
+
 def cut_array(cut, area):
-    """Cuts of one kind centred in area, kept inside it by both enclosures."""
-    inset = max(CUTS[cut].below, CUTS[cut].above)
-    size, space = CUTS[cut].size, CUTS[cut].space
+    """Cuts of one kind inside area, kept in by both enclosures.
+
+    Where there is room, the cuts stand at their least space in bars along the longer side of area,
+    which Magic reads as one contact each, so that a via array costs the extracted network a node or
+    two instead of one for every cut. Otherwise they form an array at the array space.
+    """
+    kind = CUTS[cut]
+    size = kind.size
     boxes = []
-    spans = []
-    for low, high in ((area.left, area.right), (area.bottom, area.top)):
-        room = high - low - 2 * inset
-        count = max(0, (room + space) // (size + space))
-        used = count * size + (count - 1) * space
-        spans.append((count, snap_down(low + inset + (room - used) / 2)))
-    (nx, x0), (ny, y0) = spans
-    for i in range(nx):
-        for j in range(ny):
-            x = x0 + i * (size + space)
-            y = y0 + j * (size + space)
+    if kind.run is not None:
+        inset = max(kind.below, kind.above, BAR_SPACE // 2 if kind.lines else 0)
+        inner = area.enlarged(-inset, -inset)
+        along = (inner.left, inner.right) if area.width() >= area.height() else (inner.bottom, inner.top)
+        across = (inner.bottom, inner.top) if area.width() >= area.height() else (inner.left, inner.right)
+        count = (along[1] - along[0] + kind.run) // (size + kind.run) if along[1] > along[0] else 0
+        offsets = bar_lines(across[1] - across[0], size, kind.run, kind.lines)
+        if count > 0 and offsets:
+            first = snap_down(across[0] + (across[1] - across[0] - offsets[-1] - size) / 2)
+            for a in spread(count, size, kind.run, *along):
+                for offset in offsets:
+                    b = first + offset
+                    x, y = (a, b) if area.width() >= area.height() else (b, a)
+                    boxes.append((cut, db.Box(x, y, x + size, y + size)))
+            return boxes
+    inset = max(kind.below, kind.above)
+    counts = [max(0, (high - low - 2 * inset + kind.space) // (size + kind.space))
+              for low, high in ((area.left, area.right), (area.bottom, area.top))]
+    for x in spread(counts[0], size, kind.space, area.left + inset, area.right - inset):
+        for y in spread(counts[1], size, kind.space, area.bottom + inset, area.top - inset):
             boxes.append((cut, db.Box(x, y, x + size, y + size)))
     if not boxes:
         raise ValueError(f"no room for {cut} in {area}")
@@ -470,7 +500,7 @@ def nmos_unit(layout, device, w, l, ng, units):
 
 
 def via_column(part, cut, x, y0, y1):
-    size, space = CUTS[cut].size, CUTS[cut].space
+    size, space = CUTS[cut].size, CUTS[cut].run
     room = y1 - y0 - 2 * VIA_ENDCAP
     count = (room + space) // (size + space)
     if count < 1:
