@@ -495,8 +495,35 @@ def nmos_unit(layout, device, w, l, ng, units):
     strips = sorted(shapes_of(layout, cell, 8), key=lambda box: box.left)
     fingers = sorted(shapes_of(layout, cell, 5), key=lambda box: box.left)
     pitch = strips[1].left - strips[0].left
+    # two units share an end strip when one is moved onto the other by twice the strip's inset
+    shared = strips[0].left + strips[0].right - 2 * activ.left
     return {"device": device, "cell": cell, "activ": activ, "strips": strips, "fingers": fingers, "units": units,
-            "strip": min(max(STRIP_MIN, pitch - 400), STRIP_MAX)}
+            "shape": (w, l, ng), "shared": shared, "strip": min(max(STRIP_MIN, pitch - 400), STRIP_MAX)}
+
+
+def unit_groups(kind, abutted):
+    """The units of a kind in groups that share diffusion: in an abutted block, pairs around a common
+    drain where a unit ends in a drain (odd ng), with one left over for an odd count, else single units."""
+    size = 2 if abutted and kind["shape"][2] % 2 == 1 else 1
+    groups = [size] * (kind["units"] // size)
+    if kind["units"] % size:
+        groups.append(1)
+    return groups
+
+
+def group_width(kind, count):
+    return count * kind["activ"].width() - (count - 1) * kind["shared"]
+
+
+def place_group(kind, count, left, bottom):
+    """Transformations of the units of a group whose active area starts at left, the second mirrored
+    onto the first's drain."""
+    activ = kind["activ"]
+    first = db.Trans(left - activ.left, bottom - activ.bottom)
+    if count == 1:
+        return [first]
+    right = left + activ.width() - kind["shared"]
+    return [first, db.Trans(db.Trans.M90, right + activ.right, bottom - activ.bottom)]
 
 
 def via_column(part, cut, x, y0, y1):
@@ -523,31 +550,36 @@ def contact_array(part, box, inset=100):
             part.add("Cont", x, y, x + CONT_SIZE, y + CONT_SIZE)
 
 
-def mirror_rows(kinds, slot, height):
-    """Rows and columns of unit slots for a block about as tall as it is wide."""
-    total = sum(kind["units"] for kind in kinds)
+def mirror_rows(slots, slot, height):
+    """Rows and columns of group slots for a block about as tall as it is wide."""
     pitch = height + GATE_SPACE + GATE_LINE // 2 + TAP_SPACE + TAP // 2
-    rows = max(1, round(math.sqrt(total * slot / pitch)))
-    columns = math.ceil(total / rows)
-    return math.ceil(total / columns), columns, pitch
+    rows = max(1, round(math.sqrt(slots * slot / pitch)))
+    columns = math.ceil(slots / rows)
+    return math.ceil(slots / columns), columns, pitch
 
 
 def mirror(layout, name, members):
     """An NMOS mirror of repeated units: members holds (device, w, l, ng, units), the reference diode first.
 
-    The reference takes the slots nearest the block's centre, then each output in turn from the one of
+    Units go in groups that share diffusion, and where every member has the same unit, neighbouring
+    groups share their end sources too, so that a row reads as one device of many fingers. The
+    reference takes the slots nearest the block's centre, then each output in turn from the one of
     fewest units. Rows alternate so that two rows share a p+ tap under the ground bar on one side and
-    a gate line on the other. Each row joins the drains of a device's neighbouring units by a Metal2
-    strap over their active area, and Metal3 columns carry the straps down to the Metal2 stubs. The
-    reference's straps drop onto their gate line, the gate lines join on a Metal2 column on the right
-    and the ground bars on a Metal2 and Metal3 column on the left.
+    a gate line on the other. Each row joins the drains of a device's neighbouring groups by a Metal2
+    strap over their active area. In a block of one row the straps run straight down to the Metal2
+    stubs, otherwise Metal3 columns carry them there. The reference's straps drop onto their gate
+    line, the gate lines join on a Metal2 column on the right and the ground bars on a Metal2 and
+    Metal3 column on the left.
     """
     gate_net = members[0][0].pins[1]
     kinds = [nmos_unit(layout, *member) for member in members]
-    slot = max(kind["activ"].width() for kind in kinds) + MOS_GAP
+    abutted = len({kind["shape"] for kind in kinds}) == 1
+    widest = max(group_width(kind, max(unit_groups(kind, abutted))) for kind in kinds)
+    slot = widest - kinds[0]["shared"] if abutted else widest + MOS_GAP
     height = max(kind["activ"].height() for kind in kinds)
-    rows, columns, pitch = mirror_rows(kinds, slot, height)
-    width = columns * slot
+    slots = sum(len(unit_groups(kind, abutted)) for kind in kinds)
+    rows, columns, pitch = mirror_rows(slots, slot, height)
+    width = (columns - 1) * slot + widest + (0 if abutted else MOS_GAP)
     part = Part(name)
 
     # slots by distance from the centre
@@ -558,8 +590,8 @@ def mirror(layout, name, members):
     grid = {}
     ranked = [kinds[0]] + sorted(kinds[1:], key=lambda kind: kind["units"])
     for kind in ranked:
-        for _ in range(kind["units"]):
-            grid[order[len(grid)]] = kind
+        for count in unit_groups(kind, abutted):
+            grid[order[len(grid)]] = (kind, count)
 
     # rows from the stubs upwards: even rows have their gate line below, odd rows above
     lines, taps, bands = {}, {}, []
@@ -605,48 +637,56 @@ def mirror(layout, name, members):
         part.shapes.extend(cut_array("Via1", tap))
     plate(part, db.Box(ground_left, 0, ground_right, max(high for _, high in taps.values())), "Metal2", "Metal3")
 
-    # units, with widened strips: sources down to the tap, drains up to the strap on Via1
-    straps = {}
-    for (row, column), kind in sorted(grid.items()):
+    # groups, with widened strips: sources down to the tap, drains up to the strap on Via1
+    drains, drawn = {}, set()
+    for (row, column), (kind, count) in sorted(grid.items(), key=lambda item: item[0]):
         activ, strip = kind["activ"], kind["strip"]
         band_low, band_high = bands[row]
         ground_above = row % 2 == 0
         bottom = band_high - activ.height() if ground_above else band_low
-        left = column * slot + snap_down((slot - activ.width()) / 2)
-        trans = db.Trans(left - activ.left, bottom - activ.bottom)
-        part.cells.append((kind["cell"].cell_index(), trans, kind["device"].name))
+        spare = 0 if abutted else (slot - group_width(kind, count)) // 2
+        left = column * slot + snap_down(spare)
         top = bottom + activ.height()
         tap_low, tap_high = taps[row]
         strap = (bottom + STRAP_INSET, top - STRAP_INSET)
-        straps[(row, column)] = db.Box(left, strap[0], left + activ.width(), strap[1])
-        for index, box in enumerate(kind["strips"]):
-            x = (box.transformed(trans).left + box.transformed(trans).right) // 2
-            x0, x1 = x - strip // 2, x + strip // 2
-            part.add("Metal1", x0, bottom, x1, top)
-            if index % 2 == 0:
-                part.add("Metal1", x0, top if ground_above else tap_low, x1, tap_high if ground_above else bottom)
-            else:
-                via_column(part, "Via1", x, *strap)
         bar_edge = band_low - GATE_SPACE + POLY_REACH if ground_above else band_high + GATE_SPACE - POLY_REACH
-        for finger in kind["fingers"]:
-            finger = finger.transformed(trans)
-            if ground_above and finger.bottom > bar_edge:
-                part.add("GatPoly", finger.left, bar_edge, finger.right, finger.bottom)
-            elif not ground_above and finger.top < bar_edge:
-                part.add("GatPoly", finger.left, finger.top, finger.right, bar_edge)
+        for trans in place_group(kind, count, left, bottom):
+            part.cells.append((kind["cell"].cell_index(), trans, kind["device"].name))
+            for index, box in enumerate(kind["strips"]):
+                box = box.transformed(trans)
+                x = (box.left + box.right) // 2
+                if (row, x) in drawn:
+                    continue
+                drawn.add((row, x))
+                x0, x1 = x - strip // 2, x + strip // 2
+                part.add("Metal1", x0, bottom, x1, top)
+                if index % 2 == 0:
+                    part.add("Metal1", x0, top if ground_above else tap_low, x1, tap_high if ground_above else bottom)
+                else:
+                    via_column(part, "Via1", x, *strap)
+                    drains.setdefault((row, column), []).append(db.Box(x0, strap[0], x1, strap[1]))
+            for finger in kind["fingers"]:
+                finger = finger.transformed(trans)
+                if ground_above and finger.bottom > bar_edge:
+                    part.add("GatPoly", finger.left, bar_edge, finger.right, finger.bottom)
+                elif not ground_above and finger.top < bar_edge:
+                    part.add("GatPoly", finger.left, finger.top, finger.right, bar_edge)
 
-    # drain straps over neighbouring units of one device in a row
+    # drain straps over neighbouring groups of one device in a row
     runs = []
     for row in range(rows):
         for column in range(columns):
-            kind = grid.get((row, column))
+            kind = grid.get((row, column), (None,))[0]
             if kind is None:
                 continue
+            strap = db.Box()
+            for box in drains[(row, column)]:
+                strap += box
             if runs and runs[-1]["kind"] is kind and runs[-1]["row"] == row and runs[-1]["columns"][-1] == column - 1:
                 runs[-1]["columns"].append(column)
-                runs[-1]["strap"] += straps[(row, column)]
+                runs[-1]["strap"] += strap
             else:
-                runs.append({"kind": kind, "row": row, "columns": [column], "strap": db.Box(straps[(row, column)])})
+                runs.append({"kind": kind, "row": row, "columns": [column], "strap": strap})
     for run in runs:
         strap = run["strap"]
         part.add("Metal2", strap.left, strap.bottom, strap.right, strap.top)
@@ -659,12 +699,28 @@ def mirror(layout, name, members):
         part.add("Metal2", strap.left, min(low, strap.bottom), strap.right, max(high, strap.top))
         part.shapes.extend(cut_array("Via1", db.Box(strap.left, low, strap.right, high)))
 
-    # drain columns: each output's runs reached from the fewest columns, one column each, the inner
-    # outputs first and on the columns that the others need least
+    outputs = [run for run in runs if run["kind"] is not kinds[0]]
+    if rows == 1:
+        # one row: each output's straps run straight down over the gate line to their own stub
+        for run in outputs:
+            strap = run["strap"]
+            part.add("Metal2", strap.left, 0, strap.right, strap.top)
+            part.terminals.append(Terminal(run["kind"]["device"].pins[0], strap.left, strap.right, "Metal2"))
+    else:
+        drain_columns(part, name, ranked, runs, slot)
+
+    part.terminals += [Terminal(gate_net, gate_left, gate_right, "Metal2"),
+                       Terminal("GND", ground_left, ground_right, "Metal2")]
+    return part
+
+
+def drain_columns(part, name, ranked, runs, slot):
+    """Each output's runs reached from the fewest Metal3 columns, one slot wide each, the inner outputs
+    first and on the columns that the others need least."""
     taken = set()
     for kind in ranked[1:]:
         open_runs = [run for run in runs if run["kind"] is kind]
-        others = [run for run in runs if run["kind"] is not kind and run["kind"] is not kinds[0]]
+        others = [run for run in runs if run["kind"] is not kind and run["kind"] is not ranked[0]]
         while open_runs:
             free = sorted({column for run in open_runs for column in run["columns"]} - taken)
             if not free:
@@ -681,10 +737,6 @@ def mirror(layout, name, members):
             part.shapes.extend(cut_array("Via2", db.Box(x0, 0, x1, STUB)))
             part.terminals.append(Terminal(kind["device"].pins[0], x0, x1, "Metal2"))
             open_runs = [run for run in open_runs if column not in run["columns"]]
-
-    part.terminals += [Terminal(gate_net, gate_left, gate_right, "Metal2"),
-                       Terminal("GND", ground_left, ground_right, "Metal2")]
-    return part
 
 
 CAP_SPACE = 2000
