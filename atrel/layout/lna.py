@@ -29,6 +29,8 @@ BLOCK_GAP = 5000
 RISER_STRIP = 20000
 RISER_SLIT = 3000
 TOP_METAL1_WIDTH = 2000
+STACK_HEIGHT = 25000
+STACK_MIN = 1500
 METAL_GAP = 1000
 
 
@@ -316,6 +318,13 @@ def draw(sizes):
         target_left = max(target_left, plate.left)
         zone_bottom, zone_top = row_top - RISER_ZONE, row_top - BLOCK_CLEARANCE
         target = db.Box(target_left, zone_bottom, min(target_left + landing.width(), plate.right), plate.bottom + 1000)
+
+        # the landing's stack runs on up to the riser's crossing, so that the bypass current has more cuts
+        # on every level; it stays short of the 30 um at which TopMetal1 needs slits
+        reach = min(zone_top, landing.bottom + STACK_HEIGHT)
+        if reach - landing.top >= STACK_MIN:
+            extra.add("Metal1", landing.left, landing.bottom, landing.right, reach)
+            parts.plate(extra, db.Box(landing.left, landing.top, landing.right, reach), "Metal1", "TopMetal1")
 
         # TopMetal1 wider than 30 um needs slits, so a tall riser is drawn in strips
         strips = [(landing.left, landing.right)]
