@@ -481,6 +481,9 @@ TAP_SPACE = 400
 TAP = 3000
 PSD_OVER = 80
 STRAP_INSET = 200
+SPLIT = 600
+SPLIT_MIN = 8000
+SOURCE_BAND = 4000
 VIA_ENDCAP = 50
 STUB = 2500
 STUB_SPACE = 1000
@@ -637,7 +640,11 @@ def mirror(layout, name, members):
         part.shapes.extend(cut_array("Via1", tap))
     plate(part, db.Box(ground_left, 0, ground_right, max(high for _, high in taps.values())), "Metal2", "Metal3")
 
-    # groups, with widened strips: sources down to the tap, drains up to the strap on Via1
+    # groups, with widened strips. A tall unit takes its sources up on Via1 bars in a band by the tap,
+    # under a Metal2 sheet that runs on over the tap, and its drains on one bar over the rest of the
+    # unit; Magic joins tall bars of equal height under one strap at a single node, so the drains
+    # extract to a star, and sources that reach the tap on Metal1 instead extract to a long chain.
+    # A short unit has no room for both bands and takes its sources across to the tap on Metal1.
     drains, drawn = {}, set()
     for (row, column), (kind, count) in sorted(grid.items(), key=lambda item: item[0]):
         activ, strip = kind["activ"], kind["strip"]
@@ -648,9 +655,23 @@ def mirror(layout, name, members):
         left = column * slot + snap_down(spare)
         top = bottom + activ.height()
         tap_low, tap_high = taps[row]
-        strap = (bottom + STRAP_INSET, top - STRAP_INSET)
+        strap, sheet = (bottom + STRAP_INSET, top - STRAP_INSET), None
+        if activ.height() >= SPLIT_MIN:
+            if ground_above:
+                sheet = (top - STRAP_INSET - SOURCE_BAND, top - STRAP_INSET)
+                strap = (strap[0], sheet[0] - SPLIT)
+            else:
+                sheet = (bottom + STRAP_INSET, bottom + STRAP_INSET + SOURCE_BAND)
+                strap = (sheet[1] + SPLIT, strap[1])
         bar_edge = band_low - GATE_SPACE + POLY_REACH if ground_above else band_high + GATE_SPACE - POLY_REACH
-        for trans in place_group(kind, count, left, bottom):
+        group = place_group(kind, count, left, bottom)
+        if sheet:
+            reach = db.Box()
+            for trans in group:
+                reach += activ.transformed(trans)
+            part.add("Metal2", reach.left, sheet[0] if ground_above else tap_low, reach.right,
+                     tap_high if ground_above else sheet[1])
+        for trans in group:
             part.cells.append((kind["cell"].cell_index(), trans, kind["device"].name))
             for index, box in enumerate(kind["strips"]):
                 box = box.transformed(trans)
@@ -660,11 +681,13 @@ def mirror(layout, name, members):
                 drawn.add((row, x))
                 x0, x1 = x - strip // 2, x + strip // 2
                 part.add("Metal1", x0, bottom, x1, top)
-                if index % 2 == 0:
-                    part.add("Metal1", x0, top if ground_above else tap_low, x1, tap_high if ground_above else bottom)
-                else:
+                if index % 2 == 1:
                     via_column(part, "Via1", x, *strap)
                     drains.setdefault((row, column), []).append(db.Box(x0, strap[0], x1, strap[1]))
+                elif sheet:
+                    via_column(part, "Via1", x, *sheet)
+                else:
+                    part.add("Metal1", x0, top if ground_above else tap_low, x1, tap_high if ground_above else bottom)
             for finger in kind["fingers"]:
                 finger = finger.transformed(trans)
                 if ground_above and finger.bottom > bar_edge:
