@@ -8,11 +8,13 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from atrel.layout import parts
 from atrel.topology import INPUT_PAIR, MIRRORS, PORTS
 
 ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = ROOT / "atrel" / "layout" / "lna.py"
 VARIED = ROOT / "tests" / "cases" / "sizes_varied.toml"
+TALL_MIXED = ROOT / "tests" / "cases" / "sizes_tall_mixed.toml"
 METALS = {8, 10, 30, 50, 67, 126, 134}
 DEVICE_PROPERTY = 1
 
@@ -302,3 +304,110 @@ def test_missing_sizes_file_fails(tmp_path):
     assert run.returncode != 0
     assert "absent_sizes.toml" in run.stderr
     assert not (tmp_path / "lna.gds").exists()
+
+
+# Magic's input rules close gaps of up to 0.22 um between Via1 cuts, and rule V1.b1 counts cuts closer
+# than 0.29 um in both directions as an array
+MERGED = 110
+ARRAY = 145
+
+
+def cut_groups(cuts, reach):
+    return list(db.Region([box for _, box in cuts]).sized(reach).merged().each())
+
+
+def lines_across(cuts, group):
+    inside = [box for _, box in cuts if db.Region(group).interacting(db.Region(box)).count()]
+    return len({box.left for box in inside}), len({box.bottom for box in inside})
+
+
+@pytest.mark.parametrize("width, height", [(20000, 4000), (4000, 20000)])
+def test_cuts_stand_in_bars_along_the_longer_side(width, height):
+    cuts = parts.cut_array("Via1", db.Box(0, 0, width, height))
+    bars = cut_groups(cuts, MERGED)
+    assert len(bars) == 3
+    for bar in bars:
+        box = bar.bbox()
+        assert (box.width() > box.height()) == (width > height)
+
+
+@pytest.mark.parametrize("width, height", [(20000, 4000), (4000, 20000), (20000, 20000)])
+def test_bars_never_form_an_array(width, height):
+    cuts = parts.cut_array("Via1", db.Box(0, 0, width, height))
+    for group in cut_groups(cuts, ARRAY):
+        columns, rows = lines_across(cuts, group)
+        assert min(columns, rows) <= 3
+
+
+def test_area_just_wide_enough_for_a_bar_merges():
+    cuts = parts.cut_array("Via1", db.Box(0, 0, 490, 4000))
+    assert len(cut_groups(cuts, MERGED)) == 1
+
+
+def test_area_just_too_narrow_for_a_bar_falls_back_to_an_array():
+    cuts = parts.cut_array("Via1", db.Box(0, 0, 485, 4000))
+    assert len(cuts) > 1
+    assert len(cut_groups(cuts, MERGED)) == len(cuts)
+
+
+def test_area_without_room_for_a_cut_fails():
+    with pytest.raises(ValueError, match="no room for Via1"):
+        parts.cut_array("Via1", db.Box(0, 0, 200, 200))
+
+
+def unit_actives(layout, names):
+    active = layout.find_layer(1, 0)
+    found = []
+    for name in names:
+        for instance in marked(layout, name):
+            cell = layout.cell(instance.cell_index)
+            found.append((name, db.Region(cell.begin_shapes_rec(active)).transformed(instance.cplx_trans)))
+    return found
+
+
+def lonely_units(layout, names):
+    """Units whose active area touches no other unit's."""
+    actives = unit_actives(layout, names)
+    lonely = []
+    for index, (name, region) in enumerate(actives):
+        others = [other for position, (_, other) in enumerate(actives) if position != index]
+        if not any(region.interacting(other).count() for other in others):
+            lonely.append(name)
+    return lonely
+
+
+def test_units_of_one_shape_share_diffusion(layout):
+    for reference, outputs in MIRRORS.values():
+        assert lonely_units(layout, (reference,) + outputs) == []
+
+
+def test_share_check_finds_units_apart(varied):
+    for reference, outputs in MIRRORS.values():
+        names = (reference,) + outputs
+        assert len(lonely_units(varied, names)) == sum(len(marked(varied, name)) for name in names)
+
+
+def test_each_drain_strip_rises_on_one_bar(layout):
+    strips, cuts = layout.find_layer(8, 0), layout.find_layer(19, 0)
+    top = layout.cell("lna")
+    via = db.Region(top.begin_shapes_rec(cuts))
+    for name in ("Ms4", "Mf4", "Ms1"):
+        for instance in marked(layout, name):
+            cell = layout.cell(instance.cell_index)
+            drain = sorted((box.bbox() for box in db.Region(cell.begin_shapes_rec(strips)).each()),
+                           key=lambda box: box.left)[1]
+            over = via & db.Region(drain.transformed(instance.cplx_trans).enlarged(200, 0))
+            assert over.sized(MERGED).merged().count() == 1, f"a drain of {name} rises on more than one bar"
+
+
+@pytest.fixture(scope="module")
+def tall_mixed(tmp_path_factory):
+    return built(tmp_path_factory, TALL_MIXED, "tall_mixed")
+
+
+def test_tall_units_of_several_shapes_keep_the_mirror_units(tall_mixed):
+    check_mirrors(tall_mixed, TALL_MIXED)
+    check_taps(tall_mixed)
+    for reference, outputs in MIRRORS.values():
+        names = (reference,) + outputs
+        assert len(lonely_units(tall_mixed, names)) == sum(len(marked(tall_mixed, name)) for name in names)
