@@ -7,7 +7,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from atrel import runner
+from atrel import corners, runner
 from atrel.runner import BatchError
 from atrel.sizes import SizesError
 from atrel.spice import SimulationError
@@ -20,6 +20,10 @@ from atrel.target import DEFAULT, TargetError, load
 from atrel.views import ViewError
 
 TRIALS = 160
+
+
+class SizingMiss(Exception):
+    """The final design misses rows; it was written only under a name that says so."""
 
 
 def replace_folder(tmp, dest):
@@ -64,6 +68,20 @@ def count(text):
     return value
 
 
+def corner_list(text):
+    names = [name.strip() for name in text.split(",")]
+    if not all(names):
+        raise argparse.ArgumentTypeError(f"expected corner names separated by commas, got {text!r}")
+    try:
+        known = corners.load()
+    except CornerError as error:
+        raise argparse.ArgumentTypeError(str(error))
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise argparse.ArgumentTypeError(f"unknown corners {', '.join(unknown)}; known: {', '.join(known)}")
+    return names
+
+
 def parser():
     top = argparse.ArgumentParser(prog="atrel", description="Size the atrel amplifier and write its views.")
     commands = top.add_subparsers(dest="command", required=True)
@@ -73,6 +91,10 @@ def parser():
     size.add_argument("--design", default="design", help="design folder (default design)")
     size.add_argument("--trials", type=count, default=TRIALS, help=f"simulation trials (default {TRIALS})")
     size.add_argument("--workers", type=count, help="parallel ngspice runs (default ATREL_WORKERS or the core count)")
+    size.add_argument("--samples", type=count,
+                      help="mismatch samples at tt, for the allowance and the final check (default 40)")
+    size.add_argument("--check-corners", type=corner_list, metavar="NAME,...",
+                      help="corners of the final check (default every corner of the specification)")
 
     views = commands.add_parser("views", help="write schematics, netlists and testbenches")
     views.add_argument("--design", default="design", help="design folder (default design)")
@@ -88,7 +110,10 @@ def run_size(arguments):
     target = load(arguments.target)
     workers = arguments.workers or runner.default_workers()
     sizing = importlib.import_module("atrel.sizing")
-    sizing.size(target, Path(arguments.design), arguments.trials, workers)
+    # options left out keep the sizing's own defaults
+    options = {name: getattr(arguments, name) for name in ("samples", "check_corners")
+               if getattr(arguments, name) is not None}
+    sizing.size(target, Path(arguments.design), arguments.trials, workers, **options)
 
 
 def run_views(arguments):
@@ -112,6 +137,9 @@ def main(argv=None):
     except TargetError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
+    except SizingMiss as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     except (SimulationError, SizesError, BatchError, ViewError, ReportError, CornerError, MeasureError, KitError,
             ConvergenceError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -1,4 +1,6 @@
+import math
 import tomllib
+from dataclasses import dataclass, field
 from pathlib import Path
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "lna.limits.toml"
@@ -9,21 +11,55 @@ class CornerError(Exception):
     pass
 
 
-def load(path=LIMITS):
+@dataclass(frozen=True)
+class Point:
+    """One simulation condition: a corner of the specification, maybe at another temperature or supply."""
+    name: str
+    corner: str
+    sections: dict = field(hash=False, compare=True)
+    vdd: float = 2.5
+    temp: float = 27.0
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    bench: str
+    figure: str
+    low: float = None
+    high: float = None
+    samples: int = 0
+    unit: str = ""
+
+    @property
+    def limit(self):
+        return self.low if self.low is not None else self.high
+
+
+def read(path):
     path = Path(path)
     try:
-        limits = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise CornerError(f"{path}: no such file")
     except tomllib.TOMLDecodeError as error:
         raise CornerError(f"{path}: {error}")
+
+
+def is_number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def load(path=LIMITS):
+    path = Path(path)
+    limits = read(path)
     corners = {}
     for entry in limits.get("corner", []):
         try:
             name, process, vdd, temp = entry["name"], entry["process"], entry["vdd"], entry["temp"]
         except KeyError as error:
             raise CornerError(f"{path}: corner {entry.get('name', '?')} has no {error.args[0]}")
-        if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or isinstance(temp, bool) or not isinstance(temp, (int, float)):
+        if not is_number(vdd) or not is_number(temp):
             raise CornerError(f"{path}: corner {name}: vdd and temp must be numbers")
         sections = {key: entry.get(key, "typ") for key in SECTION_KEYS}
         sections["mos"] = process
@@ -38,3 +74,50 @@ def sections(name, path=LIMITS):
     if name not in corners:
         raise CornerError(f"unknown corner {name!r}; known: {', '.join(corners)}")
     return corners[name]["sections"]
+
+
+def label(value, unit):
+    text = f"{abs(value):g}".replace(".", "v" if unit == "v" else "p")
+    return ("m" if value < 0 else "") + (text + "c" if unit == "c" else text)
+
+
+def point(name, temp=None, vdd=None, path=LIMITS):
+    """The corner name at its own temperature and supply, or at the ones given."""
+    corners = load(path)
+    if name not in corners:
+        raise CornerError(f"unknown corner {name!r}; known: {', '.join(corners)}")
+    corner = corners[name]
+    temp = corner["temp"] if temp is None else float(temp)
+    vdd = corner["vdd"] if vdd is None else float(vdd)
+    parts = [name]
+    if temp != corner["temp"]:
+        parts.append(label(temp, "c"))
+    if vdd != corner["vdd"]:
+        parts.append(label(vdd, "v"))
+    return Point("_".join(parts), name, dict(corner["sections"]), vdd, temp)
+
+
+def rows(path=LIMITS, cell="lna"):
+    """The binding rows of one cell that hold at every corner, sampled rows included."""
+    path = Path(path)
+    found = []
+    for entry in read(path).get("spec", []):
+        if entry.get("cell") != cell or entry.get("stretch") or entry.get("at"):
+            continue
+        name = entry.get("name", "?")
+        bench, _, figure = str(entry.get("figure", "")).partition(".")
+        if not bench or not figure:
+            raise CornerError(f"{path}: row {name}: figure must be BENCH.NAME, got {entry.get('figure')!r}")
+        low, high = entry.get("min"), entry.get("max")
+        if (low is None) == (high is None):
+            raise CornerError(f"{path}: row {name}: needs exactly one of min and max")
+        if not is_number(low if low is not None else high):
+            raise CornerError(f"{path}: row {name}: its limit must be a number")
+        samples = entry.get("samples", 0)
+        if isinstance(samples, bool) or not isinstance(samples, int) or samples < 0:
+            raise CornerError(f"{path}: row {name}: samples must be a whole number")
+        found.append(Row(name, bench, figure, None if low is None else float(low),
+                         None if high is None else float(high), samples, entry.get("unit", "")))
+    if not found:
+        raise CornerError(f"{path}: no binding row for {cell}")
+    return found

@@ -2,6 +2,7 @@ import os
 import shutil
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
+from typing import Callable
 from pathlib import Path
 
 from atrel import spice
@@ -17,6 +18,8 @@ class Job:
     name: str
     deck: str
     seed: int = 1
+    # reads the run's own folder after ngspice and returns more figures
+    post: Callable = None
 
 
 def default_workers():
@@ -49,7 +52,10 @@ def run_one(job, root):
     if folder.exists():
         shutil.rmtree(folder)
     try:
-        return spice.run(job.deck, folder, job.seed)
+        figures = spice.run(job.deck, folder, job.seed)
+        if job.post is not None:
+            figures.update(job.post(folder))
+        return figures
     except SimulationError:
         raise
     except Exception as error:

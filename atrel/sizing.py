@@ -1,21 +1,23 @@
 import math
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import minimize
 
 from atrel import benches, corners, runner, sizes as sizes_module, spice
-from atrel.hand.dc import ConvergenceError
+from atrel.corners import Row
 from atrel.measure import p1db
 from atrel.runner import Job
-from atrel.target import UnreachableTarget
+from atrel.spice import MissingFigure, NoConvergence, SimulationError
 from atrel.topology import DEVICES
 
 # resistor widths by role: wide where the current or a low value needs it
 WIDTH_UM = {"R1": 4, "R2a": 100, "Rc2": 10, "R4": 2, "R3": 2, "Rinj": 2, "R6a": 30, "R7": 4, "R5": 2,
             "Rq": 20, "Rr1": 1, "Rr4": 1}
 L_MIN_UM = 0.5
+CEILING_OHMS = 50000.0
 # cap_cmim units stay within the kit's 5625 um2 for one device (MIM.g)
 CAPACITORS = {"C2": (72.0, 5), "C3": (72.0, 5), "Cc2": (30.0, 1), "Cq": (72.0, 3), "Cg1": (30.0, 1),
               "Cg4": (30.0, 1)}
@@ -23,24 +25,61 @@ CAPACITORS = {"C2": (72.0, 5), "C3": (72.0, 5), "Cc2": (30.0, 1), "Cq": (72.0, 3
 # so that the ratios hold at equal density
 NMOS = {"Mr1": (20.0, 1.0, 4, 1), "Ms1": (20.0, 1.0, 4, 11),
         "Mr4": (40.0, 0.5, 8, 1), "Ms4": (40.0, 0.5, 8, 45), "Mf4": (40.0, 0.5, 8, 8)}
-SINK_VCE_MIN_V = 0.28
-# Q3 must conduct to act as 1/gm in the shunt path; switched off, it lets the gain move with the swing
-DIODE_MIN_MA = 0.3
-S11_MAX_DB = -10.0
-S22_MAX_DB = -10.0
-# emitter counts: Q1 (two units) and Q4 at the kit's largest for low rb and high current, the sinks at about
-# 1 mA per emitter so they stay out of saturation at 0.3 V
+# emitter counts: Q1 (two units) and Q4 at the kit's largest for low rb and high current
 NX = {"Q1": 10, "Q1b": 10, "Q2": 4, "Q3": 4, "Q4": 10}
 START_OHMS = {"R1": 143.5, "R2a": 5.5, "R3": 473, "R4": 3012, "R5": 339, "R6a": 16.8, "R7": 101.4, "Rc2": 130.5,
               "Rinj": 1649, "Rq": 12, "Rr1": 12500, "Rr4": 10000}
-# margins wanted at tt, in each row's scale, to leave room for the corners and mismatch
-GOAL = {"gain.s21_min_db": 0.1, "gain.s21_max_db": 1.6, "s11": 2.0, "s22": 2.0, "limits.nf_max_db": 1.0,
-        "limits.op1db_min_dbm": 3.0, "supply.idd_max_ma": 0.3, "limits.vce_max_v": 0.1, "sink headroom": 0.0,
-        "diode current": 0.0, "gain.s21_slow_min_db": 0.5}
-# an unmet row weighs this many times a missed goal
-HARD = 10.0
-CHECK_CORNERS = ("tt", "hbt_wcs", "hbt_bcs", "all_slow", "all_fast")
-SINKS = ("Qs1", "Qs4")
+# Rq only filters the rail; the reference feeds Rr1 and Rr4 set the mirror currents
+RESISTORS = tuple(device.name for device in DEVICES if device.kind == "rppd" and device.name != "Rq")
+
+# every trial runs op and sp at these corners and op alone at the ends, where the headroom rows bind
+REFINE_CORNERS = ("tt", "hbt_wcs", "hbt_bcs", "res_bcs", "passives_slow", "passives_fast", "all_slow", "all_fast")
+# corner, temperature (C) and supply as a share of the corner's own
+ENDS = (("all_slow", -40.0, 1.0), ("all_fast", 125.0, 0.95), ("tt", 27.0, 0.95), ("tt", 27.0, 1.05))
+P1DB_CORNERS = ("hbt_bcs", "passives_slow", "all_fast")
+P1DB_EVERY = 60
+SAMPLES = 40
+# margins aimed for beyond each limit, in the row's unit
+AIM = {"s21": 1.0, "s11": 1.5, "s22": 1.5, "nf": 0.5, "ip1db": 0.5, "idd": 1.0, "vce": 0.05,
+       "lna_lv_mos_voltage": 0.05, "vbc_max": 0.05, "q3_current": 0.05, "sink_margin": 0.02}
+OWN_ROWS = (Row("vbc_max", "op", "vbc_max_v", high=0.4, unit="V"),
+            Row("q3_current", "op", "ic_q3_ma", low=0.2, unit="mA"),
+            Row("sink_margin", "op", "sink_margin_min_v", low=0.05, unit="V"))
+# soft minimum of the normalised margins: within SOFTNESS ln(rows) of the true least, and smooth for the simplex
+SOFTNESS = 0.002
+TIE = 0.001
+# cost of a candidate without an operating point
+BAD = 10.0
+# first simplex edge in ln(ohms), halved each round
+STEP = 0.1
+BENCHES = ("op", "sp", "p1db")
+
+
+class Exhausted(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Need:
+    row: Row
+    points: tuple
+    aim: float = 0.0
+
+
+@dataclass(frozen=True)
+class Margin:
+    row: str
+    where: str
+    value: float
+    margin: float
+
+
+@dataclass(frozen=True)
+class Miss:
+    row: str
+    where: str
+    value: float
+    limit: str
 
 
 def resistor(name, ohms):
@@ -66,88 +105,363 @@ def build(nx, ohms):
     return result
 
 
-def benches_at(target, names=("op", "sp")):
-    texts = benches.render(target)
-    return {name: texts[name].replace("{vdd}", f"{target.supply.vcc_v:g}") for name in names}
+def bench_texts(target):
+    return benches.render(target)
 
 
-def figures(design, target, corner, root, workers, tag, names=("op", "sp")):
-    """Run the benches on one design at one corner, merged into one dict of figures."""
-    sections = corners.sections(corner)
-    texts = benches_at(target, names)
-    jobs = [Job(f"{tag}_{corner}_{name}", sizes_deck(design, text, sections)) for name, text in texts.items()]
-    results = runner.run_batch(jobs, root, workers)
-    merged = {}
-    for job, result in zip(jobs, results):
-        merged.update(result)
-        if job.name.endswith("_p1db"):
-            merged.update(p1db_figures(Path(root) / job.name, target))
-    return merged
+def ends(path=corners.LIMITS):
+    known = corners.load(path)
+    return [corners.point(name, temp, round(known[name]["vdd"] * share, 4), path) for name, temp, share in ENDS]
 
 
-def sizes_deck(design, bench, sections):
-    return spice.deck(design, bench, sections, title="atrel sizing")
+def limit_text(row):
+    return f">= {row.low:g}" if row.low is not None else f"<= {row.high:g}"
 
 
-def p1db_figures(folder, target):
+def target_rows(target):
+    gain, supply = target.gain, target.supply
+    return [Need(Row("gain.s21_min_db", "sp", "s21_min_db", low=gain.s21_min_db, unit="dB"), ("tt",)),
+            Need(Row("gain.s21_max_db", "sp", "s21_max_db", high=gain.s21_max_db, unit="dB"), ("tt",)),
+            Need(Row("gain.s21_slow_min_db", "sp", "s21_min_db", low=gain.s21_slow_min_db, unit="dB"), ("hbt_wcs",)),
+            Need(Row("supply.idd_max_ma", "op", "idd_ma", high=supply.idd_max_ma, unit="mA"), ("tt",))]
+
+
+def needs(target, spec_rows, corner_names=REFINE_CORNERS, p1db_corners=P1DB_CORNERS, end_names=()):
+    """The rows of the cost and the points each must hold at."""
+    found = []
+    for row in spec_rows:
+        if row.samples:
+            continue
+        if row.bench not in BENCHES:
+            raise SimulationError(f"row {row.name}: the sizing runs no bench {row.bench}")
+        points = tuple(p1db_corners) if row.bench == "p1db" else tuple(corner_names)
+        found.append(Need(row, points, AIM.get(row.name, 0.0)))
+    for row in OWN_ROWS:
+        found.append(Need(row, tuple(corner_names) + tuple(end_names), AIM[row.name]))
+    found.extend(need for need in target_rows(target) if set(need.points) <= set(corner_names))
+    return found
+
+
+def slack(row, value):
+    return value - row.low if row.low is not None else row.high - value
+
+
+def margin(row, value, aim=0.0, allowance=0.0):
+    """Distance past the aimed margin and the mismatch allowance, as a share of the limit; negative is short."""
+    if not math.isfinite(value):
+        raise MissingFigure(f"{row.name}: {row.figure} is {value}")
+    scale = abs(row.limit) or 1.0
+    return (slack(row, value) - aim - allowance) / scale
+
+
+def figure(results, where, bench, name):
+    try:
+        figures = results[where][bench]
+    except KeyError:
+        raise MissingFigure(f"no {bench} run at {where}")
+    return spice.require(figures, [name], f"{bench} at {where}")[name]
+
+
+def margins(requirements, results, allowance=None):
+    allowance = allowance or {}
+    found = []
+    for need in requirements:
+        for where in need.points:
+            value = figure(results, where, need.row.bench, need.row.figure)
+            found.append(Margin(need.row.name, where, value,
+                                margin(need.row, value, need.aim, allowance.get(need.row.name, 0.0))))
+    return found
+
+
+def worst(found):
+    if not found:
+        raise ValueError("no margins to pick from")
+    return min(found, key=lambda entry: entry.margin)
+
+
+def soft_least(values, softness=SOFTNESS):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("soft minimum of an empty or non-finite set")
+    least = values.min()
+    return float(least - softness * math.log(np.exp(-(values - least) / softness).sum()))
+
+
+def cost(found, idd_ma, idd_limit_ma):
+    """Least normalised margin, smoothed, with the supply current as a tie-breaker; lower is better."""
+    return -soft_least([entry.margin for entry in found]) + TIE * idd_ma / idd_limit_ma
+
+
+def p1db_raw(design, results, where, rl):
+    """Input P1dB by hand: Q4's class A swing into R7 || RL, less the gain at 2 GHz."""
+    ic4 = figure(results, where, "op", "ic_q4_ma") * 1e-3
+    r7 = design["R7"]["ohms"]
+    load = r7 * rl / (r7 + rl)
+    output_dbm = 10 * math.log10((ic4 * load) ** 2 / (2 * rl) / 1e-3)
+    return output_dbm - figure(results, where, "sp", "s21_2g_db")
+
+
+def spread(nominal, samples, requirements):
+    """For each row, how far the worst mismatch sample falls from the nominal run towards the limit."""
+    allowance = {}
+    for need in requirements:
+        row = need.row
+        if row.name in allowance:
+            continue
+        if row.bench == "p1db":
+            # input P1dB falls dB for dB with the gain and with Q4's current in dB; both taken at their worst
+            gain = [figure({"s": sample}, "s", "sp", "s21_2g_db") for sample in samples]
+            current = [figure({"s": sample}, "s", "op", "ic_q4_ma") for sample in samples]
+            up = max(gain) - figure({"tt": nominal}, "tt", "sp", "s21_2g_db")
+            down = 20 * math.log10(figure({"tt": nominal}, "tt", "op", "ic_q4_ma") / min(current))
+            allowance[row.name] = max(up, 0.0) + max(down, 0.0)
+            continue
+        middle = figure({"tt": nominal}, "tt", row.bench, row.figure)
+        values = [figure({"s": sample}, "s", row.bench, row.figure) for sample in samples]
+        allowance[row.name] = max(0.0, max(slack(row, middle) - slack(row, value) for value in values))
+    return allowance
+
+
+def p1db_post(target):
     settings = benches.P1DB
-    return p1db.measure(Path(folder) / "p1db.dat", settings["f_hz"], settings["first_dbm"], settings["step_db"],
-                        settings["periods"], settings["settle_periods"], settings["first_settle_ns"],
-                        target.ports.rs_ohm, target.ports.rl_ohm)
+
+    def measure(folder):
+        return p1db.measure(Path(folder) / "p1db.dat", settings["f_hz"], settings["first_dbm"], settings["step_db"],
+                            settings["periods"], settings["settle_periods"], settings["first_settle_ns"],
+                            target.ports.rs_ohm, target.ports.rl_ohm)
+    return measure
 
 
-def margins(result, target, op1db_dbm):
-    """Margins of the sizing rows, each in units of its own scale; negative is unmet."""
-    sink_vce = [result[f"vce_{name.lower()}_v"] for name in SINKS]
-    every_vce = [result[f"vce_{d.name.lower()}_v"] for d in DEVICES if d.kind == "npn13G2"]
-    return {
-        "gain.s21_min_db": (result["s21_min_db"] - target.gain.s21_min_db) / 1.0,
-        "gain.s21_max_db": (target.gain.s21_max_db - result["s21_max_db"]) / 1.0,
-        "s11": (S11_MAX_DB - result["s11_max_db"]) / 1.0,
-        "s22": (S22_MAX_DB - result["s22_max_db"]) / 1.0,
-        "limits.nf_max_db": (target.limits.nf_max_db - result["nf_max_db"]) / 0.5,
-        "supply.idd_max_ma": (target.supply.idd_max_ma - result["idd_ma"]) / (0.1 * target.supply.idd_max_ma),
-        "limits.vce_max_v": (target.limits.vce_max_v - max(every_vce)) / 0.1,
-        "sink headroom": (min(sink_vce) - SINK_VCE_MIN_V) / 0.1,
-        "limits.op1db_min_dbm": (op1db_dbm - target.limits.op1db_min_dbm) / 1.0,
-        "diode current": (result["ic_q3_ma"] - DIODE_MIN_MA) / (0.5 * DIODE_MIN_MA),
-    }
+class Batch:
+    """Jobs of one design at many points, and their figures as results[point][bench]."""
+
+    def __init__(self, design, target, texts):
+        self.design, self.target, self.texts = design, target, texts
+        self.jobs, self.keys = [], []
+
+    def add(self, point, bench, seed=1, mismatch=False, key=None):
+        deck = spice.deck(self.design, self.texts[bench], point.sections, title=f"atrel sizing, {bench} at {point.name}",
+                          temp=point.temp, vdd=point.vdd, mismatch=mismatch)
+        post = p1db_post(self.target) if bench == "p1db" else None
+        name = f"{key or point.name}_{bench}"
+        self.jobs.append(Job(name, deck, seed, post))
+        self.keys.append((key or point.name, bench))
+
+    def run(self, root, workers):
+        results = {}
+        for (where, bench), figures in zip(self.keys, runner.run_batch(self.jobs, root, workers)):
+            results.setdefault(where, {})[bench] = figures
+        return results
 
 
-def cost(rows, idd_ma, goals=GOAL):
-    shortfall = sum((HARD * min(value, 0.0)) ** 2 for value in rows.values())
-    wanted = sum(max(0.0, goals[name] - value) ** 2 for name, value in rows.items())
-    return shortfall + wanted + 0.01 * idd_ma
+def sample_key(seed):
+    return f"tt_sample{seed:02d}"
 
 
-def refine(start, target, trials, workers, root, goals=None):
-    """Nelder-Mead in log space over the resistors against ngspice at tt, a fixed count of trials."""
-    nx = {name: entry["nx"] for name, entry in start.items() if "nx" in entry}
-    names = [d.name for d in DEVICES if d.kind == "rppd" and d.name != "Rq"]
-    fixed = {"Rq": start["Rq"]["ohms"]}
-    floor = {name: sizes_module.rppd_ohms(WIDTH_UM[name], L_MIN_UM) for name in names}
-    x0 = np.log([start[name]["ohms"] for name in names])
-    history = []
+@dataclass
+class Trial:
+    number: int
+    x: np.ndarray
+    design: dict
+    cost: float
+    margins: list
+    results: dict
 
-    def design_of(x):
-        ohms = dict(fixed)
-        ohms.update({name: max(math.exp(value), floor[name]) for name, value in zip(names, x)})
-        return build(nx, ohms)
 
-    def objective(x):
-        from atrel import hand
-        design = design_of(x)
-        result = figures(design, target, "tt", root, workers, f"trial{len(history):04d}")
-        op1db = hand.analyse(design, "tt", rs=target.ports.rs_ohm, rl=target.ports.rl_ohm,
-                             vcc=target.supply.vcc_v).op1db_dbm
-        rows = margins(result, target, op1db)
-        value = cost(rows, result["idd_ma"], goals or GOAL)
-        history.append((value, design, result, rows))
-        return value
+class Search:
+    """Trials of candidate resistors against ngspice, with the P1dB offsets and mismatch allowance of a round."""
 
-    minimize(objective, x0, method="Nelder-Mead",
-             options={"maxfev": trials, "xatol": 1e-3, "fatol": 1e-4, "adaptive": True})
-    return min(history, key=lambda entry: entry[0])
+    def __init__(self, target, workers, root, samples=SAMPLES, p1db_corners=P1DB_CORNERS, limits=corners.LIMITS,
+                 start_ohms=START_OHMS):
+        self.target, self.workers, self.root = target, workers, Path(root)
+        self.samples, self.p1db_corners = samples, tuple(p1db_corners)
+        self.texts = bench_texts(target)
+        self.corners = [corners.point(name, path=limits) for name in REFINE_CORNERS]
+        self.ends = ends(limits)
+        self.requirements = needs(target, corners.rows(limits), REFINE_CORNERS, self.p1db_corners,
+                                  [point.name for point in self.ends])
+        self.offsets, self.allowance = {}, {}
+        self.count = 0
+        self.fixed = {name: ohms for name, ohms in start_ohms.items() if name not in RESISTORS}
+        self.floor = {name: sizes_module.rppd_ohms(WIDTH_UM[name], L_MIN_UM) for name in RESISTORS}
+
+    def design_of(self, x):
+        ohms = dict(self.fixed)
+        ohms.update({name: min(max(math.exp(value), self.floor[name]), CEILING_OHMS)
+                     for name, value in zip(RESISTORS, x)})
+        return build(NX, ohms)
+
+    def batch(self, design, calibrate):
+        batch = Batch(design, self.target, self.texts)
+        # the long transients go first, so that the short runs fill the other workers around them
+        if calibrate:
+            for point in self.corners:
+                if point.corner in self.p1db_corners:
+                    batch.add(point, "p1db")
+        for point in self.corners:
+            batch.add(point, "op")
+            batch.add(point, "sp")
+        for point in self.ends:
+            batch.add(point, "op")
+        if calibrate:
+            typical = self.corners[REFINE_CORNERS.index("tt")]
+            for seed in range(1, self.samples + 1):
+                for bench in ("op", "sp"):
+                    batch.add(typical, bench, seed, mismatch=True, key=sample_key(seed))
+        return batch
+
+    def trial(self, x, calibrate=False):
+        """One candidate at every point; None where it has no operating point."""
+        design = self.design_of(x)
+        folder = self.root / (f"round{self.count:04d}" if calibrate else "trial")
+        try:
+            results = self.batch(design, calibrate).run(folder, self.workers)
+        except NoConvergence:
+            if calibrate:
+                raise
+            self.count += 1
+            return None
+        if calibrate:
+            self.calibrate(design, results)
+        for where in self.p1db_corners:
+            results[where].setdefault("p1db_estimate", {})["ip1db_dbm"] = (
+                p1db_raw(design, results, where, self.target.ports.rl_ohm) + self.offsets[where])
+        found = margins(self.estimated(), results, self.allowance)
+        value = cost(found, figure(results, "tt", "op", "idd_ma"), self.target.supply.idd_max_ma)
+        trial = Trial(self.count, np.array(x, dtype=float), design, value, found, results)
+        self.count += 1
+        return trial
+
+    def estimated(self):
+        """The requirements, with input P1dB read from the estimate between calibrations."""
+        return [Need(Row(n.row.name, "p1db_estimate", n.row.figure, n.row.low, n.row.high, n.row.samples, n.row.unit),
+                     n.points, n.aim) if n.row.bench == "p1db" else n for n in self.requirements]
+
+    def calibrate(self, design, results):
+        rl = self.target.ports.rl_ohm
+        self.offsets = {where: figure(results, where, "p1db", "ip1db_dbm") - p1db_raw(design, results, where, rl)
+                        for where in self.p1db_corners}
+        samples = [results[sample_key(seed)] for seed in range(1, self.samples + 1)]
+        self.allowance = spread(results["tt"], samples, self.requirements)
+
+
+def describe(trial):
+    if trial is None:
+        return "no operating point"
+    least = worst(trial.margins)
+    idd = figure(trial.results, "tt", "op", "idd_ma")
+    return (f"cost {trial.cost:+.4f}, least margin {least.row} at {least.where} ({least.value:.4g}, "
+            f"{least.margin:+.4f} of its limit), {idd:.2f} mA at tt")
+
+
+def refine(start_ohms, target, trials, workers, root, samples=SAMPLES, every=P1DB_EVERY,
+           p1db_corners=P1DB_CORNERS, limits=corners.LIMITS, report=print):
+    """Nelder-Mead in ln(ohms) in rounds of `every` trials; each round starts with p1db and mismatch on its start."""
+    search = Search(target, workers, root, samples, p1db_corners, limits, start_ohms)
+    x = np.log([start_ohms[name] for name in RESISTORS])
+    used, round_number, step = 0, 0, STEP
+    best = None
+    while used < trials:
+        budget = min(every, trials - used)
+        first = search.trial(x, calibrate=True)
+        report(f"round {round_number}, trial {first.number}: p1db offsets "
+               + ", ".join(f"{where} {offset:+.2f} dB" for where, offset in search.offsets.items())
+               + "; mismatch allowance " + ", ".join(f"{name} {value:.3g}" for name, value in search.allowance.items()))
+        report(f"  trial {first.number}: {describe(first)}")
+        best, cache, count = first, {tuple(x): first.cost}, 1
+
+        def objective(point):
+            nonlocal best, count
+            key = tuple(point)
+            if key in cache:
+                return cache[key]
+            if count >= budget:
+                raise Exhausted
+            trial = search.trial(point)
+            count += 1
+            report(f"  trial {search.count - 1}: {describe(trial)}")
+            cache[key] = BAD if trial is None else trial.cost
+            if trial is not None and trial.cost < best.cost:
+                best = trial
+            return cache[key]
+
+        simplex = np.vstack([x] + [x + step * unit for unit in np.eye(len(x))])
+        try:
+            minimize(objective, x, method="Nelder-Mead",
+                     options={"initial_simplex": simplex, "maxfev": 10 ** 6, "xatol": 1e-3, "fatol": 1e-5,
+                              "adaptive": True})
+        except Exhausted:
+            pass
+        used += count
+        x = best.x
+        round_number += 1
+        step = max(step / 2, 0.02)
+    return best
+
+
+def check_points(check_corners, limits=corners.LIMITS):
+    known = corners.load(limits)
+    for name in check_corners:
+        if name not in known:
+            raise corners.CornerError(f"unknown corner {name!r}; known: {', '.join(known)}")
+    points = [corners.point(name, path=limits) for name in check_corners]
+    extra = [point for point in ends(limits) if point.corner in check_corners]
+    return points, extra
+
+
+def judge(requirements, sampled_rows, results, sample_keys):
+    """Every row past its limit at a point or in a mismatch sample, and the worst sample of each row's figure."""
+    misses = [Miss(entry.row, entry.where, entry.value, limit_text(need.row))
+              for need in requirements for entry in margins([need], results) if entry.margin < 0]
+    worst_sample = {}
+    for row in sampled_rows:
+        values = {key: figure(results, key, row.bench, row.figure) for key in sample_keys}
+        if not values:
+            continue
+        key = min(values, key=lambda name: slack(row, values[name]))
+        if row.figure not in worst_sample or slack(row, values[key]) < slack(row, worst_sample[row.figure]):
+            worst_sample[row.figure] = values[key]
+        if row.samples or row in OWN_ROWS:
+            if slack(row, values[key]) < 0:
+                misses.append(Miss(f"{row.name} (mismatch)", key, values[key], limit_text(row)))
+    return misses, worst_sample
+
+
+def check(design, target, root, workers, check_corners=None, samples=SAMPLES, limits=corners.LIMITS):
+    """The final design at every corner asked for, with its ends and mismatch samples: figures and misses."""
+    spec_rows = corners.rows(limits)
+    check_corners = list(check_corners or corners.load(limits))
+    points, extra = check_points(check_corners, limits)
+    batch = Batch(design, target, bench_texts(target))
+    for point in points:
+        batch.add(point, "p1db")
+    for point in points:
+        batch.add(point, "op")
+        batch.add(point, "sp")
+    for point in extra:
+        batch.add(point, "op")
+    typical = corners.point("tt", path=limits)
+    keys = [sample_key(seed) for seed in range(1, samples + 1)]
+    for seed, key in enumerate(keys, 1):
+        for bench in ("op", "sp"):
+            batch.add(typical, bench, seed, mismatch=True, key=key)
+    results = batch.run(root, workers)
+
+    requirements = needs(target, spec_rows, check_corners, check_corners, [point.name for point in extra])
+    # every row of op or sp is followed over the samples; the sampled rows and the own rows must hold in each
+    sampled = [row for row in spec_rows if row.bench in ("op", "sp")] + list(OWN_ROWS)
+    misses, worst_sample = judge(requirements, sampled, results, keys)
+
+    table = {}
+    for point in points:
+        table[point.name] = {}
+        for bench in BENCHES:
+            table[point.name].update(results[point.name][bench])
+    for point in extra:
+        table[point.corner][f"at_{point.name[len(point.corner) + 1:]}"] = dict(results[point.name]["op"])
+    if keys and "tt" in table:
+        table["tt"]["mismatch_worst"] = dict(worst_sample, samples=len(keys))
+    return table, misses, results
 
 
 def commit():
@@ -158,8 +472,8 @@ def commit():
         return "unknown"
 
 
-def write_sizes(path, design, command):
-    lines = [f"# generated by `{command}` at commit {commit()}; do not edit", ""]
+def write_sizes(path, design, command, note=""):
+    lines = [f"# generated by `{command}` at commit {commit()}{note}; do not edit", ""]
     for device in DEVICES:
         lines.append(f"[{device.name}]")
         for key, value in design[device.name].items():
@@ -168,95 +482,60 @@ def write_sizes(path, design, command):
     Path(path).write_text("\n".join(lines))
 
 
-def write_figures(path, table, command):
-    lines = [f"# generated by `{command}` at commit {commit()}; do not edit", ""]
+def table_lines(name, values):
+    lines = [f"[{name}]"]
+    for key, value in sorted(values.items()):
+        if isinstance(value, dict):
+            continue
+        if isinstance(value, int) and not isinstance(value, bool):
+            lines.append(f"{key} = {value}")
+        elif math.isfinite(value):
+            lines.append(f"{key} = {value:.6g}")
+    lines.append("")
+    for key, value in values.items():
+        if isinstance(value, dict):
+            lines.extend(table_lines(f"{name}.{key}", value))
+    return lines
+
+
+def write_figures(path, table, command, note=""):
+    lines = [f"# generated by `{command}` at commit {commit()}{note}; do not edit", ""]
     for corner, values in table.items():
-        lines.append(f"[{corner}]")
-        lines.extend(f"{name} = {value:.6g}" for name, value in sorted(values.items()) if math.isfinite(value))
-        lines.append("")
+        lines.extend(table_lines(corner, values))
     Path(path).write_text("\n".join(lines))
 
 
-def hand_figures(design, target, corner="tt"):
-    """The hand model's figures under the bench's names, and its output P1dB estimate."""
-    from atrel import hand
-    band = np.linspace(target.band.f_low_ghz * 1e9, target.band.f_high_ghz * 1e9, 19)
-    result = hand.analyse(design, corner, band, target.ports.rs_ohm, target.ports.rl_ohm, target.supply.vcc_v)
-    values = {"s21_min_db": float(np.min(result.s21_db)), "s21_max_db": float(np.max(result.s21_db)),
-              "s11_max_db": float(np.max(result.s11_db)), "s22_max_db": float(np.max(result.s22_db)),
-              "nf_max_db": float(np.max(result.nf_db)), "idd_ma": result.idd_a * 1e3}
-    values.update({f"vce_{name.lower()}_v": value for name, value in result.vce.items()})
-    values.update({f"ic_{name.split('.')[0].lower()}_ma": value * 1e3 for name, value in result.currents.items()
-                   if name.endswith(".ic")})
-    return values, result.op1db_dbm
+def command_line(target, trials, samples, check_corners):
+    words = ["python -m atrel size", str(target.path), f"--trials {trials}"]
+    if samples != SAMPLES:
+        words.append(f"--samples {samples}")
+    if check_corners is not None:
+        words.append(f"--check-corners {','.join(check_corners)}")
+    return " ".join(words)
 
 
-def hand_rows(design, target):
-    typical, op1db = hand_figures(design, target, "tt")
-    slow, _ = hand_figures(design, target, "hbt_wcs")
-    rows = margins(typical, target, op1db)
-    rows["gain.s21_slow_min_db"] = (slow["s21_min_db"] - target.gain.s21_slow_min_db) / 1.0
-    return rows, typical
-
-
-def hand_size(target, start=None, evaluations=400):
-    """Step 1: Nelder-Mead on the hand model at tt and hbt_wcs; unmet rows weigh HARD times a missed goal."""
-    start = start or START_OHMS
-    names = [d.name for d in DEVICES if d.kind == "rppd" and d.name != "Rq"]
-    floor = np.log([sizes_module.rppd_ohms(WIDTH_UM[name], L_MIN_UM) * 1.001 for name in names])
-    ceiling = np.log([20000.0] * len(names))
-    x0 = np.clip(np.log([start[name] for name in names]), floor + 1e-6, ceiling - 1e-6)
-
-    def design_of(x):
-        ohms = {"Rq": start["Rq"]}
-        ohms.update({name: math.exp(value) for name, value in zip(names, np.clip(x, floor, ceiling))})
-        return build(NX, ohms)
-
-    def objective(x):
-        # a point where the operating point does not converge is only a bad point of the search
-        try:
-            rows, typical = hand_rows(design_of(x), target)
-        except ConvergenceError:
-            return 1e6
-        return cost(rows, typical["idd_ma"])
-
-    fit = minimize(objective, x0, method="Nelder-Mead",
-                   options={"maxfev": evaluations, "xatol": 1e-4, "fatol": 1e-6, "adaptive": True})
-    design = design_of(fit.x)
-    rows, typical = hand_rows(design, target)
-    # only rows of the target file make it unreachable; the design rules are left to step 2
-    unmet = {name: value for name, value in rows.items() if value < 0 and "." in name}
-    if unmet:
-        row = min(unmet, key=unmet.get)
-        raise UnreachableTarget(target.path, row, f"the hand model's best sizing leaves a margin of {unmet[row]:.2f} "
-                                f"(in units of the row's scale); idd {typical['idd_ma']:.2f} mA")
-    return design, rows
-
-
-def size(target, design_dir, trials, workers, root=Path("build/sizing")):
+def size(target, design_dir, trials, workers, samples=SAMPLES, check_corners=None, root=Path("build/sizing")):
     from atrel.cli import staged
-    from atrel import hand
-    command = f"python -m atrel size {target.path} --trials {trials}"
-    start, rows = hand_size(target)
-    print("step 1, hand model at tt and hbt_wcs: margins " + ", ".join(f"{k} {v:.2f}" for k, v in rows.items()))
-    print(hand.print_terms(hand.analyse(start, "tt", rs=target.ports.rs_ohm, rl=target.ports.rl_ohm,
-                                        vcc=target.supply.vcc_v)) or "")
-    # the hand P1dB estimate is calibrated once against the p1db bench between two halves of the search
-    first = max(trials // 2, 1)
-    _, design, result, rows = refine(start, target, first, workers, root / "refine1")
-    measured = figures(design, target, "tt", root / "calibrate", workers, "p1db", ("p1db",))["op1db_dbm"]
-    estimate = hand.analyse(design, "tt", rs=target.ports.rs_ohm, rl=target.ports.rl_ohm,
-                            vcc=target.supply.vcc_v).op1db_dbm
-    goals = dict(GOAL, **{"limits.op1db_min_dbm": GOAL["limits.op1db_min_dbm"] + max(estimate - measured, 0.0)})
-    print(f"p1db at tt: bench {measured:.2f} dBm, hand estimate {estimate:.2f} dBm")
-    if trials > first:
-        _, design, result, rows = refine(design, target, trials - first, workers, root / "refine2", goals)
-    print("step 2, ngspice at tt: margins " + ", ".join(f"{k} {v:.2f}" for k, v in rows.items()))
-    table = {}
-    for corner in CHECK_CORNERS:
-        table[corner] = figures(design, target, corner, root / "corners", workers, "final", ("op", "sp", "p1db"))
+    command = command_line(target, trials, samples, check_corners)
+    root = Path(root)
+    print("step 1 waits for the hand model of the sg13_lv mirrors; the refinement starts from START_OHMS")
+    best = refine(START_OHMS, target, trials, workers, root / "refine", samples)
+    print(f"refinement, {trials} trials: {describe(best)}")
+    table, misses, _ = check(best.design, target, root / "check", workers, check_corners, samples)
+    for corner, values in table.items():
+        print(f"{corner}: " + ", ".join(f"{name} {values[name]:.4g}" for name in
+                                        ("s21_min_db", "s11_max_db", "s22_max_db", "nf_max_db", "ip1db_dbm", "idd_ma",
+                                         "vce_max_v", "vbc_max_v", "ic_q3_ma", "sink_margin_min_v")
+                                        if name in values))
+    folder_name = "lna_unmet" if misses else "lna"
+    note = ", with rows unmet" if misses else ""
     with staged(Path(design_dir)) as folder:
-        (folder / "lna").mkdir(exist_ok=True)
-        write_sizes(folder / "lna" / "sizes.toml", design, command)
-        write_figures(folder / "lna" / "figures.toml", table, command)
-    return design, table
+        (folder / folder_name).mkdir(exist_ok=True)
+        write_sizes(folder / folder_name / "sizes.toml", best.design, command, note)
+        write_figures(folder / folder_name / "figures.toml", table, command, note)
+    if misses:
+        from atrel.cli import SizingMiss
+        lines = [f"{miss.row} at {miss.where}: {miss.value:.4g}, limit {miss.limit}" for miss in misses]
+        raise SizingMiss(f"the final design misses {len(misses)} rows and is written to "
+                         f"{Path(design_dir) / folder_name}:\n  " + "\n  ".join(lines))
+    return best.design, table

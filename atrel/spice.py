@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -10,9 +11,21 @@ CORNER_LIBS = (("cornerHBT.lib", "hbt"), ("cornerRES.lib", "res"), ("cornerCAP.l
                ("cornerMOSlv.lib", "mos"), ("cornerMOShv.lib", "mos"))
 TYPICAL = {"hbt": "typ", "res": "typ", "cap": "typ", "mos": "tt"}
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\b", re.M)
+FAILED = re.compile(r"^\s*(Error|ERROR)\b.*$|fatal error|no convergence|singular matrix|not a valid .* line, ignored",
+                    re.M)
+CONVERGENCE = re.compile(r"no convergence|singular matrix|timestep too small|gmin stepping failed"
+                         r"|source stepping failed", re.I)
 
 
 class SimulationError(Exception):
+    pass
+
+
+class NoConvergence(SimulationError):
+    """ngspice found no operating point or lost the transient; the circuit, not the bench, is at fault."""
+
+
+class MissingFigure(SimulationError):
     pass
 
 
@@ -23,14 +36,26 @@ def kit_folder():
         raise SimulationError(str(error))
 
 
-def header(corner=None):
+def header(corner=None, mismatch=False):
     sections = dict(TYPICAL, **(corner or {}))
-    return "".join(f".lib {name} {key}_{sections[key]}\n" for name, key in CORNER_LIBS)
+    suffix = "_mismatch" if mismatch else ""
+    return "".join(f".lib {name} {key}_{sections[key]}{suffix}\n" for name, key in CORNER_LIBS)
 
 
 def spiceinit(seed):
     text = (kit_folder() / ".spiceinit").read_text()
     return text + f"set num_threads=1\nset rndseed={seed}\n"
+
+
+def read_figures(text, where):
+    """Every `name = value` line; a name printed twice with two values is an error."""
+    figures = {}
+    for name, value in FIGURE.findall(text):
+        number = float(value)
+        if name in figures and figures[name] != number and not (math.isnan(figures[name]) and math.isnan(number)):
+            raise SimulationError(f"{where}: {name} printed twice, as {figures[name]:g} and {number:g}")
+        figures[name] = number
+    return figures
 
 
 def run(deck, folder, seed=1, timeout=600):
@@ -49,16 +74,32 @@ def run(deck, folder, seed=1, timeout=600):
     except FileNotFoundError:
         raise SimulationError("ngspice is not on PATH")
     log_path.write_text(result.stdout + result.stderr)
-    failed = re.search(r"^\s*(Error|ERROR)\b.*$|fatal error|no convergence|singular matrix|not a valid .* line, ignored",
-                       result.stdout + result.stderr, re.M)
+    output = result.stdout + result.stderr
+    failed = FAILED.search(output)
     if result.returncode != 0 or failed:
         reason = failed.group(0).strip() if failed else f"exit {result.returncode}"
-        raise SimulationError(f"{deck_path}: {reason}; log {log_path}")
-    figures = {}
-    for name, value in FIGURE.findall(result.stdout):
-        figures[name] = float(value)
-    return figures
+        error = NoConvergence if CONVERGENCE.search(output) else SimulationError
+        raise error(f"{deck_path}: {reason}; log {log_path}")
+    return read_figures(result.stdout, deck_path)
 
 
-def deck(sizes, bench, corner=None, title="atrel"):
-    return f"* {title}\n{header(corner)}{subcircuit(sizes)}{bench}"
+def require(figures, names, where):
+    """The named figures, each present and finite."""
+    picked = {}
+    for name in names:
+        if name not in figures:
+            raise MissingFigure(f"{where}: no {name} in the bench's output")
+        if not math.isfinite(figures[name]):
+            raise MissingFigure(f"{where}: {name} is {figures[name]}")
+        picked[name] = figures[name]
+    return picked
+
+
+def deck(sizes, bench, corner=None, title="atrel", temp=None, vdd=None, mismatch=False):
+    """A deck of the sized block and one bench, at a corner's sections, temperature and supply."""
+    if vdd is not None:
+        if "{vdd}" not in bench:
+            raise SimulationError(f"{title}: the bench has no {{vdd}} to set the supply with")
+        bench = bench.replace("{vdd}", f"{vdd:g}")
+    temperature = f".temp {temp:g}\n" if temp is not None else ""
+    return f"* {title}\n{header(corner, mismatch)}{temperature}{subcircuit(sizes)}{bench}"

@@ -1,7 +1,11 @@
+import os
+
 import pytest
 
+from atrel import sizes as sizes_file, spice
 from atrel.runner import BatchError, Job, default_workers, run_batch
-from atrel.spice import SimulationError
+from atrel.spice import MissingFigure, NoConvergence, SimulationError
+from conftest import ROOT
 
 
 def divider(ratio):
@@ -100,3 +104,91 @@ def test_garbled_worker_count(monkeypatch, text):
 def test_zero_workers_refused(tmp_path):
     with pytest.raises(BatchError, match="workers"):
         run_batch([("one", divider(1), 1)], tmp_path, workers=0)
+
+
+# figures read after the run
+
+def test_post_adds_figures_from_the_run_folder(tmp_path):
+    def post(folder):
+        return {"files": float(len(list(folder.iterdir())))}
+    [figures] = run_batch([Job("one", divider(1), 1, post)], tmp_path, workers=1)
+    assert figures["vmid"] == pytest.approx(1.0) and figures["files"] == 3.0
+
+
+def test_post_failure_names_deck_and_log(tmp_path):
+    def post(folder):
+        raise ValueError("no p1db.dat")
+    with pytest.raises(SimulationError) as caught:
+        run_batch([Job("one", divider(1), 1, post)], tmp_path, workers=1)
+    assert "no p1db.dat" in str(caught.value)
+    assert str(tmp_path / "one" / "deck.cir") in str(caught.value)
+    assert str(tmp_path / "one" / "deck.log") in str(caught.value)
+
+
+def test_deck_at_a_temperature_and_supply():
+    sizes = sizes_file.load(ROOT / "design" / "lna" / "sizes.toml")
+    deck = spice.deck(sizes, "vvcc vcc 0 {vdd}\n.end\n", {"hbt": "wcs", "mos": "ss"}, "a title", temp=-40,
+                      vdd=2.375, mismatch=True)
+    lines = deck.splitlines()
+    assert lines[0] == "* a title"
+    assert ".lib cornerHBT.lib hbt_wcs_mismatch" in lines and ".lib cornerMOShv.lib mos_ss_mismatch" in lines
+    assert ".lib cornerRES.lib res_typ_mismatch" in lines
+    assert ".temp -40" in lines and "vvcc vcc 0 2.375" in lines
+    plain = spice.deck(sizes, "vvcc vcc 0 {vdd}\n.end\n")
+    assert ".lib cornerHBT.lib hbt_typ" in plain and ".temp" not in plain and "{vdd}" in plain
+
+
+def test_supply_without_a_place_in_the_bench_fails():
+    sizes = sizes_file.load(ROOT / "design" / "lna" / "sizes.toml")
+    with pytest.raises(SimulationError, match="vdd"):
+        spice.deck(sizes, "vvcc vcc 0 2.5\n.end\n", vdd=2.375)
+
+
+def test_figure_printed_twice_with_two_values_fails():
+    assert spice.read_figures("a = 1\nb = 2\na = 1\n", "deck") == {"a": 1.0, "b": 2.0}
+    with pytest.raises(SimulationError, match="a printed twice"):
+        spice.read_figures("a = 1\na = 1.5\n", "deck")
+
+
+def test_required_figures(tmp_path):
+    figures = {"a": 1.0, "b": float("nan")}
+    assert spice.require(figures, ["a"], "op at tt") == {"a": 1.0}
+    with pytest.raises(MissingFigure, match="op at tt: no c"):
+        spice.require(figures, ["a", "c"], "op at tt")
+    with pytest.raises(MissingFigure, match="b is nan"):
+        spice.require(figures, ["b"], "op at tt")
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """An ngspice on PATH that prints what the test asks for and exits with its status."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+
+    def install(text, status):
+        script = folder / "ngspice"
+        script.write_text(f"#!/bin/sh\ncat <<'END'\n{text}\nEND\nexit {status}\n")
+        script.chmod(0o755)
+        monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    return install
+
+
+@pytest.mark.parametrize("text", ["Warning: gmin stepping failed\nError: no convergence in op",
+                                  "doAnalyses: singular matrix\nrun simulation(s) aborted"])
+def test_lost_operating_point_is_its_own_error(fake_ngspice, tmp_path, text):
+    fake_ngspice(text, 1)
+    with pytest.raises(NoConvergence):
+        run_batch([Job("one", divider(1))], tmp_path / "runs", workers=1)
+
+
+def test_other_failures_are_not_convergence(fake_ngspice, tmp_path):
+    fake_ngspice("Error: unknown subckt: xdut in out vcc 0 lna", 1)
+    with pytest.raises(SimulationError) as caught:
+        run_batch([Job("one", divider(1))], tmp_path / "runs", workers=1)
+    assert not isinstance(caught.value, NoConvergence)
+
+
+def test_silent_crash_fails(fake_ngspice, tmp_path):
+    fake_ngspice("vmid = 1.0", 139)
+    with pytest.raises(SimulationError, match="exit 139"):
+        run_batch([Job("one", divider(1))], tmp_path / "runs", workers=1)
