@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import minimize
+from scipy.optimize import linprog
 
 from atrel import benches, corners, runner, sizes as sizes_module, spice
 from atrel.corners import Row
@@ -37,7 +37,7 @@ REFINE_CORNERS = ("tt", "hbt_wcs", "hbt_bcs", "res_bcs", "passives_slow", "passi
 # corner, temperature (C) and supply as a share of the corner's own
 ENDS = (("all_slow", -40.0, 1.0), ("all_fast", 125.0, 0.95), ("tt", 27.0, 0.95), ("tt", 27.0, 1.05))
 P1DB_CORNERS = ("hbt_bcs", "passives_slow", "all_fast")
-P1DB_EVERY = 60
+P1DB_EVERY = 36
 SAMPLES = 40
 # margins aimed for beyond each limit, in the row's unit
 AIM = {"s21": 1.0, "s11": 1.5, "s22": 1.5, "nf": 0.5, "ip1db": 0.5, "idd": 1.0, "vce": 0.05,
@@ -45,18 +45,16 @@ AIM = {"s21": 1.0, "s11": 1.5, "s22": 1.5, "nf": 0.5, "ip1db": 0.5, "idd": 1.0, 
 OWN_ROWS = (Row("vbc_max", "op", "vbc_max_v", high=0.4, unit="V"),
             Row("q3_current", "op", "ic_q3_ma", low=0.2, unit="mA"),
             Row("sink_margin", "op", "sink_margin_min_v", low=0.05, unit="V"))
-# soft minimum of the normalised margins: within SOFTNESS ln(rows) of the true least, and smooth for the simplex
-SOFTNESS = 0.002
+# weight of the supply current at tt, as a share of its budget, against the least margin
 TIE = 0.001
-# cost of a candidate without an operating point
-BAD = 10.0
-# first simplex edge in ln(ohms), halved each round
-STEP = 0.1
+# finite-difference step and trust region, in ln(ohms)
+PROBE = 0.02
+RADIUS = 0.1
+RADIUS_MIN = 0.005
+RADIUS_MAX = 0.4
+# the P1dB estimate holds only near the point of its calibration, so the search stays this close to it
+REACH = 0.25
 BENCHES = ("op", "sp", "p1db")
-
-
-class Exhausted(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -179,17 +177,11 @@ def worst(found):
     return min(found, key=lambda entry: entry.margin)
 
 
-def soft_least(values, softness=SOFTNESS):
-    values = np.asarray(values, dtype=float)
-    if values.size == 0 or not np.all(np.isfinite(values)):
-        raise ValueError("soft minimum of an empty or non-finite set")
-    least = values.min()
-    return float(least - softness * math.log(np.exp(-(values - least) / softness).sum()))
-
-
 def cost(found, idd_ma, idd_limit_ma):
-    """Least normalised margin, smoothed, with the supply current as a tie-breaker; lower is better."""
-    return -soft_least([entry.margin for entry in found]) + TIE * idd_ma / idd_limit_ma
+    """The least normalised margin, negated, with the supply current as a tie-breaker; lower is better."""
+    if not found:
+        raise ValueError("no margins to weigh")
+    return -worst(found).margin + TIE * idd_ma / idd_limit_ma
 
 
 def p1db_raw(design, results, where, rl):
@@ -354,49 +346,102 @@ def describe(trial):
             f"{least.margin:+.4f} of its limit), {idd:.2f} mA at tt")
 
 
+def step(margins, slopes, idd_slope, radius, low, high):
+    """The change of x that most raises the least linearised margin within the trust region, and that margin."""
+    count = len(low)
+    # variables: the change of each resistor, then the least margin t; maximise t less the supply's tie-breaker
+    objective = np.append(TIE * np.asarray(idd_slope), -1.0)
+    rows = np.hstack([-np.asarray(slopes), np.ones((len(margins), 1))])
+    bounds = [(max(-radius, low[k]), min(radius, high[k])) for k in range(count)] + [(None, None)]
+    solved = linprog(objective, A_ub=rows, b_ub=np.asarray(margins), bounds=bounds, method="highs")
+    if solved.status != 0:
+        raise ValueError(f"the linear program of the step failed: {solved.message}")
+    return solved.x[:count], solved.x[count]
+
+
 def refine(start_ohms, target, trials, workers, root, samples=SAMPLES, every=P1DB_EVERY,
            p1db_corners=P1DB_CORNERS, limits=corners.LIMITS, report=print):
-    """Nelder-Mead in ln(ohms) in rounds of `every` trials; each round starts with p1db and mismatch on its start."""
+    """Sequential linear programming on the least margin in ln(ohms), within a trust region, in at most `trials`.
+
+    Each iteration probes the resistors one at a time from the current point and steps to the optimum of the
+    linearised margins. p1db and the mismatch samples run on the current point at the first trial and again
+    once `every` trials have passed since, and until then the search keeps within REACH of that point.
+    """
     search = Search(target, workers, root, samples, p1db_corners, limits, start_ohms)
-    x = np.log([start_ohms[name] for name in RESISTORS])
-    used, round_number, step = 0, 0, STEP
-    best = None
-    while used < trials:
-        budget = min(every, trials - used)
-        first = search.trial(x, calibrate=True)
-        report(f"round {round_number}, trial {first.number}: p1db offsets "
+    low = np.log([search.floor[name] for name in RESISTORS])
+    high = np.log([CEILING_OHMS] * len(RESISTORS))
+    x = np.clip(np.log([start_ohms[name] for name in RESISTORS]), low, high)
+    idd_limit = target.supply.idd_max_ma
+    radius, turn, calibrated = RADIUS, 0, 0
+
+    def calibrate(x):
+        trial = search.trial(x, calibrate=True)
+        report(f"trial {trial.number}, calibration: p1db offsets "
                + ", ".join(f"{where} {offset:+.2f} dB" for where, offset in search.offsets.items())
                + "; mismatch allowance " + ", ".join(f"{name} {value:.3g}" for name, value in search.allowance.items()))
-        report(f"  trial {first.number}: {describe(first)}")
-        best, cache, count = first, {tuple(x): first.cost}, 1
+        report(f"  {describe(trial)}")
+        return trial
 
-        def objective(point):
-            nonlocal best, count
-            key = tuple(point)
-            if key in cache:
-                return cache[key]
-            if count >= budget:
-                raise Exhausted
-            trial = search.trial(point)
-            count += 1
-            report(f"  trial {search.count - 1}: {describe(trial)}")
-            cache[key] = BAD if trial is None else trial.cost
-            if trial is not None and trial.cost < best.cost:
-                best = trial
-            return cache[key]
+    def vector(trial):
+        return np.array([entry.margin for entry in trial.margins])
 
-        simplex = np.vstack([x] + [x + step * unit for unit in np.eye(len(x))])
-        try:
-            minimize(objective, x, method="Nelder-Mead",
-                     options={"initial_simplex": simplex, "maxfev": 10 ** 6, "xatol": 1e-3, "fatol": 1e-5,
-                              "adaptive": True})
-        except Exhausted:
-            pass
-        used += count
-        x = best.x
-        round_number += 1
-        step = max(step / 2, 0.02)
-    return best
+    base = calibrate(x)
+    anchor = base.x
+    while trials - search.count >= 2:
+        if search.count - calibrated >= every:
+            calibrated = search.count
+            base = calibrate(base.x)
+            anchor = base.x
+            continue
+        chosen = [(turn + k) % len(RESISTORS) for k in range(min(len(RESISTORS), trials - search.count - 1))]
+        turn = (turn + len(chosen)) % len(RESISTORS)
+        slopes, idd_slope, used = [], [], []
+        for k in chosen:
+            h = PROBE if base.x[k] + PROBE <= high[k] else -PROBE
+            probe = search.trial(base.x + h * np.eye(len(RESISTORS))[k])
+            report(f"  trial {search.count - 1}, {RESISTORS[k]} {'+' if h > 0 else '-'}{PROBE:g}: {describe(probe)}")
+            if probe is None:
+                continue
+            slopes.append((vector(probe) - vector(base)) / h)
+            idd_slope.append((tt_idd(probe) - tt_idd(base)) / h / idd_limit)
+            used.append(k)
+        if not used:
+            continue
+        slopes = np.array(slopes).T
+        while trials - search.count >= 1:
+            least = worst(base.margins).margin
+            floor = np.maximum(low, anchor - REACH)[used] - base.x[used]
+            ceiling = np.minimum(high, anchor + REACH)[used] - base.x[used]
+            change, predicted = step(vector(base), slopes, idd_slope, radius, floor, ceiling)
+            if predicted - least < 1e-6 and np.max(np.abs(change)) < 1e-6:
+                held = np.abs(base.x - anchor)[used] > REACH - 1e-9
+                if not held.any():
+                    report(f"  no step raises the least margin of the linearised rows; the search ends at trial "
+                           f"{base.number}")
+                    return base
+                # the estimate's reach holds the search, so p1db runs again on this point
+                calibrated = search.count - every
+                break
+            x = base.x.copy()
+            x[used] += change
+            trial = search.trial(x)
+            report(f"  trial {search.count - 1}, step of {np.max(np.abs(change)):.3f} in radius {radius:.3f}, "
+                   f"least margin {least:+.4f} to {predicted:+.4f} predicted: {describe(trial)}")
+            if trial is not None and trial.cost < base.cost:
+                gain = worst(trial.margins).margin - least
+                if gain > 0.5 * (predicted - least) and np.max(np.abs(change)) > 0.99 * radius:
+                    radius = min(radius * 1.5, RADIUS_MAX)
+                base = trial
+                break
+            if radius <= RADIUS_MIN:
+                report(f"  no step within {RADIUS_MIN:g} improves on trial {base.number}; the search ends there")
+                return base
+            radius = max(radius / 2, RADIUS_MIN)
+    return base
+
+
+def tt_idd(trial):
+    return figure(trial.results, "tt", "op", "idd_ma")
 
 
 def check_points(check_corners, limits=corners.LIMITS):

@@ -167,25 +167,38 @@ def test_worst_of_nothing_fails():
         sizing.worst([])
 
 
-@pytest.mark.parametrize("values", [[0.02, -0.01, 0.5], [0.5, -0.01, 0.02], [-0.01, 0.02, 0.5]])
-def test_soft_least_stays_below_the_least(values):
-    soft = sizing.soft_least(values)
-    assert min(values) - sizing.SOFTNESS * math.log(len(values)) <= soft <= min(values)
-    assert soft == pytest.approx(-0.01, abs=1e-6)
-
-
-def test_soft_least_of_garbage_fails():
-    with pytest.raises(ValueError):
-        sizing.soft_least([])
-    with pytest.raises(ValueError):
-        sizing.soft_least([0.1, float("nan")])
-
-
-def test_cost_prefers_the_larger_least_margin_then_the_smaller_current():
+@pytest.mark.parametrize("order", [0, 1])
+def test_cost_prefers_the_larger_least_margin_then_the_smaller_current(order):
     low = [sizing.Margin("a", "tt", 0, 0.01), sizing.Margin("b", "tt", 0, 0.2)]
     high = [sizing.Margin("a", "tt", 0, 0.02), sizing.Margin("b", "tt", 0, 0.2)]
+    if order:
+        low.reverse()
+        high.reverse()
+    assert sizing.cost(low, 13.0, 16.0) == pytest.approx(-0.01 + sizing.TIE * 13.0 / 16.0)
     assert sizing.cost(high, 14.0, 16.0) < sizing.cost(low, 13.0, 16.0)
     assert sizing.cost(low, 13.0, 16.0) < sizing.cost(low, 14.0, 16.0)
+
+
+def test_cost_of_nothing_fails():
+    with pytest.raises(ValueError):
+        sizing.cost([], 13.0, 16.0)
+
+
+def test_step_raises_the_least_linearised_margin():
+    # two rows pulling one resistor apart: the step balances them inside the trust region
+    margins = [0.01, 0.05]
+    slopes = [[1.0], [-1.0]]
+    change, least = sizing.step(margins, slopes, [0.0], 0.1, [-1.0], [1.0])
+    assert change[0] == pytest.approx(0.02) and least == pytest.approx(0.03)
+    change, least = sizing.step(margins, slopes, [0.0], 0.01, [-1.0], [1.0])
+    assert change[0] == pytest.approx(0.01) and least == pytest.approx(0.02)
+    change, least = sizing.step(margins, slopes, [0.0], 0.1, [-1.0], [0.005])
+    assert change[0] == pytest.approx(0.005)
+
+
+def test_step_breaks_a_tie_on_the_supply_current():
+    change, _ = sizing.step([0.01], [[0.0, 0.0]], [1.0, -1.0], 0.1, [-1.0, -1.0], [1.0, 1.0])
+    assert change == pytest.approx([-0.1, 0.1])
 
 
 def bench_results(target, change=None):
@@ -409,13 +422,16 @@ def standin_op(monkeypatch):
     monkeypatch.setattr(sizing, "bench_texts", texts)
 
 
-def test_refinement_of_two_trials(standin_op, target, tmp_path):
+def test_refinement_of_three_trials(standin_op, target, tmp_path):
+    # the start, one probe and one step
     lines = []
-    best = sizing.refine(sizing.START_OHMS, target, 2, 2, tmp_path, samples=2, p1db_corners=("hbt_bcs",),
+    best = sizing.refine(sizing.START_OHMS, target, 3, 2, tmp_path, samples=2, p1db_corners=("hbt_bcs",),
                          report=lines.append)
-    assert best.number in (0, 1)
-    assert lines[0].startswith("round 0, trial 0: p1db offsets hbt_bcs")
-    assert [line.split(":")[0] for line in lines[1:]] == ["  trial 0", "  trial 1"]
+    assert best.number in (0, 2)
+    assert lines[0].startswith("trial 0, calibration: p1db offsets hbt_bcs")
+    assert len(lines) == 4
+    assert lines[2].startswith("  trial 1, R2a +0.02: cost ")
+    assert lines[3].startswith("  trial 2, step of ") and " in radius 0.100, least margin " in lines[3]
     assert set(best.results) >= set(sizing.REFINE_CORNERS) | {point.name for point in sizing.ends()}
     assert {"hbt_bcs_p1db", "all_fast_op", "all_fast_sp", "tt_2v625_op", "tt_sample02_sp"} <= {
         path.name for path in (tmp_path / "round0000").iterdir()}
