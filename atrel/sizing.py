@@ -11,7 +11,8 @@ from atrel.corners import Row
 from atrel.measure import p1db
 from atrel.runner import Job
 from atrel.spice import MissingFigure, NoConvergence, SimulationError
-from atrel.topology import DEVICES
+from atrel.target import UnreachableTarget
+from atrel.topology import DEVICES, INPUT_PAIR, SHUNT_DIODE
 
 # resistor widths by role: wide where the current or a low value needs it
 WIDTH_UM = {"R1": 4, "R2a": 100, "Rc2": 10, "R4": 2, "R3": 2, "Rinj": 2, "R6a": 30, "R7": 4, "R5": 2,
@@ -49,6 +50,9 @@ OWN_ROWS = (Row("vbc_max", "op", "vbc_max_v", high=0.4, unit="V"),
 TIE = 0.001
 # finite-difference step and trust region, in ln(ohms)
 PROBE = 0.02
+REFRESH = 4
+HAND_TRIALS = 180
+BRANCHES = ("Q4", "Q1", "Q2")
 RADIUS = 0.1
 RADIUS_MIN = 0.005
 RADIUS_MAX = 0.4
@@ -124,6 +128,14 @@ def target_rows(target):
             Need(Row("supply.idd_max_ma", "op", "idd_ma", high=supply.idd_max_ma, unit="mA"), ("tt",))]
 
 
+def hand_rows(target):
+    """Rows of the target that only the hand step weighs, at tt."""
+    limits = target.limits
+    return [Need(Row("limits.vce_max_v", "op", "vce_max_v", high=limits.vce_max_v, unit="V"), ("tt",)),
+            Need(Row("limits.nf_max_db", "sp", "nf_max_db", high=limits.nf_max_db, unit="dB"), ("tt",)),
+            Need(Row("limits.op1db_min_dbm", "p1db", "op1db_dbm", low=limits.op1db_min_dbm, unit="dBm"), ("tt",))]
+
+
 def needs(target, spec_rows, corner_names=REFINE_CORNERS, p1db_corners=P1DB_CORNERS, end_names=()):
     """The rows of the cost and the points each must hold at."""
     found = []
@@ -184,13 +196,67 @@ def cost(found, idd_ma, idd_limit_ma):
     return -worst(found).margin + TIE * idd_ma / idd_limit_ma
 
 
-def p1db_raw(design, results, where, rl):
-    """Input P1dB by hand: Q4's class A swing into R7 || RL, less the gain at 2 GHz."""
-    ic4 = figure(results, where, "op", "ic_q4_ma") * 1e-3
-    r7 = design["R7"]["ohms"]
-    load = r7 * rl / (r7 + rl)
-    output_dbm = 10 * math.log10((ic4 * load) ** 2 / (2 * rl) / 1e-3)
-    return output_dbm - figure(results, where, "sp", "s21_2g_db")
+def hand_figures(design, target, corner):
+    """The hand model's figures under the names that the op, sp and p1db benches print."""
+    from atrel import hand
+    band = np.linspace(target.band.f_low_ghz * 1e9, target.band.f_high_ghz * 1e9, 19)
+    result = hand.analyse(design, corner, band, target.ports.rs_ohm, target.ports.rl_ohm, target.supply.vcc_v)
+    op = {"idd_ma": result.idd_a * 1e3, "vce_max_v": max(result.vce.values()), "vbc_max_v": max(result.vbc.values())}
+    op.update({f"vce_{name.lower()}_v": value for name, value in result.vce.items()})
+    op.update({f"vbc_{name.lower()}_v": value for name, value in result.vbc.items()})
+    for device in DEVICES:
+        if device.kind == "npn13G2" and device.name not in INPUT_PAIR:
+            # the diode's whole current, as the bench reads it
+            base = result.currents[f"{device.name}.ib"] if device.name == SHUNT_DIODE else 0.0
+            op[f"ic_{device.name.lower()}_ma"] = (result.currents[f"{device.name}.ic"] + base) * 1e3
+    sink = {f"margin_{name.lower()}_v": entry["vds"] - entry["vdsat"] for name, entry in result.sinks.items()}
+    op.update(sink, sink_margin_min_v=min(sink.values()))
+    volts = dict(result.voltages, GND=0.0)
+    op["lv_vmax_v"] = max(abs(volts[a] - volts[b]) for device in DEVICES if device.kind == "sg13_lv_nmos"
+                          for a in device.pins for b in device.pins)
+    sp = {"s21_min_db": float(np.min(result.s21_db)), "s21_max_db": float(np.max(result.s21_db)),
+          "s11_max_db": float(np.max(result.s11_db)), "s22_max_db": float(np.max(result.s22_db)),
+          "nf_max_db": float(np.max(result.nf_db)), "s21_2g_db": result.spot["s21_db"]}
+    p1db_figures = {}
+    for name, value in p1db_branches(design, corner, target).items():
+        p1db_figures[f"op1db_{name}_dbm"] = value
+        p1db_figures[f"ip1db_{name}_dbm"] = value - result.spot["s21_db"] + 1.0
+    p1db_figures.update(op1db_dbm=result.op1db_dbm, ip1db_dbm=result.op1db_dbm - result.spot["s21_db"] + 1.0)
+    return {"op": op, "sp": sp, "p1db": p1db_figures}
+
+
+def p1db_branches(design, corner, target):
+    """Output P1dB by hand (dBm) where each stage clips: Q4 in class A, and the swing of Q1 and of Q2."""
+    from atrel.hand import circuit, dc, small
+    from atrel.hand import SPOT_HZ
+    rs, rl = target.ports.rs_ohm, target.ports.rl_ohm
+    op = dc.solve(circuit.build(design, corner), target.supply.vcc_v)
+    network = small.Network(op)
+    found = {"q4": small.output_p1db(op, network, SPOT_HZ, rs, rl)[0]}
+    found.update({name.lower(): value for name, value in
+                  small.swing_limits(op, network, SPOT_HZ, rs, rl, BRANCHES[1:]).items()})
+    return found
+
+
+def p1db_raw(design, results, where, target):
+    """Input P1dB of each branch from the hand model's output P1dB and the simulated gain at 2 GHz."""
+    gain = figure(results, where, "sp", "s21_2g_db")
+    # the 1 dB point: output power = input power + gain - 1 dB
+    return {name: value - gain + 1.0 for name, value in p1db_branches(design, where, target).items()}
+
+
+def branched(requirements, bench):
+    """The P1dB rows once for each clipping branch, read from `bench`, so that the least of them is linear in each."""
+    found = []
+    for need in requirements:
+        if need.row.bench != "p1db":
+            found.append(need)
+            continue
+        for name in BRANCHES:
+            figure_name = need.row.figure.replace("_dbm", f"_{name.lower()}_dbm")
+            found.append(Need(Row(need.row.name, bench, figure_name, need.row.low, need.row.high, need.row.samples,
+                                  need.row.unit), need.points, need.aim))
+    return found
 
 
 def spread(nominal, samples, requirements):
@@ -258,14 +324,61 @@ class Trial:
     cost: float
     margins: list
     results: dict
+    idd_ma: float
+
+
+class Candidates:
+    """Designs from ln(ohms) of the resistors, within the kit's shortest body and CEILING_OHMS."""
+
+    def __init__(self, start_ohms):
+        self.fixed = {name: ohms for name, ohms in start_ohms.items() if name not in RESISTORS}
+        self.floor = {name: sizes_module.rppd_ohms(WIDTH_UM[name], L_MIN_UM) for name in RESISTORS}
+        self.low = np.log([self.floor[name] for name in RESISTORS])
+        self.high = np.log([CEILING_OHMS] * len(RESISTORS))
+        self.start = self.design(np.clip(np.log([start_ohms[name] for name in RESISTORS]), self.low, self.high))[1]
+
+    def ohms(self, x):
+        found = dict(self.fixed)
+        found.update({name: float(np.exp(value)) for name, value in zip(RESISTORS, np.clip(x, self.low, self.high))})
+        return found
+
+    def design(self, x):
+        """The design of x, and x as drawn, because the body length is rounded to the grid."""
+        design = build(NX, self.ohms(x))
+        drawn = np.log([sizes_module.rppd_ohms(design[name]["w_um"], design[name]["l_um"]) for name in RESISTORS])
+        return design, drawn
+
+
+class HandSearch:
+    """Trials of candidate resistors on the hand model at the corners of the refinement."""
+
+    def __init__(self, target, start_ohms, limits=corners.LIMITS):
+        self.target, self.candidates = target, Candidates(start_ohms)
+        rows = corners.rows(limits)
+        self.requirements = branched(needs(target, rows, REFINE_CORNERS, P1DB_CORNERS) + hand_rows(target), "p1db")
+        self.count = 0
+
+    def trial(self, x, calibrate=False):
+        from atrel.hand.dc import ConvergenceError
+        design, x = self.candidates.design(x)
+        self.count += 1
+        try:
+            results = {corner: hand_figures(design, self.target, corner) for corner in REFINE_CORNERS}
+        except ConvergenceError:
+            return None
+        found = margins(self.requirements, results)
+        idd = figure(results, "tt", "op", "idd_ma")
+        return Trial(self.count - 1, np.array(x, dtype=float), design,
+                     cost(found, idd, self.target.supply.idd_max_ma), found, results, idd)
 
 
 class Search:
     """Trials of candidate resistors against ngspice, with the P1dB offsets and mismatch allowance of a round."""
 
-    def __init__(self, target, workers, root, samples=SAMPLES, p1db_corners=P1DB_CORNERS, limits=corners.LIMITS,
-                 start_ohms=START_OHMS):
+    def __init__(self, target, workers, root, start_ohms, samples=SAMPLES, p1db_corners=P1DB_CORNERS,
+                 limits=corners.LIMITS):
         self.target, self.workers, self.root = target, workers, Path(root)
+        self.candidates = Candidates(start_ohms)
         self.samples, self.p1db_corners = samples, tuple(p1db_corners)
         self.texts = bench_texts(target)
         self.corners = [corners.point(name, path=limits) for name in REFINE_CORNERS]
@@ -274,14 +387,6 @@ class Search:
                                   [point.name for point in self.ends])
         self.offsets, self.allowance = {}, {}
         self.count = 0
-        self.fixed = {name: ohms for name, ohms in start_ohms.items() if name not in RESISTORS}
-        self.floor = {name: sizes_module.rppd_ohms(WIDTH_UM[name], L_MIN_UM) for name in RESISTORS}
-
-    def design_of(self, x):
-        ohms = dict(self.fixed)
-        ohms.update({name: min(max(math.exp(value), self.floor[name]), CEILING_OHMS)
-                     for name, value in zip(RESISTORS, x)})
-        return build(NX, ohms)
 
     def batch(self, design, calibrate):
         batch = Batch(design, self.target, self.texts)
@@ -304,46 +409,48 @@ class Search:
 
     def trial(self, x, calibrate=False):
         """One candidate at every point; None where it has no operating point."""
-        design = self.design_of(x)
+        from atrel.hand.dc import ConvergenceError
+        design, x = self.candidates.design(x)
         folder = self.root / (f"round{self.count:04d}" if calibrate else "trial")
+        self.count += 1
         try:
             results = self.batch(design, calibrate).run(folder, self.workers)
-        except NoConvergence:
+            if calibrate:
+                self.calibrate(design, results)
+            for where in self.p1db_corners:
+                estimate = {f"ip1db_{name}_dbm": value + self.offsets[where]
+                            for name, value in p1db_raw(design, results, where, self.target).items()}
+                results[where]["p1db_estimate"] = dict(estimate, ip1db_dbm=min(estimate.values()))
+        except (NoConvergence, ConvergenceError):
             if calibrate:
                 raise
-            self.count += 1
             return None
-        if calibrate:
-            self.calibrate(design, results)
-        for where in self.p1db_corners:
-            results[where].setdefault("p1db_estimate", {})["ip1db_dbm"] = (
-                p1db_raw(design, results, where, self.target.ports.rl_ohm) + self.offsets[where])
         found = margins(self.estimated(), results, self.allowance)
-        value = cost(found, figure(results, "tt", "op", "idd_ma"), self.target.supply.idd_max_ma)
-        trial = Trial(self.count, np.array(x, dtype=float), design, value, found, results)
-        self.count += 1
-        return trial
+        idd = figure(results, "tt", "op", "idd_ma")
+        return Trial(self.count - 1, np.array(x, dtype=float), design,
+                     cost(found, idd, self.target.supply.idd_max_ma), found, results, idd)
 
     def estimated(self):
         """The requirements, with input P1dB read from the estimate between calibrations."""
-        return [Need(Row(n.row.name, "p1db_estimate", n.row.figure, n.row.low, n.row.high, n.row.samples, n.row.unit),
-                     n.points, n.aim) if n.row.bench == "p1db" else n for n in self.requirements]
+        return branched(self.requirements, "p1db_estimate")
 
     def calibrate(self, design, results):
-        rl = self.target.ports.rl_ohm
-        self.offsets = {where: figure(results, where, "p1db", "ip1db_dbm") - p1db_raw(design, results, where, rl)
-                        for where in self.p1db_corners}
+        self.offsets = {where: figure(results, where, "p1db", "ip1db_dbm")
+                        - min(p1db_raw(design, results, where, self.target).values()) for where in self.p1db_corners}
         samples = [results[sample_key(seed)] for seed in range(1, self.samples + 1)]
         self.allowance = spread(results["tt"], samples, self.requirements)
+
+    def summary(self):
+        return ("p1db offsets " + ", ".join(f"{where} {offset:+.2f} dB" for where, offset in self.offsets.items())
+                + "; mismatch allowance " + ", ".join(f"{name} {value:.3g}" for name, value in self.allowance.items()))
 
 
 def describe(trial):
     if trial is None:
         return "no operating point"
     least = worst(trial.margins)
-    idd = figure(trial.results, "tt", "op", "idd_ma")
     return (f"cost {trial.cost:+.4f}, least margin {least.row} at {least.where} ({least.value:.4g}, "
-            f"{least.margin:+.4f} of its limit), {idd:.2f} mA at tt")
+            f"{least.margin:+.4f} of its limit), {trial.idd_ma:.2f} mA at tt")
 
 
 def step(margins, slopes, idd_slope, radius, low, high):
@@ -352,96 +459,125 @@ def step(margins, slopes, idd_slope, radius, low, high):
     # variables: the change of each resistor, then the least margin t; maximise t less the supply's tie-breaker
     objective = np.append(TIE * np.asarray(idd_slope), -1.0)
     rows = np.hstack([-np.asarray(slopes), np.ones((len(margins), 1))])
-    bounds = [(max(-radius, low[k]), min(radius, high[k])) for k in range(count)] + [(None, None)]
+    bounds = [(min(max(-radius, low[k]), 0.0), max(min(radius, high[k]), 0.0)) for k in range(count)] + [(None, None)]
     solved = linprog(objective, A_ub=rows, b_ub=np.asarray(margins), bounds=bounds, method="highs")
     if solved.status != 0:
         raise ValueError(f"the linear program of the step failed: {solved.message}")
     return solved.x[:count], solved.x[count]
 
 
-def refine(start_ohms, target, trials, workers, root, samples=SAMPLES, every=P1DB_EVERY,
-           p1db_corners=P1DB_CORNERS, limits=corners.LIMITS, report=print):
+def climb(search, trials, report=print, every=None, reach=math.inf):
     """Sequential linear programming on the least margin in ln(ohms), within a trust region, in at most `trials`.
 
-    Each iteration probes the resistors one at a time from the current point and steps to the optimum of the
-    linearised margins. p1db and the mismatch samples run on the current point at the first trial and again
-    once `every` trials have passed since, and until then the search keeps within REACH of that point.
+    The slopes of every margin come from probing one resistor at a time, all of them at the start and REFRESH
+    of them in turn at each later point, and a rank-one update from every step in between. With `every`, the
+    search calibrates on the current point at the first trial and again once `every` trials have passed since,
+    and until then keeps within `reach` of that point.
     """
-    search = Search(target, workers, root, samples, p1db_corners, limits, start_ohms)
-    low = np.log([search.floor[name] for name in RESISTORS])
-    high = np.log([CEILING_OHMS] * len(RESISTORS))
-    x = np.clip(np.log([start_ohms[name] for name in RESISTORS]), low, high)
-    idd_limit = target.supply.idd_max_ma
+    low, high = search.candidates.low, search.candidates.high
+    size = len(RESISTORS)
+    idd_limit = search.target.supply.idd_max_ma
     radius, turn, calibrated = RADIUS, 0, 0
 
     def calibrate(x):
         trial = search.trial(x, calibrate=True)
-        report(f"trial {trial.number}, calibration: p1db offsets "
-               + ", ".join(f"{where} {offset:+.2f} dB" for where, offset in search.offsets.items())
-               + "; mismatch allowance " + ", ".join(f"{name} {value:.3g}" for name, value in search.allowance.items()))
+        report(f"trial {trial.number}, calibration: {search.summary()}")
         report(f"  {describe(trial)}")
         return trial
 
     def vector(trial):
-        return np.array([entry.margin for entry in trial.margins])
+        return np.append([entry.margin for entry in trial.margins], trial.idd_ma / idd_limit)
 
-    base = calibrate(x)
-    anchor = base.x
+    if every:
+        base = calibrate(search.candidates.start)
+    else:
+        base = search.trial(search.candidates.start)
+        if base is None:
+            raise SimulationError("the start of the search has no operating point")
+    # fresh: every slope was probed at the current point
+    anchor, slopes, fresh, full = base.x, None, False, True
     while trials - search.count >= 2:
-        if search.count - calibrated >= every:
+        if every and search.count - calibrated >= every:
             calibrated = search.count
             base = calibrate(base.x)
             anchor = base.x
             continue
-        chosen = [(turn + k) % len(RESISTORS) for k in range(min(len(RESISTORS), trials - search.count - 1))]
-        turn = (turn + len(chosen)) % len(RESISTORS)
-        slopes, idd_slope, used = [], [], []
+        chosen = [(turn + k) % size for k in range(min(size if full else REFRESH, trials - search.count - 1))]
+        turn = (turn + len(chosen)) % size
+        if slopes is None:
+            slopes, known = np.zeros((len(vector(base)), size)), np.zeros(size, dtype=bool)
         for k in chosen:
             h = PROBE if base.x[k] + PROBE <= high[k] else -PROBE
-            probe = search.trial(base.x + h * np.eye(len(RESISTORS))[k])
+            probe = search.trial(base.x + h * np.eye(size)[k])
             report(f"  trial {search.count - 1}, {RESISTORS[k]} {'+' if h > 0 else '-'}{PROBE:g}: {describe(probe)}")
-            if probe is None:
-                continue
-            slopes.append((vector(probe) - vector(base)) / h)
-            idd_slope.append((tt_idd(probe) - tt_idd(base)) / h / idd_limit)
-            used.append(k)
-        if not used:
-            continue
-        slopes = np.array(slopes).T
+            if probe is not None and probe.x[k] != base.x[k]:
+                slopes[:, k] = (vector(probe) - vector(base)) / (probe.x[k] - base.x[k])
+                known[k] = True
+        fresh, full = len(chosen) == size, False
         while trials - search.count >= 1:
             least = worst(base.margins).margin
-            floor = np.maximum(low, anchor - REACH)[used] - base.x[used]
-            ceiling = np.minimum(high, anchor + REACH)[used] - base.x[used]
-            change, predicted = step(vector(base), slopes, idd_slope, radius, floor, ceiling)
-            if predicted - least < 1e-6 and np.max(np.abs(change)) < 1e-6:
-                held = np.abs(base.x - anchor)[used] > REACH - 1e-9
-                if not held.any():
-                    report(f"  no step raises the least margin of the linearised rows; the search ends at trial "
-                           f"{base.number}")
+            # a resistor whose probe never converged stays where it is
+            floor = np.where(known, np.maximum(low, anchor - reach) - base.x, 0.0)
+            ceiling = np.where(known, np.minimum(high, anchor + reach) - base.x, 0.0)
+            change, predicted = step(vector(base)[:-1], slopes[:-1], slopes[-1], radius, floor, ceiling)
+            # a step finer than the drawing grid changes nothing
+            if np.all(search.candidates.design(base.x + change)[1] == base.x):
+                change = np.zeros(size)
+            if predicted - least < 1e-6 or np.max(np.abs(change)) < 1e-6:
+                if np.any(np.abs(base.x - anchor) > reach - 1e-9):
+                    # the estimate's reach holds the search, so the calibration runs again on this point
+                    calibrated = search.count - every
+                    break
+                if fresh:
+                    report(f"  no step on the drawing grid raises the least margin of the linearised rows; the "
+                           f"search ends at trial {base.number}")
                     return base
-                # the estimate's reach holds the search, so p1db runs again on this point
-                calibrated = search.count - every
+                full = True
                 break
-            x = base.x.copy()
-            x[used] += change
-            trial = search.trial(x)
+            trial = search.trial(base.x + change)
             report(f"  trial {search.count - 1}, step of {np.max(np.abs(change)):.3f} in radius {radius:.3f}, "
                    f"least margin {least:+.4f} to {predicted:+.4f} predicted: {describe(trial)}")
+            if trial is not None and np.any(trial.x != base.x):
+                # rank-one update of the slopes from what the step did, as drawn
+                moved = trial.x - base.x
+                slopes += np.outer(vector(trial) - vector(base) - slopes @ moved, moved) / (moved @ moved)
             if trial is not None and trial.cost < base.cost:
                 gain = worst(trial.margins).margin - least
                 if gain > 0.5 * (predicted - least) and np.max(np.abs(change)) > 0.99 * radius:
                     radius = min(radius * 1.5, RADIUS_MAX)
-                base = trial
+                base, fresh = trial, False
                 break
             if radius <= RADIUS_MIN:
-                report(f"  no step within {RADIUS_MIN:g} improves on trial {base.number}; the search ends there")
-                return base
+                if fresh:
+                    report(f"  no step within {RADIUS_MIN:g} improves on trial {base.number}; the search ends there")
+                    return base
+                # the slopes may be stale, so every resistor is probed again at this point
+                full, radius = True, RADIUS / 4
+                break
             radius = max(radius / 2, RADIUS_MIN)
     return base
 
 
-def tt_idd(trial):
-    return figure(trial.results, "tt", "op", "idd_ma")
+def hand_size(target, start_ohms=START_OHMS, trials=HAND_TRIALS, report=None):
+    """Step 1: the hand model at the corners of the refinement; a target it shows out of reach is refused."""
+    search = HandSearch(target, start_ohms)
+    best = climb(search, trials, report or (lambda line: None))
+    # only rows of the target file make it unreachable; they carry no aim, so a negative margin is past the limit
+    unmet = [entry for entry in best.margins if "." in entry.row and entry.margin < 0]
+    if unmet:
+        limits = {need.row.name: limit_text(need.row) for need in search.requirements}
+        first = min(unmet, key=lambda entry: entry.margin)
+        detail = "; ".join(f"{entry.row} {entry.value:.4g} at {entry.where}, limit {limits[entry.row]}"
+                           for entry in unmet)
+        raise UnreachableTarget(target.path, first.row, f"the hand model's best sizing gives {detail}")
+    return best, search.candidates.ohms(best.x)
+
+
+def refine(start_ohms, target, trials, workers, root, samples=SAMPLES, every=P1DB_EVERY,
+           p1db_corners=P1DB_CORNERS, limits=corners.LIMITS, report=print):
+    """Step 2: the climb against ngspice, with p1db and mismatch on the current point every `every` trials."""
+    search = Search(target, workers, root, start_ohms, samples, p1db_corners, limits)
+    return climb(search, trials, report, every, REACH)
 
 
 def check_points(check_corners, limits=corners.LIMITS):
@@ -563,8 +699,12 @@ def size(target, design_dir, trials, workers, samples=SAMPLES, check_corners=Non
     from atrel.cli import staged
     command = command_line(target, trials, samples, check_corners)
     root = Path(root)
-    print("step 1 waits for the hand model of the sg13_lv mirrors; the refinement starts from START_OHMS")
-    best = refine(START_OHMS, target, trials, workers, root / "refine", samples)
+    from atrel import hand
+    start, ohms = hand_size(target)
+    print(f"step 1, hand model at {', '.join(REFINE_CORNERS)}: {describe(start)}")
+    print(hand.print_terms(hand.analyse(start.design, "tt", rs=target.ports.rs_ohm, rl=target.ports.rl_ohm,
+                                        vcc=target.supply.vcc_v)) or "")
+    best = refine(ohms, target, trials, workers, root / "refine", samples)
     print(f"refinement, {trials} trials: {describe(best)}")
     table, misses, _ = check(best.design, target, root / "check", workers, check_corners, samples)
     for corner, values in table.items():

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import tomllib
 
 import pytest
@@ -10,7 +11,6 @@ from atrel.spice import MissingFigure
 from atrel.target import load
 from conftest import CASES, ROOT, atrel, snapshot
 
-STANDIN_OP = CASES / "sizing" / "op_schematic.sp"
 
 
 def limits_copy(tmp_path, old=None, new=None):
@@ -290,12 +290,57 @@ def test_allowance_with_a_sample_missing_a_figure_fails(target):
         sizing.spread(sample(), [sample(), broken], requirements(target))
 
 
-def test_p1db_estimate_follows_the_current_and_the_gain():
-    design = sizing.build(sizing.NX, sizing.START_OHMS)
-    results = {"tt": sample(ic_q4_ma=9.0, s21_2g_db=18.0)}
-    more = {"tt": sample(ic_q4_ma=18.0, s21_2g_db=19.0)}
-    step = sizing.p1db_raw(design, more, "tt", 50.0) - sizing.p1db_raw(design, results, "tt", 50.0)
-    assert step == pytest.approx(20 * math.log10(2) - 1.0)
+# the climb on margins that are linear in ln(ohms)
+
+class LinearSearch:
+    """Margins that are linear in the change of R1 and R3 from the start, without any simulation."""
+
+    def __init__(self, target, fail=()):
+        self.target, self.candidates, self.count, self.fail = target, sizing.Candidates(sizing.START_OHMS), 0, fail
+
+    def trial(self, x, calibrate=False):
+        design, x = self.candidates.design(x)
+        self.count += 1
+        a = x - self.candidates.start
+        k1, k3 = sizing.RESISTORS.index("R1"), sizing.RESISTORS.index("R3")
+        if any(abs(a[k]) > 1e-9 for k in self.fail):
+            return None
+        values = {"s21": 0.01 + 0.5 * a[k1], "nf": 0.03 - 0.5 * a[k1] + 0.2 * a[k3], "vce": 0.02 - 0.2 * a[k3]}
+        found = [sizing.Margin(name, "tt", 0.0, value) for name, value in values.items()]
+        return sizing.Trial(self.count - 1, x, design, sizing.cost(found, 13.0, 13.9), found, {}, 13.0)
+
+
+def best_linear_margin():
+    # the three rows meet where 0.01 + 0.5 a1 = 0.03 - 0.5 a1 + 0.2 a3 = 0.02 - 0.2 a3
+    a3 = 0.0
+    for _ in range(200):
+        a1 = (0.02 + 0.2 * a3) / 1.0
+        a3 = (0.02 - (0.01 + 0.5 * a1)) / 0.2
+    return 0.01 + 0.5 * a1
+
+
+def test_climb_finds_the_best_least_margin(target):
+    search = LinearSearch(target)
+    best = sizing.climb(search, 60, report=lambda line: None)
+    assert search.count <= 60
+    assert sizing.worst(best.margins).margin == pytest.approx(best_linear_margin(), abs=2e-3)
+
+
+@pytest.mark.parametrize("trials", [1, 2, 3, 7, 12, 13, 17])
+def test_climb_keeps_to_its_count(target, trials):
+    search = LinearSearch(target)
+    sizing.climb(search, trials, report=lambda line: None)
+    assert search.count <= max(trials, 1)
+
+
+def test_climb_leaves_a_resistor_without_an_operating_point(target):
+    k3 = sizing.RESISTORS.index("R3")
+    search = LinearSearch(target, fail=(k3,))
+    lines = []
+    best = sizing.climb(search, 30, report=lines.append)
+    assert best.x[k3] == search.candidates.start[k3]
+    assert any("R3 +0.02: no operating point" in line for line in lines)
+    assert sizing.worst(best.margins).margin > 0.015
 
 
 # the final check's verdict
@@ -365,7 +410,8 @@ def test_figures_file_keeps_the_ends_and_the_worst_sample(tmp_path):
 def test_unmet_design_is_written_under_its_own_name(monkeypatch, design_copy, target, capsys):
     before = snapshot(design_copy)
     trial = sizing.Trial(0, None, sizing.build(sizing.NX, sizing.START_OHMS), 0.01,
-                         [sizing.Margin("s21", "tt", 17.0, 0.1)], bench_results(target))
+                         [sizing.Margin("s21", "tt", 17.0, 0.1)], bench_results(target), 13.0)
+    monkeypatch.setattr(sizing, "hand_size", lambda *arguments, **options: (trial, sizing.START_OHMS))
     monkeypatch.setattr(sizing, "refine", lambda *arguments, **options: trial)
     miss = sizing.Miss("ip1db", "passives_slow", -20.1, ">= -20")
     monkeypatch.setattr(sizing, "check", lambda *arguments, **options: ({"tt": {"s21_min_db": 17.0}}, [miss], {}))
@@ -387,8 +433,6 @@ def test_bad_check_options_are_refused(option):
     assert option[0] in result.stderr
 
 
-@pytest.mark.xfail(reason="the hand step that refuses a target before any simulation waits for the hand model "
-                          "of the sg13_lv mirrors", run=False)
 def test_unreachable_target_leaves_the_design(design_copy):
     before = snapshot(design_copy)
     case = CASES / "targets" / "unreachable.toml"
@@ -412,17 +456,7 @@ def test_missing_kit_is_an_error_that_leaves_the_design(design_copy):
 
 # against ngspice
 
-@pytest.fixture
-def standin_op(monkeypatch):
-    """The sizing's benches with the op figures read by a deck of this folder, until the op bench prints them."""
-    def texts(target):
-        found = benches.render(target)
-        found["op"] = STANDIN_OP.read_text()
-        return found
-    monkeypatch.setattr(sizing, "bench_texts", texts)
-
-
-def test_refinement_of_three_trials(standin_op, target, tmp_path):
+def test_refinement_of_three_trials(target, tmp_path):
     # the start, one probe and one step
     lines = []
     best = sizing.refine(sizing.START_OHMS, target, 3, 2, tmp_path, samples=2, p1db_corners=("hbt_bcs",),
@@ -437,3 +471,44 @@ def test_refinement_of_three_trials(standin_op, target, tmp_path):
         path.name for path in (tmp_path / "round0000").iterdir()}
     assert (tmp_path / "round0000" / "tt_sample02_sp" / "deck.cir").read_text().count("_mismatch\n") == 5
     assert ".temp -40" in (tmp_path / "trial" / "all_slow_m40c_op" / "deck.cir").read_text()
+
+
+def bench_names(text):
+    return set(re.findall(r"^echo (\w+) = ", text, re.M))
+
+
+def test_hand_figures_carry_the_names_of_the_op_bench(target):
+    hand = sizing.hand_figures(sizing.build(sizing.NX, sizing.START_OHMS), target, "tt")
+    assert set(hand["op"]) == bench_names(benches.render(target)["op"])
+    assert {"s21_min_db", "s21_max_db", "s11_max_db", "s22_max_db", "nf_max_db", "s21_2g_db"} <= set(hand["sp"])
+    assert {"ip1db_dbm", "op1db_dbm", "ip1db_q4_dbm", "ip1db_q1_dbm", "ip1db_q2_dbm"} <= set(hand["p1db"])
+    assert hand["p1db"]["ip1db_dbm"] == pytest.approx(min(hand["p1db"][f"ip1db_{name}_dbm"] for name in ("q4", "q1", "q2")))
+
+
+def test_hand_figures_agree_with_the_op_bench(target, tmp_path):
+    design = sizing.build(sizing.NX, sizing.START_OHMS)
+    hand = sizing.hand_figures(design, target, "tt")["op"]
+    batch = sizing.Batch(design, target, benches.render(target))
+    batch.add(corners.point("tt"), "op")
+    simulated = batch.run(tmp_path, 1)["tt"]["op"]
+    for name, value in simulated.items():
+        tolerance = 0.04 * abs(value) if name.endswith("_ma") else 0.03
+        assert hand[name] == pytest.approx(value, abs=tolerance), name
+
+
+def test_p1db_estimate_falls_with_the_gain(target):
+    design = sizing.build(sizing.NX, sizing.START_OHMS)
+    low = sizing.p1db_raw(design, {"hbt_bcs": {"sp": {"s21_2g_db": 18.0}}}, "hbt_bcs", target)
+    high = sizing.p1db_raw(design, {"hbt_bcs": {"sp": {"s21_2g_db": 19.0}}}, "hbt_bcs", target)
+    assert set(low) == {"q4", "q1", "q2"}
+    assert all(high[name] == pytest.approx(low[name] - 1.0) for name in low)
+    with pytest.raises(MissingFigure, match="s21_2g_db"):
+        sizing.p1db_raw(design, {"hbt_bcs": {"sp": {}}}, "hbt_bcs", target)
+
+
+def test_p1db_rows_are_split_by_branch(target):
+    split = sizing.branched(requirements(target), "p1db_estimate")
+    rows = [need.row for need in split if need.row.name == "ip1db"]
+    assert [row.figure for row in rows] == ["ip1db_q4_dbm", "ip1db_q1_dbm", "ip1db_q2_dbm"]
+    assert all(row.bench == "p1db_estimate" and row.low == -20.0 for row in rows)
+    assert len(split) == len(requirements(target)) + 2
