@@ -42,7 +42,7 @@ P1DB_EVERY = 36
 SAMPLES = 40
 # margins aimed for beyond each limit, in the row's unit
 AIM = {"s21": 1.0, "s11": 1.5, "s22": 1.5, "nf": 0.5, "ip1db": 0.5, "idd": 1.0, "vce": 0.05,
-       "lna_lv_mos_voltage": 0.05, "vbc_max": 0.05, "q3_current": 0.05, "sink_margin": 0.02}
+       "lna_lv_mos_voltage": 0.05, "vbc_max": 0.05, "q3_current": 0.02, "sink_margin": 0.01}
 OWN_ROWS = (Row("vbc_max", "op", "vbc_max_v", high=0.4, unit="V"),
             Row("q3_current", "op", "ic_q3_ma", low=0.2, unit="mA"),
             Row("sink_margin", "op", "sink_margin_min_v", low=0.05, unit="V"))
@@ -74,6 +74,8 @@ class Margin:
     where: str
     value: float
     margin: float
+    # the aimed margin as a share of the limit; margin + aim is the margin to the limit itself
+    aim: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -179,7 +181,8 @@ def margins(requirements, results, allowance=None):
         for where in need.points:
             value = figure(results, where, need.row.bench, need.row.figure)
             found.append(Margin(need.row.name, where, value,
-                                margin(need.row, value, need.aim, allowance.get(need.row.name, 0.0))))
+                                margin(need.row, value, need.aim, allowance.get(need.row.name, 0.0)),
+                                need.aim / (abs(need.row.limit) or 1.0)))
     return found
 
 
@@ -453,14 +456,23 @@ def describe(trial):
             f"{least.margin:+.4f} of its limit), {trial.idd_ma:.2f} mA at tt")
 
 
-def step(margins, slopes, idd_slope, radius, low, high):
-    """The change of x that most raises the least linearised margin within the trust region, and that margin."""
+def step(margins, slopes, idd_slope, radius, low, high, held=None):
+    """The change of x that most raises the least linearised margin within the trust region, and that margin.
+
+    held: for each row, its margin to the limit alone where that limit is met; the step keeps those rows met.
+    """
     count = len(low)
+    slopes = np.asarray(slopes)
     # variables: the change of each resistor, then the least margin t; maximise t less the supply's tie-breaker
     objective = np.append(TIE * np.asarray(idd_slope), -1.0)
-    rows = np.hstack([-np.asarray(slopes), np.ones((len(margins), 1))])
+    rows = np.hstack([-slopes, np.ones((len(margins), 1))])
+    bounds_ub = np.asarray(margins, dtype=float)
+    if held is not None:
+        kept = [k for k, value in enumerate(held) if value is not None]
+        rows = np.vstack([rows, np.hstack([-slopes[kept], np.zeros((len(kept), 1))])])
+        bounds_ub = np.append(bounds_ub, [held[k] for k in kept])
     bounds = [(min(max(-radius, low[k]), 0.0), max(min(radius, high[k]), 0.0)) for k in range(count)] + [(None, None)]
-    solved = linprog(objective, A_ub=rows, b_ub=np.asarray(margins), bounds=bounds, method="highs")
+    solved = linprog(objective, A_ub=rows, b_ub=bounds_ub, bounds=bounds, method="highs")
     if solved.status != 0:
         raise ValueError(f"the linear program of the step failed: {solved.message}")
     return solved.x[:count], solved.x[count]
@@ -469,10 +481,10 @@ def step(margins, slopes, idd_slope, radius, low, high):
 def climb(search, trials, report=print, every=None, reach=math.inf):
     """Sequential linear programming on the least margin in ln(ohms), within a trust region, in at most `trials`.
 
-    The slopes of every margin come from probing one resistor at a time, all of them at the start and REFRESH
-    of them in turn at each later point, and a rank-one update from every step in between. With `every`, the
-    search calibrates on the current point at the first trial and again once `every` trials have passed since,
-    and until then keeps within `reach` of that point.
+    A step may not break a limit that holds, whatever it gains elsewhere. The slopes of every margin come from
+    probing one resistor at a time, all of them at the start and REFRESH of them in turn at each later point, and
+    a rank-one update from every step in between. With `every`, the search calibrates on the current point at
+    the first trial and again once `every` trials have passed since, and until then keeps within `reach` of it.
     """
     low, high = search.candidates.low, search.candidates.high
     size = len(RESISTORS)
@@ -487,6 +499,9 @@ def climb(search, trials, report=print, every=None, reach=math.inf):
 
     def vector(trial):
         return np.append([entry.margin for entry in trial.margins], trial.idd_ma / idd_limit)
+
+    def limits(trial):
+        return [entry.margin + entry.aim for entry in trial.margins]
 
     if every:
         base = calibrate(search.candidates.start)
@@ -519,7 +534,8 @@ def climb(search, trials, report=print, every=None, reach=math.inf):
             # a resistor whose probe never converged stays where it is
             floor = np.where(known, np.maximum(low, anchor - reach) - base.x, 0.0)
             ceiling = np.where(known, np.minimum(high, anchor + reach) - base.x, 0.0)
-            change, predicted = step(vector(base)[:-1], slopes[:-1], slopes[-1], radius, floor, ceiling)
+            change, predicted = step(vector(base)[:-1], slopes[:-1], slopes[-1], radius, floor, ceiling,
+                                     [limit if limit >= 0 else None for limit in limits(base)])
             # a step finer than the drawing grid changes nothing
             if np.all(search.candidates.design(base.x + change)[1] == base.x):
                 change = np.zeros(size)
@@ -541,7 +557,10 @@ def climb(search, trials, report=print, every=None, reach=math.inf):
                 # rank-one update of the slopes from what the step did, as drawn
                 moved = trial.x - base.x
                 slopes += np.outer(vector(trial) - vector(base) - slopes @ moved, moved) / (moved @ moved)
-            if trial is not None and trial.cost < base.cost:
+            # a limit that held must still hold
+            kept = trial is not None and all(after >= 0 for before, after in zip(limits(base), limits(trial))
+                                              if before >= 0)
+            if kept and trial.cost < base.cost:
                 gain = worst(trial.margins).margin - least
                 if gain > 0.5 * (predicted - least) and np.max(np.abs(change)) > 0.99 * radius:
                     radius = min(radius * 1.5, RADIUS_MAX)
@@ -592,8 +611,10 @@ def check_points(check_corners, limits=corners.LIMITS):
 
 def judge(requirements, sampled_rows, results, sample_keys):
     """Every row past its limit at a point or in a mismatch sample, and the worst sample of each row's figure."""
-    misses = [Miss(entry.row, entry.where, entry.value, limit_text(need.row))
-              for need in requirements for entry in margins([need], results) if entry.margin < 0]
+    # the limits alone decide, without the aimed margins
+    misses = [Miss(need.row.name, where, value, limit_text(need.row)) for need in requirements
+              for where in need.points
+              for value in [figure(results, where, need.row.bench, need.row.figure)] if slack(need.row, value) < 0]
     worst_sample = {}
     for row in sampled_rows:
         values = {key: figure(results, key, row.bench, row.figure) for key in sample_keys}

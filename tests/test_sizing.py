@@ -132,6 +132,7 @@ def test_every_row_of_the_cost(target):
     assert set(rows["vbc_max"].points) == set(sizing.REFINE_CORNERS) | {point.name for point in sizing.ends()}
     assert rows["gain.s21_max_db"].points == ("tt",) and rows["gain.s21_slow_min_db"].points == ("hbt_wcs",)
     assert (rows["s21"].aim, rows["ip1db"].aim, rows["vce"].aim, rows["idd"].aim) == (1.0, 0.5, 0.05, 1.0)
+    assert (rows["s11"].aim, rows["s22"].aim, rows["nf"].aim) == (1.5, 1.5, 0.5)
 
 
 @pytest.mark.parametrize("name", ["s21", "s11", "s22", "nf", "ip1db", "idd", "vce", "lna_lv_mos_voltage", "vbc_max",
@@ -194,6 +195,15 @@ def test_step_raises_the_least_linearised_margin():
     assert change[0] == pytest.approx(0.01) and least == pytest.approx(0.02)
     change, least = sizing.step(margins, slopes, [0.0], 0.1, [-1.0], [0.005])
     assert change[0] == pytest.approx(0.005)
+
+
+def test_step_keeps_a_met_limit():
+    # the second row is far past its aim but only just inside its limit
+    margins, slopes = [0.01, 0.2], [[1.0], [-1.0]]
+    change, _ = sizing.step(margins, slopes, [0.0], 0.1, [-1.0], [1.0])
+    assert change[0] == pytest.approx(0.095)
+    change, least = sizing.step(margins, slopes, [0.0], 0.1, [-1.0], [1.0], held=[None, 0.001])
+    assert change[0] == pytest.approx(0.001) and least == pytest.approx(0.011)
 
 
 def test_step_breaks_a_tie_on_the_supply_current():
@@ -361,6 +371,13 @@ def test_check_passes_a_design_inside_every_row(target):
     misses, worst_sample = sizing.judge(*check_inputs(target))
     assert misses == []
     assert worst_sample["s21_min_db"] == 17.0
+
+
+@pytest.mark.parametrize("where, name, value", [("all_slow", "ip1db_dbm", -19.99), ("tt", "s21_min_db", 17.01),
+                                                ("hbt_bcs", "sink_margin_min_v", 0.0501)])
+def test_check_judges_the_limit_and_not_the_aim(target, where, name, value):
+    misses, _ = sizing.judge(*check_inputs(target, {(where, name): value}))
+    assert misses == []
 
 
 @pytest.mark.parametrize("where, name, value, row", [
