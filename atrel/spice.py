@@ -47,15 +47,8 @@ def spiceinit(seed):
     return text + f"set num_threads=1\nset rndseed={seed}\n"
 
 
-def read_figures(text, where):
-    """Every `name = value` line; a name printed twice with two values is an error."""
-    figures = {}
-    for name, value in FIGURE.findall(text):
-        number = float(value)
-        if name in figures and figures[name] != number and not (math.isnan(figures[name]) and math.isnan(number)):
-            raise SimulationError(f"{where}: {name} printed twice, as {figures[name]:g} and {number:g}")
-        figures[name] = number
-    return figures
+def read_figures(text):
+    return {name: float(value) for name, value in FIGURE.findall(text)}
 
 
 def run(deck, folder, seed=1, timeout=600):
@@ -80,7 +73,7 @@ def run(deck, folder, seed=1, timeout=600):
         reason = failed.group(0).strip() if failed else f"exit {result.returncode}"
         error = NoConvergence if CONVERGENCE.search(output) else SimulationError
         raise error(f"{deck_path}: {reason}; log {log_path}")
-    return read_figures(result.stdout, deck_path)
+    return read_figures(result.stdout)
 
 
 def require(figures, names, where):

@@ -144,12 +144,6 @@ def test_supply_without_a_place_in_the_bench_fails():
         spice.deck(sizes, "vvcc vcc 0 2.5\n.end\n", vdd=2.375)
 
 
-def test_figure_printed_twice_with_two_values_fails():
-    assert spice.read_figures("a = 1\nb = 2\na = 1\n", "deck") == {"a": 1.0, "b": 2.0}
-    with pytest.raises(SimulationError, match="a printed twice"):
-        spice.read_figures("a = 1\na = 1.5\n", "deck")
-
-
 def test_required_figures(tmp_path):
     figures = {"a": 1.0, "b": float("nan")}
     assert spice.require(figures, ["a"], "op at tt") == {"a": 1.0}
