@@ -48,11 +48,12 @@ OWN_ROWS = (Row("vbc_max", "op", "vbc_max_v", high=0.4, unit="V"),
             Row("sink_margin", "op", "sink_margin_min_v", low=0.05, unit="V"))
 # weight of the supply current at tt, as a share of its budget, against the least margin
 TIE = 0.001
+HAND_TRIALS = 180
+# stages whose clipping sets the output P1dB in the hand model
+BRANCHES = ("Q4", "Q1", "Q2")
 # finite-difference step and trust region, in ln(ohms)
 PROBE = 0.02
 REFRESH = 4
-HAND_TRIALS = 180
-BRANCHES = ("Q4", "Q1", "Q2")
 RADIUS = 0.1
 RADIUS_MIN = 0.005
 RADIUS_MAX = 0.4
