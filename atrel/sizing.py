@@ -37,7 +37,8 @@ RESISTORS = tuple(device.name for device in DEVICES if device.kind == "rppd" and
 REFINE_CORNERS = ("tt", "hbt_wcs", "hbt_bcs", "res_bcs", "passives_slow", "passives_fast", "all_slow", "all_fast")
 # corner, temperature (C) and supply as a share of the corner's own
 ENDS = (("all_slow", -40.0, 1.0), ("all_fast", 125.0, 0.95), ("tt", 27.0, 0.95), ("tt", 27.0, 1.05))
-P1DB_CORNERS = ("hbt_bcs", "passives_slow", "all_fast")
+# gain binds P1dB at the fast ends and the stage currents at the slow ends
+P1DB_CORNERS = ("hbt_bcs", "passives_slow", "all_slow", "all_fast")
 P1DB_EVERY = 36
 SAMPLES = 40
 # margins aimed for beyond each limit, in the row's unit
@@ -535,8 +536,9 @@ def climb(search, trials, report=print, every=None, reach=math.inf):
             # a resistor whose probe never converged stays where it is
             floor = np.where(known, np.maximum(low, anchor - reach) - base.x, 0.0)
             ceiling = np.where(known, np.minimum(high, anchor + reach) - base.x, 0.0)
+            # a limit that holds keeps half its margin in the linear model, so that the curvature cannot break it
             change, predicted = step(vector(base)[:-1], slopes[:-1], slopes[-1], radius, floor, ceiling,
-                                     [limit if limit >= 0 else None for limit in limits(base)])
+                                     [limit / 2 if limit >= 0 else None for limit in limits(base)])
             # a step finer than the drawing grid changes nothing
             if np.all(search.candidates.design(base.x + change)[1] == base.x):
                 change = np.zeros(size)
@@ -727,7 +729,7 @@ def size(target, design_dir, trials, workers, samples=SAMPLES, check_corners=Non
     print(hand.print_terms(hand.analyse(start.design, "tt", rs=target.ports.rs_ohm, rl=target.ports.rl_ohm,
                                         vcc=target.supply.vcc_v)) or "")
     best = refine(ohms, target, trials, workers, root / "refine", samples)
-    print(f"refinement, {trials} trials: {describe(best)}")
+    print(f"step 2, ngspice, trial {best.number} of at most {trials}: {describe(best)}")
     table, misses, _ = check(best.design, target, root / "check", workers, check_corners, samples)
     for corner, values in table.items():
         print(f"{corner}: " + ", ".join(f"{name} {values[name]:.4g}" for name in
