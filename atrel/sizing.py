@@ -44,6 +44,8 @@ SAMPLES = 40
 # margins aimed for beyond each limit, in the row's unit
 AIM = {"s21": 1.0, "s11": 1.5, "s22": 1.5, "nf": 0.5, "ip1db": 0.5, "idd": 1.0, "vce": 0.05,
        "lna_lv_mos_voltage": 0.05, "vbc_max": 0.05, "q3_current": 0.02, "sink_margin": 0.01}
+# only a stretch row there, yet the kit's BVCEO is 1.4 V, so the cost weighs it at the ends too
+HEADROOM_AT_ENDS = ("vce",)
 OWN_ROWS = (Row("vbc_max", "op", "vbc_max_v", high=0.4, unit="V"),
             Row("q3_current", "op", "ic_q3_ma", low=0.2, unit="mA"),
             Row("sink_margin", "op", "sink_margin_min_v", low=0.05, unit="V"))
@@ -140,8 +142,8 @@ def hand_rows(target):
             Need(Row("limits.op1db_min_dbm", "p1db", "op1db_dbm", low=limits.op1db_min_dbm, unit="dBm"), ("tt",))]
 
 
-def needs(target, spec_rows, corner_names=REFINE_CORNERS, p1db_corners=P1DB_CORNERS, end_names=()):
-    """The rows of the cost and the points each must hold at."""
+def needs(target, spec_rows, corner_names=REFINE_CORNERS, p1db_corners=P1DB_CORNERS, end_names=(), stretch=True):
+    """The rows of the cost and the points each must hold at; with `stretch`, Vce at the ends as well."""
     found = []
     for row in spec_rows:
         if row.samples:
@@ -149,6 +151,8 @@ def needs(target, spec_rows, corner_names=REFINE_CORNERS, p1db_corners=P1DB_CORN
         if row.bench not in BENCHES:
             raise SimulationError(f"row {row.name}: the sizing runs no bench {row.bench}")
         points = tuple(p1db_corners) if row.bench == "p1db" else tuple(corner_names)
+        if stretch and row.name in HEADROOM_AT_ENDS:
+            points += tuple(end_names)
         found.append(Need(row, points, AIM.get(row.name, 0.0)))
     for row in OWN_ROWS:
         found.append(Need(row, tuple(corner_names) + tuple(end_names), AIM[row.name]))
@@ -652,7 +656,8 @@ def check(design, target, root, workers, check_corners=None, samples=SAMPLES, li
             batch.add(typical, bench, seed, mismatch=True, key=key)
     results = batch.run(root, workers)
 
-    requirements = needs(target, spec_rows, check_corners, check_corners, [point.name for point in extra])
+    requirements = needs(target, spec_rows, check_corners, check_corners, [point.name for point in extra],
+                         stretch=False)
     # every row of op or sp is followed over the samples; the sampled rows and the own rows must hold in each
     sampled = [row for row in spec_rows if row.bench in ("op", "sp")] + list(OWN_ROWS)
     misses, worst_sample = judge(requirements, sampled, results, keys)

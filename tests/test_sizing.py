@@ -129,7 +129,10 @@ def test_every_row_of_the_cost(target):
             "gain.s21_min_db", "gain.s21_max_db", "gain.s21_slow_min_db", "supply.idd_max_ma"} <= set(rows)
     assert rows["ip1db"].points == sizing.P1DB_CORNERS
     assert rows["s21"].points == sizing.REFINE_CORNERS
-    assert set(rows["vbc_max"].points) == set(sizing.REFINE_CORNERS) | {point.name for point in sizing.ends()}
+    ends = {point.name for point in sizing.ends()}
+    assert set(rows["vbc_max"].points) == set(sizing.REFINE_CORNERS) | ends
+    assert set(rows["vce"].points) == set(sizing.REFINE_CORNERS) | ends
+    assert set(rows["nf"].points) == set(sizing.REFINE_CORNERS)
     assert rows["gain.s21_max_db"].points == ("tt",) and rows["gain.s21_slow_min_db"].points == ("hbt_wcs",)
     assert (rows["s21"].aim, rows["ip1db"].aim, rows["vce"].aim, rows["idd"].aim) == (1.0, 0.5, 0.05, 1.0)
     assert (rows["s11"].aim, rows["s22"].aim, rows["nf"].aim) == (1.5, 1.5, 0.5)
@@ -357,7 +360,8 @@ def test_climb_leaves_a_resistor_without_an_operating_point(target):
 
 def check_inputs(target, change=None, samples=None):
     extra = [point.name for point in sizing.ends()]
-    needed = sizing.needs(target, corners.rows(), list(sizing.REFINE_CORNERS), list(sizing.REFINE_CORNERS), extra)
+    needed = sizing.needs(target, corners.rows(), list(sizing.REFINE_CORNERS), list(sizing.REFINE_CORNERS), extra,
+                          stretch=False)
     results = bench_results(target, change)
     keys = []
     for index, values in enumerate(samples or [sample(), sample()], 1):
@@ -365,6 +369,11 @@ def check_inputs(target, change=None, samples=None):
         results[keys[-1]] = values
     sampled = [row for row in corners.rows() if row.bench in ("op", "sp")] + list(sizing.OWN_ROWS)
     return needed, sampled, results, keys
+
+
+def test_check_leaves_the_stretch_vce_at_the_ends_out(target):
+    misses, _ = sizing.judge(*check_inputs(target, {("all_slow_m40c", "vce_max_v"): 1.52}))
+    assert misses == []
 
 
 def test_check_passes_a_design_inside_every_row(target):
