@@ -42,9 +42,15 @@ def header(corner=None, mismatch=False):
     return "".join(f".lib {name} {key}_{sections[key]}{suffix}\n" for name, key in CORNER_LIBS)
 
 
-def spiceinit(seed):
+def spiceinit():
     text = (kit_folder() / ".spiceinit").read_text()
-    return text + f"set num_threads=1\nset rndseed={seed}\n"
+    return text + "set num_threads=1\n"
+
+
+def seeded(deck, seed):
+    """The deck with its seed as an option after the title line; ngspice 45 ignores rndseed set in .spiceinit."""
+    title, _, rest = deck.partition("\n")
+    return f"{title}\n.option seed={int(seed)}\n{rest}"
 
 
 def read_figures(text):
@@ -56,8 +62,8 @@ def run(deck, folder, seed=1, timeout=600):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path, log_path = folder / "deck.cir", folder / "deck.log"
-    deck_path.write_text(deck)
-    (folder / ".spiceinit").write_text(spiceinit(seed))
+    deck_path.write_text(seeded(deck, seed))
+    (folder / ".spiceinit").write_text(spiceinit())
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,

@@ -41,7 +41,7 @@ def test_figures_come_back_in_job_order(tmp_path):
     assert [round(result["vmid"], 6) for result in figures] == [round(2 * r / (1 + r), 6) for r in ratios]
     for index in range(len(ratios)):
         assert (tmp_path / f"run{index}" / "deck.cir").is_file()
-        assert "rndseed=7" in (tmp_path / f"run{index}" / ".spiceinit").read_text()
+        assert (tmp_path / f"run{index}" / "deck.cir").read_text().splitlines()[1] == ".option seed=7"
 
 
 def test_failure_names_deck_and_log(tmp_path):
@@ -186,3 +186,23 @@ def test_silent_crash_fails(fake_ngspice, tmp_path):
     fake_ngspice("vmid = 1.0", 139)
     with pytest.raises(SimulationError, match="exit 139"):
         run_batch([Job("one", divider(1))], tmp_path / "runs", workers=1)
+
+
+GAUSS = """* a source drawn from a gauss
+.param x = agauss(1, 0.1, 1)
+V1 a 0 {x}
+R1 a 0 1k
+.control
+op
+let va = v(a)
+echo va = $&va
+.endc
+.end
+"""
+
+
+def test_a_seed_gives_the_same_draw_every_time(tmp_path):
+    jobs = [Job(f"run{index}", GAUSS, seed) for index, seed in enumerate([3, 3, 4, 4, 3])]
+    values = [figures["va"] for figures in run_batch(jobs, tmp_path, workers=2)]
+    assert values[0] == values[1] == values[4] and values[2] == values[3]
+    assert values[0] != values[2]
