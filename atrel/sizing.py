@@ -1,21 +1,24 @@
 import math
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import minimize
+from scipy.optimize import linprog
 
 from atrel import benches, corners, runner, sizes as sizes_module, spice
-from atrel.hand.dc import ConvergenceError
+from atrel.corners import Row
 from atrel.measure import p1db
 from atrel.runner import Job
+from atrel.spice import MissingFigure, NoConvergence, SimulationError
 from atrel.target import UnreachableTarget
-from atrel.topology import DEVICES
+from atrel.topology import DEVICES, INPUT_PAIR, SHUNT_DIODE
 
 # resistor widths by role: wide where the current or a low value needs it
 WIDTH_UM = {"R1": 4, "R2a": 100, "Rc2": 10, "R4": 2, "R3": 2, "Rinj": 2, "R6a": 30, "R7": 4, "R5": 2,
             "Rq": 20, "Rr1": 1, "Rr4": 1}
 L_MIN_UM = 0.5
+CEILING_OHMS = 50000.0
 # cap_cmim units stay within the kit's 5625 um2 for one device (MIM.g)
 CAPACITORS = {"C2": (72.0, 6), "C3": (72.0, 6), "Cc2": (30.0, 1), "Cq": (72.0, 2), "Cg1": (30.0, 1),
               "Cg4": (30.0, 1)}
@@ -25,24 +28,68 @@ CAPACITORS = {"C2": (72.0, 6), "C3": (72.0, 6), "Cc2": (30.0, 1), "Cq": (72.0, 2
 # a p1db transient of 480 PSP fingers ran 16 times longer than one of 65 units
 NMOS = {"Mr1": (20.0, 1.0, 1, 1), "Ms1": (20.0, 1.0, 1, 11),
         "Mr4": (40.0, 0.5, 1, 1), "Ms4": (40.0, 0.5, 1, 45), "Mf4": (40.0, 0.5, 1, 8)}
-SINK_VCE_MIN_V = 0.28
-# Q3 must conduct to act as 1/gm in the shunt path; switched off, it lets the gain move with the swing
-DIODE_MIN_MA = 0.3
-S11_MAX_DB = -10.0
-S22_MAX_DB = -10.0
-# emitter counts: Q1 (two units) and Q4 at the kit's largest for low rb and high current, the sinks at about
-# 1 mA per emitter so they stay out of saturation at 0.3 V
+# emitter counts: Q1 (two units) and Q4 at the kit's largest for low rb and high current
 NX = {"Q1": 10, "Q1b": 10, "Q2": 4, "Q3": 4, "Q4": 10}
 START_OHMS = {"R1": 143.5, "R2a": 5.5, "R3": 473, "R4": 3012, "R5": 339, "R6a": 16.8, "R7": 101.4, "Rc2": 130.5,
               "Rinj": 1649, "Rq": 12, "Rr1": 12500, "Rr4": 10000}
-# margins wanted at tt, in each row's scale, to leave room for the corners and mismatch
-GOAL = {"gain.s21_min_db": 0.1, "gain.s21_max_db": 1.6, "s11": 2.0, "s22": 2.0, "limits.nf_max_db": 1.0,
-        "limits.op1db_min_dbm": 3.0, "supply.idd_max_ma": 0.3, "limits.vce_max_v": 0.1, "sink headroom": 0.0,
-        "diode current": 0.0, "gain.s21_slow_min_db": 0.5}
-# an unmet row weighs this many times a missed goal
-HARD = 10.0
-CHECK_CORNERS = ("tt", "hbt_wcs", "hbt_bcs", "all_slow", "all_fast")
-SINKS = ("Qs1", "Qs4")
+# Rq only filters the rail; the reference feeds Rr1 and Rr4 set the mirror currents
+RESISTORS = tuple(device.name for device in DEVICES if device.kind == "rppd" and device.name != "Rq")
+
+# every trial runs op and sp at these corners and op alone at the ends, where the headroom rows bind
+REFINE_CORNERS = ("tt", "hbt_wcs", "hbt_bcs", "res_bcs", "passives_slow", "passives_fast", "all_slow", "all_fast")
+# corner, temperature (C) and supply as a share of the corner's own
+ENDS = (("all_slow", -40.0, 1.0), ("all_fast", 125.0, 0.95), ("tt", 27.0, 0.95), ("tt", 27.0, 1.05))
+# gain binds P1dB at the fast ends and the stage currents at the slow ends
+P1DB_CORNERS = ("hbt_bcs", "passives_slow", "all_slow", "all_fast")
+P1DB_EVERY = 36
+SAMPLES = 40
+# margins aimed for beyond each limit, in the row's unit
+AIM = {"s21": 1.0, "s11": 1.5, "s22": 1.5, "nf": 0.5, "ip1db": 0.5, "idd": 1.0, "vce": 0.05,
+       "lna_lv_mos_voltage": 0.05, "vbc_max": 0.05, "q3_current": 0.02, "sink_margin": 0.01}
+# only a stretch row there, yet the kit's BVCEO is 1.4 V, so the cost weighs it at the ends too
+HEADROOM_AT_ENDS = ("vce",)
+OWN_ROWS = (Row("vbc_max", "op", "vbc_max_v", high=0.4, unit="V"),
+            Row("q3_current", "op", "ic_q3_ma", low=0.2, unit="mA"),
+            Row("sink_margin", "op", "sink_margin_min_v", low=0.05, unit="V"))
+# weight of the supply current at tt, as a share of its budget, against the least margin
+TIE = 0.001
+HAND_TRIALS = 180
+# stages whose clipping sets the output P1dB in the hand model
+BRANCHES = ("Q4", "Q1", "Q2")
+# finite-difference step and trust region, in ln(ohms)
+PROBE = 0.02
+REFRESH = 4
+RADIUS = 0.1
+RADIUS_MIN = 0.005
+RADIUS_MAX = 0.4
+# the P1dB estimate holds only near the point of its calibration, so the search stays this close to it
+REACH = 0.25
+BENCHES = ("op", "sp", "p1db")
+
+
+@dataclass(frozen=True)
+class Need:
+    row: Row
+    points: tuple
+    aim: float = 0.0
+
+
+@dataclass(frozen=True)
+class Margin:
+    row: str
+    where: str
+    value: float
+    margin: float
+    # the aimed margin as a share of the limit; margin + aim is the margin to the limit itself
+    aim: float = 0.0
+
+
+@dataclass(frozen=True)
+class Miss:
+    row: str
+    where: str
+    value: float
+    limit: str
 
 
 def resistor(name, ohms):
@@ -68,88 +115,565 @@ def build(nx, ohms):
     return result
 
 
-def benches_at(target, names=("op", "sp")):
-    texts = benches.render(target)
-    return {name: texts[name].replace("{vdd}", f"{target.supply.vcc_v:g}") for name in names}
+def bench_texts(target):
+    return benches.render(target)
 
 
-def figures(design, target, corner, root, workers, tag, names=("op", "sp")):
-    """Run the benches on one design at one corner, merged into one dict of figures."""
-    sections = corners.sections(corner)
-    texts = benches_at(target, names)
-    jobs = [Job(f"{tag}_{corner}_{name}", sizes_deck(design, text, sections)) for name, text in texts.items()]
-    results = runner.run_batch(jobs, root, workers)
-    merged = {}
-    for job, result in zip(jobs, results):
-        merged.update(result)
-        if job.name.endswith("_p1db"):
-            merged.update(p1db_figures(Path(root) / job.name, target))
-    return merged
+def ends(path=corners.LIMITS):
+    known = corners.load(path)
+    return [corners.point(name, temp, round(known[name]["vdd"] * share, 4), path) for name, temp, share in ENDS]
 
 
-def sizes_deck(design, bench, sections):
-    return spice.deck(design, bench, sections, title="atrel sizing")
+def limit_text(row):
+    return f">= {row.low:g}" if row.low is not None else f"<= {row.high:g}"
 
 
-def p1db_figures(folder, target):
+def target_rows(target):
+    gain, supply = target.gain, target.supply
+    return [Need(Row("gain.s21_min_db", "sp", "s21_min_db", low=gain.s21_min_db, unit="dB"), ("tt",)),
+            Need(Row("gain.s21_max_db", "sp", "s21_max_db", high=gain.s21_max_db, unit="dB"), ("tt",)),
+            Need(Row("gain.s21_slow_min_db", "sp", "s21_min_db", low=gain.s21_slow_min_db, unit="dB"), ("hbt_wcs",)),
+            Need(Row("supply.idd_max_ma", "op", "idd_ma", high=supply.idd_max_ma, unit="mA"), ("tt",))]
+
+
+def hand_rows(target):
+    """Rows of the target that only the hand step weighs, at tt."""
+    limits = target.limits
+    return [Need(Row("limits.vce_max_v", "op", "vce_max_v", high=limits.vce_max_v, unit="V"), ("tt",)),
+            Need(Row("limits.nf_max_db", "sp", "nf_max_db", high=limits.nf_max_db, unit="dB"), ("tt",)),
+            Need(Row("limits.op1db_min_dbm", "p1db", "op1db_dbm", low=limits.op1db_min_dbm, unit="dBm"), ("tt",))]
+
+
+def needs(target, spec_rows, corner_names=REFINE_CORNERS, p1db_corners=P1DB_CORNERS, end_names=(), stretch=True):
+    """The rows of the cost and the points each must hold at; with `stretch`, Vce at the ends as well."""
+    found = []
+    for row in spec_rows:
+        if row.samples:
+            continue
+        if row.bench not in BENCHES:
+            raise SimulationError(f"row {row.name}: the sizing runs no bench {row.bench}")
+        points = tuple(p1db_corners) if row.bench == "p1db" else tuple(corner_names)
+        if stretch and row.name in HEADROOM_AT_ENDS:
+            points += tuple(end_names)
+        found.append(Need(row, points, AIM.get(row.name, 0.0)))
+    for row in OWN_ROWS:
+        found.append(Need(row, tuple(corner_names) + tuple(end_names), AIM[row.name]))
+    found.extend(need for need in target_rows(target) if set(need.points) <= set(corner_names))
+    return found
+
+
+def slack(row, value):
+    return value - row.low if row.low is not None else row.high - value
+
+
+def margin(row, value, aim=0.0, allowance=0.0):
+    """Distance past the aimed margin and the mismatch allowance, as a share of the limit; negative is short."""
+    if not math.isfinite(value):
+        raise MissingFigure(f"{row.name}: {row.figure} is {value}")
+    scale = abs(row.limit) or 1.0
+    return (slack(row, value) - aim - allowance) / scale
+
+
+def figure(results, where, bench, name):
+    try:
+        figures = results[where][bench]
+    except KeyError:
+        raise MissingFigure(f"no {bench} run at {where}")
+    return spice.require(figures, [name], f"{bench} at {where}")[name]
+
+
+def margins(requirements, results, allowance=None):
+    allowance = allowance or {}
+    found = []
+    for need in requirements:
+        for where in need.points:
+            value = figure(results, where, need.row.bench, need.row.figure)
+            found.append(Margin(need.row.name, where, value,
+                                margin(need.row, value, need.aim, allowance.get(need.row.name, 0.0)),
+                                need.aim / (abs(need.row.limit) or 1.0)))
+    return found
+
+
+def worst(found):
+    if not found:
+        raise ValueError("no margins to pick from")
+    return min(found, key=lambda entry: entry.margin)
+
+
+def cost(found, idd_ma, idd_limit_ma):
+    """The least normalised margin, negated, with the supply current as a tie-breaker; lower is better."""
+    if not found:
+        raise ValueError("no margins to weigh")
+    return -worst(found).margin + TIE * idd_ma / idd_limit_ma
+
+
+def hand_figures(design, target, corner):
+    """The hand model's figures under the names that the op, sp and p1db benches print."""
+    from atrel import hand
+    band = np.linspace(target.band.f_low_ghz * 1e9, target.band.f_high_ghz * 1e9, 19)
+    result = hand.analyse(design, corner, band, target.ports.rs_ohm, target.ports.rl_ohm, target.supply.vcc_v)
+    op = {"idd_ma": result.idd_a * 1e3, "vce_max_v": max(result.vce.values()), "vbc_max_v": max(result.vbc.values())}
+    op.update({f"vce_{name.lower()}_v": value for name, value in result.vce.items()})
+    op.update({f"vbc_{name.lower()}_v": value for name, value in result.vbc.items()})
+    for device in DEVICES:
+        if device.kind == "npn13G2" and device.name not in INPUT_PAIR:
+            # the diode's whole current, as the bench reads it
+            base = result.currents[f"{device.name}.ib"] if device.name == SHUNT_DIODE else 0.0
+            op[f"ic_{device.name.lower()}_ma"] = (result.currents[f"{device.name}.ic"] + base) * 1e3
+    sink = {f"margin_{name.lower()}_v": entry["vds"] - entry["vdsat"] for name, entry in result.sinks.items()}
+    op.update(sink, sink_margin_min_v=min(sink.values()))
+    volts = dict(result.voltages, GND=0.0)
+    op["lv_vmax_v"] = max(abs(volts[a] - volts[b]) for device in DEVICES if device.kind == "sg13_lv_nmos"
+                          for a in device.pins for b in device.pins)
+    sp = {"s21_min_db": float(np.min(result.s21_db)), "s21_max_db": float(np.max(result.s21_db)),
+          "s11_max_db": float(np.max(result.s11_db)), "s22_max_db": float(np.max(result.s22_db)),
+          "nf_max_db": float(np.max(result.nf_db)), "s21_2g_db": result.spot["s21_db"]}
+    p1db_figures = {}
+    for name, value in p1db_branches(design, corner, target).items():
+        p1db_figures[f"op1db_{name}_dbm"] = value
+        p1db_figures[f"ip1db_{name}_dbm"] = value - result.spot["s21_db"] + 1.0
+    p1db_figures.update(op1db_dbm=result.op1db_dbm, ip1db_dbm=result.op1db_dbm - result.spot["s21_db"] + 1.0)
+    return {"op": op, "sp": sp, "p1db": p1db_figures}
+
+
+def p1db_branches(design, corner, target):
+    """Output P1dB by hand (dBm) where each stage clips: Q4 in class A, and the swing of Q1 and of Q2."""
+    from atrel.hand import circuit, dc, small
+    from atrel.hand import SPOT_HZ
+    rs, rl = target.ports.rs_ohm, target.ports.rl_ohm
+    op = dc.solve(circuit.build(design, corner), target.supply.vcc_v)
+    network = small.Network(op)
+    found = {"q4": small.output_p1db(op, network, SPOT_HZ, rs, rl)[0]}
+    found.update({name.lower(): value for name, value in
+                  small.swing_limits(op, network, SPOT_HZ, rs, rl, BRANCHES[1:]).items()})
+    return found
+
+
+def p1db_raw(design, results, where, target):
+    """Input P1dB of each branch from the hand model's output P1dB and the simulated gain at 2 GHz."""
+    gain = figure(results, where, "sp", "s21_2g_db")
+    # the 1 dB point: output power = input power + gain - 1 dB
+    return {name: value - gain + 1.0 for name, value in p1db_branches(design, where, target).items()}
+
+
+def branched(requirements, bench):
+    """The P1dB rows once for each clipping branch, read from `bench`, so that the least of them is linear in each."""
+    found = []
+    for need in requirements:
+        if need.row.bench != "p1db":
+            found.append(need)
+            continue
+        for name in BRANCHES:
+            figure_name = need.row.figure.replace("_dbm", f"_{name.lower()}_dbm")
+            found.append(Need(Row(need.row.name, bench, figure_name, need.row.low, need.row.high, need.row.samples,
+                                  need.row.unit), need.points, need.aim))
+    return found
+
+
+def spread(nominal, samples, requirements):
+    """For each row, how far the worst mismatch sample falls from the nominal run towards the limit."""
+    allowance = {}
+    for need in requirements:
+        row = need.row
+        if row.name in allowance:
+            continue
+        if row.bench == "p1db":
+            # input P1dB falls dB for dB with the gain and with Q4's current in dB; both taken at their worst
+            gain = [figure({"s": sample}, "s", "sp", "s21_2g_db") for sample in samples]
+            current = [figure({"s": sample}, "s", "op", "ic_q4_ma") for sample in samples]
+            up = max(gain) - figure({"tt": nominal}, "tt", "sp", "s21_2g_db")
+            down = 20 * math.log10(figure({"tt": nominal}, "tt", "op", "ic_q4_ma") / min(current))
+            allowance[row.name] = max(up, 0.0) + max(down, 0.0)
+            continue
+        middle = figure({"tt": nominal}, "tt", row.bench, row.figure)
+        values = [figure({"s": sample}, "s", row.bench, row.figure) for sample in samples]
+        allowance[row.name] = max(0.0, max(slack(row, middle) - slack(row, value) for value in values))
+    return allowance
+
+
+def p1db_post(target):
     settings = benches.P1DB
-    return p1db.measure(Path(folder) / "p1db.dat", settings["f_hz"], settings["first_dbm"], settings["step_db"],
-                        settings["periods"], settings["settle_periods"], settings["first_settle_ns"],
-                        target.ports.rs_ohm, target.ports.rl_ohm)
+
+    def measure(folder):
+        return p1db.measure(Path(folder) / "p1db.dat", settings["f_hz"], settings["first_dbm"], settings["step_db"],
+                            settings["periods"], settings["settle_periods"], settings["first_settle_ns"],
+                            target.ports.rs_ohm, target.ports.rl_ohm)
+    return measure
 
 
-def margins(result, target, op1db_dbm):
-    """Margins of the sizing rows, each in units of its own scale; negative is unmet."""
-    sink_vce = [result[f"vce_{name.lower()}_v"] for name in SINKS]
-    every_vce = [result[f"vce_{d.name.lower()}_v"] for d in DEVICES if d.kind == "npn13G2"]
-    return {
-        "gain.s21_min_db": (result["s21_min_db"] - target.gain.s21_min_db) / 1.0,
-        "gain.s21_max_db": (target.gain.s21_max_db - result["s21_max_db"]) / 1.0,
-        "s11": (S11_MAX_DB - result["s11_max_db"]) / 1.0,
-        "s22": (S22_MAX_DB - result["s22_max_db"]) / 1.0,
-        "limits.nf_max_db": (target.limits.nf_max_db - result["nf_max_db"]) / 0.5,
-        "supply.idd_max_ma": (target.supply.idd_max_ma - result["idd_ma"]) / (0.1 * target.supply.idd_max_ma),
-        "limits.vce_max_v": (target.limits.vce_max_v - max(every_vce)) / 0.1,
-        "sink headroom": (min(sink_vce) - SINK_VCE_MIN_V) / 0.1,
-        "limits.op1db_min_dbm": (op1db_dbm - target.limits.op1db_min_dbm) / 1.0,
-        "diode current": (result["ic_q3_ma"] - DIODE_MIN_MA) / (0.5 * DIODE_MIN_MA),
-    }
+class Batch:
+    """Jobs of one design at many points, and their figures as results[point][bench]."""
+
+    def __init__(self, design, target, texts):
+        self.design, self.target, self.texts = design, target, texts
+        self.jobs, self.keys = [], []
+
+    def add(self, point, bench, seed=1, mismatch=False, key=None):
+        deck = spice.deck(self.design, self.texts[bench], point.sections, title=f"atrel sizing, {bench} at {point.name}",
+                          temp=point.temp, vdd=point.vdd, mismatch=mismatch)
+        post = p1db_post(self.target) if bench == "p1db" else None
+        name = f"{key or point.name}_{bench}"
+        self.jobs.append(Job(name, deck, seed, post))
+        self.keys.append((key or point.name, bench))
+
+    def run(self, root, workers):
+        results = {}
+        for (where, bench), figures in zip(self.keys, runner.run_batch(self.jobs, root, workers)):
+            results.setdefault(where, {})[bench] = figures
+        return results
 
 
-def cost(rows, idd_ma, goals=GOAL):
-    shortfall = sum((HARD * min(value, 0.0)) ** 2 for value in rows.values())
-    wanted = sum(max(0.0, goals[name] - value) ** 2 for name, value in rows.items())
-    return shortfall + wanted + 0.01 * idd_ma
+def sample_key(seed):
+    return f"tt_sample{seed:02d}"
 
 
-def refine(start, target, trials, workers, root, goals=None):
-    """Nelder-Mead in log space over the resistors against ngspice at tt, a fixed count of trials."""
-    nx = {name: entry["nx"] for name, entry in start.items() if "nx" in entry}
-    names = [d.name for d in DEVICES if d.kind == "rppd" and d.name != "Rq"]
-    fixed = {"Rq": start["Rq"]["ohms"]}
-    floor = {name: sizes_module.rppd_ohms(WIDTH_UM[name], L_MIN_UM) for name in names}
-    x0 = np.log([start[name]["ohms"] for name in names])
-    history = []
+@dataclass
+class Trial:
+    number: int
+    x: np.ndarray
+    design: dict
+    cost: float
+    margins: list
+    results: dict
+    idd_ma: float
 
-    def design_of(x):
-        ohms = dict(fixed)
-        ohms.update({name: max(math.exp(value), floor[name]) for name, value in zip(names, x)})
-        return build(nx, ohms)
 
-    def objective(x):
-        from atrel import hand
-        design = design_of(x)
-        result = figures(design, target, "tt", root, workers, f"trial{len(history):04d}")
-        op1db = hand.analyse(design, "tt", rs=target.ports.rs_ohm, rl=target.ports.rl_ohm,
-                             vcc=target.supply.vcc_v).op1db_dbm
-        rows = margins(result, target, op1db)
-        value = cost(rows, result["idd_ma"], goals or GOAL)
-        history.append((value, design, result, rows))
-        return value
+class Candidates:
+    """Designs from ln(ohms) of the resistors, within the kit's shortest body and CEILING_OHMS."""
 
-    minimize(objective, x0, method="Nelder-Mead",
-             options={"maxfev": trials, "xatol": 1e-3, "fatol": 1e-4, "adaptive": True})
-    return min(history, key=lambda entry: entry[0])
+    def __init__(self, start_ohms):
+        self.fixed = {name: ohms for name, ohms in start_ohms.items() if name not in RESISTORS}
+        self.floor = {name: sizes_module.rppd_ohms(WIDTH_UM[name], L_MIN_UM) for name in RESISTORS}
+        self.low = np.log([self.floor[name] for name in RESISTORS])
+        self.high = np.log([CEILING_OHMS] * len(RESISTORS))
+        self.start = self.design(np.clip(np.log([start_ohms[name] for name in RESISTORS]), self.low, self.high))[1]
+
+    def ohms(self, x):
+        found = dict(self.fixed)
+        found.update({name: float(np.exp(value)) for name, value in zip(RESISTORS, np.clip(x, self.low, self.high))})
+        return found
+
+    def design(self, x):
+        """The design of x, and x as drawn, because the body length is rounded to the grid."""
+        design = build(NX, self.ohms(x))
+        drawn = np.log([sizes_module.rppd_ohms(design[name]["w_um"], design[name]["l_um"]) for name in RESISTORS])
+        return design, drawn
+
+
+class HandSearch:
+    """Trials of candidate resistors on the hand model at the corners of the refinement."""
+
+    def __init__(self, target, start_ohms, limits=corners.LIMITS):
+        self.target, self.candidates = target, Candidates(start_ohms)
+        rows = corners.rows(limits)
+        self.requirements = branched(needs(target, rows, REFINE_CORNERS, P1DB_CORNERS) + hand_rows(target), "p1db")
+        self.count = 0
+
+    def trial(self, x, calibrate=False):
+        from atrel.hand.dc import ConvergenceError
+        design, x = self.candidates.design(x)
+        self.count += 1
+        try:
+            results = {corner: hand_figures(design, self.target, corner) for corner in REFINE_CORNERS}
+        except ConvergenceError:
+            return None
+        found = margins(self.requirements, results)
+        idd = figure(results, "tt", "op", "idd_ma")
+        return Trial(self.count - 1, np.array(x, dtype=float), design,
+                     cost(found, idd, self.target.supply.idd_max_ma), found, results, idd)
+
+
+class Search:
+    """Trials of candidate resistors against ngspice, with the P1dB offsets and mismatch allowance of a round."""
+
+    def __init__(self, target, workers, root, start_ohms, samples=SAMPLES, p1db_corners=P1DB_CORNERS,
+                 limits=corners.LIMITS):
+        self.target, self.workers, self.root = target, workers, Path(root)
+        self.candidates = Candidates(start_ohms)
+        self.samples, self.p1db_corners = samples, tuple(p1db_corners)
+        self.texts = bench_texts(target)
+        self.corners = [corners.point(name, path=limits) for name in REFINE_CORNERS]
+        self.ends = ends(limits)
+        self.requirements = needs(target, corners.rows(limits), REFINE_CORNERS, self.p1db_corners,
+                                  [point.name for point in self.ends])
+        self.offsets, self.allowance = {}, {}
+        self.count = 0
+
+    def batch(self, design, calibrate):
+        batch = Batch(design, self.target, self.texts)
+        # the long transients go first, so that the short runs fill the other workers around them
+        if calibrate:
+            for point in self.corners:
+                if point.corner in self.p1db_corners:
+                    batch.add(point, "p1db")
+        for point in self.corners:
+            batch.add(point, "op")
+            batch.add(point, "sp")
+        for point in self.ends:
+            batch.add(point, "op")
+        if calibrate:
+            typical = self.corners[REFINE_CORNERS.index("tt")]
+            for seed in range(1, self.samples + 1):
+                for bench in ("op", "sp"):
+                    batch.add(typical, bench, seed, mismatch=True, key=sample_key(seed))
+        return batch
+
+    def trial(self, x, calibrate=False):
+        """One candidate at every point; None where it has no operating point."""
+        from atrel.hand.dc import ConvergenceError
+        design, x = self.candidates.design(x)
+        folder = self.root / (f"round{self.count:04d}" if calibrate else "trial")
+        self.count += 1
+        try:
+            results = self.batch(design, calibrate).run(folder, self.workers)
+            if calibrate:
+                self.calibrate(design, results)
+            for where in self.p1db_corners:
+                estimate = {f"ip1db_{name}_dbm": value + self.offsets[where]
+                            for name, value in p1db_raw(design, results, where, self.target).items()}
+                results[where]["p1db_estimate"] = dict(estimate, ip1db_dbm=min(estimate.values()))
+        except (NoConvergence, ConvergenceError):
+            if calibrate:
+                raise
+            return None
+        found = margins(self.estimated(), results, self.allowance)
+        idd = figure(results, "tt", "op", "idd_ma")
+        return Trial(self.count - 1, np.array(x, dtype=float), design,
+                     cost(found, idd, self.target.supply.idd_max_ma), found, results, idd)
+
+    def estimated(self):
+        """The requirements, with input P1dB read from the estimate between calibrations."""
+        return branched(self.requirements, "p1db_estimate")
+
+    def calibrate(self, design, results):
+        self.offsets = {where: figure(results, where, "p1db", "ip1db_dbm")
+                        - min(p1db_raw(design, results, where, self.target).values()) for where in self.p1db_corners}
+        samples = [results[sample_key(seed)] for seed in range(1, self.samples + 1)]
+        self.allowance = spread(results["tt"], samples, self.requirements)
+
+    def summary(self):
+        return ("p1db offsets " + ", ".join(f"{where} {offset:+.2f} dB" for where, offset in self.offsets.items())
+                + "; mismatch allowance " + ", ".join(f"{name} {value:.3g}" for name, value in self.allowance.items()))
+
+
+def describe(trial):
+    if trial is None:
+        return "no operating point"
+    least = worst(trial.margins)
+    return (f"cost {trial.cost:+.4f}, least margin {least.row} at {least.where} ({least.value:.4g}, "
+            f"{least.margin:+.4f} of its limit), {trial.idd_ma:.2f} mA at tt")
+
+
+def step(margins, slopes, idd_slope, radius, low, high, held=None):
+    """The change of x that most raises the least linearised margin within the trust region, and that margin.
+
+    held: for each row, its margin to the limit alone where that limit is met; the step keeps those rows met.
+    """
+    count = len(low)
+    slopes = np.asarray(slopes)
+    # variables: the change of each resistor, then the least margin t; maximise t less the supply's tie-breaker
+    objective = np.append(TIE * np.asarray(idd_slope), -1.0)
+    rows = np.hstack([-slopes, np.ones((len(margins), 1))])
+    bounds_ub = np.asarray(margins, dtype=float)
+    if held is not None:
+        kept = [k for k, value in enumerate(held) if value is not None]
+        rows = np.vstack([rows, np.hstack([-slopes[kept], np.zeros((len(kept), 1))])])
+        bounds_ub = np.append(bounds_ub, [held[k] for k in kept])
+    bounds = [(min(max(-radius, low[k]), 0.0), max(min(radius, high[k]), 0.0)) for k in range(count)] + [(None, None)]
+    solved = linprog(objective, A_ub=rows, b_ub=bounds_ub, bounds=bounds, method="highs")
+    if solved.status != 0:
+        raise ValueError(f"the linear program of the step failed: {solved.message}")
+    return solved.x[:count], solved.x[count]
+
+
+def climb(search, trials, report=print, every=None, reach=math.inf):
+    """Sequential linear programming on the least margin in ln(ohms), within a trust region, in at most `trials`.
+
+    A step may not break a limit that holds, whatever it gains elsewhere. The slopes of every margin come from
+    probing one resistor at a time, all of them at the start and REFRESH of them in turn at each later point, and
+    a rank-one update from every step in between. With `every`, the search calibrates on the current point at
+    the first trial and again once `every` trials have passed since, and until then keeps within `reach` of it.
+    """
+    low, high = search.candidates.low, search.candidates.high
+    size = len(RESISTORS)
+    idd_limit = search.target.supply.idd_max_ma
+    radius, turn, calibrated = RADIUS, 0, 0
+
+    def calibrate(x):
+        trial = search.trial(x, calibrate=True)
+        report(f"trial {trial.number}, calibration: {search.summary()}")
+        report(f"  {describe(trial)}")
+        return trial
+
+    def vector(trial):
+        return np.append([entry.margin for entry in trial.margins], trial.idd_ma / idd_limit)
+
+    def limits(trial):
+        return [entry.margin + entry.aim for entry in trial.margins]
+
+    if every:
+        base = calibrate(search.candidates.start)
+    else:
+        base = search.trial(search.candidates.start)
+        if base is None:
+            raise SimulationError("the start of the search has no operating point")
+    # fresh: every slope was probed at the current point
+    anchor, slopes, fresh, full = base.x, None, False, True
+    while trials - search.count >= 2:
+        if every and search.count - calibrated >= every:
+            calibrated = search.count
+            base = calibrate(base.x)
+            anchor = base.x
+            continue
+        chosen = [(turn + k) % size for k in range(min(size if full else REFRESH, trials - search.count - 1))]
+        turn = (turn + len(chosen)) % size
+        if slopes is None:
+            slopes, known = np.zeros((len(vector(base)), size)), np.zeros(size, dtype=bool)
+        for k in chosen:
+            h = PROBE if base.x[k] + PROBE <= high[k] else -PROBE
+            probe = search.trial(base.x + h * np.eye(size)[k])
+            report(f"  trial {search.count - 1}, {RESISTORS[k]} {'+' if h > 0 else '-'}{PROBE:g}: {describe(probe)}")
+            if probe is not None and probe.x[k] != base.x[k]:
+                slopes[:, k] = (vector(probe) - vector(base)) / (probe.x[k] - base.x[k])
+                known[k] = True
+        fresh, full = len(chosen) == size, False
+        while trials - search.count >= 1:
+            least = worst(base.margins).margin
+            # a resistor whose probe never converged stays where it is
+            floor = np.where(known, np.maximum(low, anchor - reach) - base.x, 0.0)
+            ceiling = np.where(known, np.minimum(high, anchor + reach) - base.x, 0.0)
+            # a limit that holds keeps half its margin in the linear model, so that the curvature cannot break it
+            change, predicted = step(vector(base)[:-1], slopes[:-1], slopes[-1], radius, floor, ceiling,
+                                     [limit / 2 if limit >= 0 else None for limit in limits(base)])
+            # a step finer than the drawing grid changes nothing
+            if np.all(search.candidates.design(base.x + change)[1] == base.x):
+                change = np.zeros(size)
+            if predicted - least < 1e-6 or np.max(np.abs(change)) < 1e-6:
+                if np.any(np.abs(base.x - anchor) > reach - 1e-9):
+                    # the estimate's reach holds the search, so the calibration runs again on this point
+                    calibrated = search.count - every
+                    break
+                if fresh:
+                    report(f"  no step on the drawing grid raises the least margin of the linearised rows; the "
+                           f"search ends at trial {base.number}")
+                    return base
+                full = True
+                break
+            trial = search.trial(base.x + change)
+            report(f"  trial {search.count - 1}, step of {np.max(np.abs(change)):.3f} in radius {radius:.3f}, "
+                   f"least margin {least:+.4f} to {predicted:+.4f} predicted: {describe(trial)}")
+            if trial is not None and np.any(trial.x != base.x):
+                # rank-one update of the slopes from what the step did, as drawn
+                moved = trial.x - base.x
+                slopes += np.outer(vector(trial) - vector(base) - slopes @ moved, moved) / (moved @ moved)
+            # a limit that held must still hold
+            kept = trial is not None and all(after >= 0 for before, after in zip(limits(base), limits(trial))
+                                              if before >= 0)
+            if kept and trial.cost < base.cost:
+                gain = worst(trial.margins).margin - least
+                if gain > 0.5 * (predicted - least) and np.max(np.abs(change)) > 0.99 * radius:
+                    radius = min(radius * 1.5, RADIUS_MAX)
+                base, fresh = trial, False
+                break
+            if radius <= RADIUS_MIN:
+                if fresh:
+                    report(f"  no step within {RADIUS_MIN:g} improves on trial {base.number}; the search ends there")
+                    return base
+                # the slopes may be stale, so every resistor is probed again at this point
+                full, radius = True, RADIUS / 4
+                break
+            radius = max(radius / 2, RADIUS_MIN)
+    return base
+
+
+def hand_size(target, start_ohms=START_OHMS, trials=HAND_TRIALS, report=None):
+    """Step 1: the hand model at the corners of the refinement; a target it shows out of reach is refused."""
+    search = HandSearch(target, start_ohms)
+    best = climb(search, trials, report or (lambda line: None))
+    # only rows of the target file make it unreachable; they carry no aim, so a negative margin is past the limit
+    unmet = [entry for entry in best.margins if "." in entry.row and entry.margin < 0]
+    if unmet:
+        limits = {need.row.name: limit_text(need.row) for need in search.requirements}
+        first = min(unmet, key=lambda entry: entry.margin)
+        detail = "; ".join(f"{entry.row} {entry.value:.4g} at {entry.where}, limit {limits[entry.row]}"
+                           for entry in unmet)
+        raise UnreachableTarget(target.path, first.row, f"the hand model's best sizing gives {detail}")
+    return best, search.candidates.ohms(best.x)
+
+
+def refine(start_ohms, target, trials, workers, root, samples=SAMPLES, every=P1DB_EVERY,
+           p1db_corners=P1DB_CORNERS, limits=corners.LIMITS, report=print):
+    """Step 2: the climb against ngspice, with p1db and mismatch on the current point every `every` trials."""
+    search = Search(target, workers, root, start_ohms, samples, p1db_corners, limits)
+    return climb(search, trials, report, every, REACH)
+
+
+def check_points(check_corners, limits=corners.LIMITS):
+    known = corners.load(limits)
+    for name in check_corners:
+        if name not in known:
+            raise corners.CornerError(f"unknown corner {name!r}; known: {', '.join(known)}")
+    points = [corners.point(name, path=limits) for name in check_corners]
+    extra = [point for point in ends(limits) if point.corner in check_corners]
+    return points, extra
+
+
+def judge(requirements, sampled_rows, results, sample_keys):
+    """Every row past its limit at a point or in a mismatch sample, and the worst sample of each row's figure."""
+    # the limits alone decide, without the aimed margins
+    misses = [Miss(need.row.name, where, value, limit_text(need.row)) for need in requirements
+              for where in need.points
+              for value in [figure(results, where, need.row.bench, need.row.figure)] if slack(need.row, value) < 0]
+    worst_sample = {}
+    for row in sampled_rows:
+        values = {key: figure(results, key, row.bench, row.figure) for key in sample_keys}
+        if not values:
+            continue
+        key = min(values, key=lambda name: slack(row, values[name]))
+        if row.figure not in worst_sample or slack(row, values[key]) < slack(row, worst_sample[row.figure]):
+            worst_sample[row.figure] = values[key]
+        if row.samples or row in OWN_ROWS:
+            if slack(row, values[key]) < 0:
+                misses.append(Miss(f"{row.name} (mismatch)", key, values[key], limit_text(row)))
+    return misses, worst_sample
+
+
+def check(design, target, root, workers, check_corners=None, samples=SAMPLES, limits=corners.LIMITS):
+    """The final design at every corner asked for, with its ends and mismatch samples: figures and misses."""
+    spec_rows = corners.rows(limits)
+    check_corners = list(check_corners or corners.load(limits))
+    points, extra = check_points(check_corners, limits)
+    batch = Batch(design, target, bench_texts(target))
+    for point in points:
+        batch.add(point, "p1db")
+    for point in points:
+        batch.add(point, "op")
+        batch.add(point, "sp")
+    for point in extra:
+        batch.add(point, "op")
+    typical = corners.point("tt", path=limits)
+    keys = [sample_key(seed) for seed in range(1, samples + 1)]
+    for seed, key in enumerate(keys, 1):
+        for bench in ("op", "sp"):
+            batch.add(typical, bench, seed, mismatch=True, key=key)
+    results = batch.run(root, workers)
+
+    requirements = needs(target, spec_rows, check_corners, check_corners, [point.name for point in extra],
+                         stretch=False)
+    # every row of op or sp is followed over the samples; the sampled rows and the own rows must hold in each
+    sampled = [row for row in spec_rows if row.bench in ("op", "sp")] + list(OWN_ROWS)
+    misses, worst_sample = judge(requirements, sampled, results, keys)
+
+    table = {}
+    for point in points:
+        table[point.name] = {}
+        for bench in BENCHES:
+            table[point.name].update(results[point.name][bench])
+    for point in extra:
+        table[point.corner][f"at_{point.name[len(point.corner) + 1:]}"] = dict(results[point.name]["op"])
+    if keys and "tt" in table:
+        table["tt"]["mismatch_worst"] = dict(worst_sample, samples=len(keys))
+    return table, misses, results
 
 
 def commit():
@@ -160,8 +684,8 @@ def commit():
         return "unknown"
 
 
-def write_sizes(path, design, command):
-    lines = [f"# generated by `{command}` at commit {commit()}; do not edit", ""]
+def write_sizes(path, design, command, note=""):
+    lines = [f"# generated by `{command}` at commit {commit()}{note}; do not edit", ""]
     for device in DEVICES:
         lines.append(f"[{device.name}]")
         for key, value in design[device.name].items():
@@ -170,95 +694,64 @@ def write_sizes(path, design, command):
     Path(path).write_text("\n".join(lines))
 
 
-def write_figures(path, table, command):
-    lines = [f"# generated by `{command}` at commit {commit()}; do not edit", ""]
+def table_lines(name, values):
+    lines = [f"[{name}]"]
+    for key, value in sorted(values.items()):
+        if isinstance(value, dict):
+            continue
+        if isinstance(value, int) and not isinstance(value, bool):
+            lines.append(f"{key} = {value}")
+        elif math.isfinite(value):
+            lines.append(f"{key} = {value:.6g}")
+    lines.append("")
+    for key, value in values.items():
+        if isinstance(value, dict):
+            lines.extend(table_lines(f"{name}.{key}", value))
+    return lines
+
+
+def write_figures(path, table, command, note=""):
+    lines = [f"# generated by `{command}` at commit {commit()}{note}; do not edit", ""]
     for corner, values in table.items():
-        lines.append(f"[{corner}]")
-        lines.extend(f"{name} = {value:.6g}" for name, value in sorted(values.items()) if math.isfinite(value))
-        lines.append("")
+        lines.extend(table_lines(corner, values))
     Path(path).write_text("\n".join(lines))
 
 
-def hand_figures(design, target, corner="tt"):
-    """The hand model's figures under the bench's names, and its output P1dB estimate."""
-    from atrel import hand
-    band = np.linspace(target.band.f_low_ghz * 1e9, target.band.f_high_ghz * 1e9, 19)
-    result = hand.analyse(design, corner, band, target.ports.rs_ohm, target.ports.rl_ohm, target.supply.vcc_v)
-    values = {"s21_min_db": float(np.min(result.s21_db)), "s21_max_db": float(np.max(result.s21_db)),
-              "s11_max_db": float(np.max(result.s11_db)), "s22_max_db": float(np.max(result.s22_db)),
-              "nf_max_db": float(np.max(result.nf_db)), "idd_ma": result.idd_a * 1e3}
-    values.update({f"vce_{name.lower()}_v": value for name, value in result.vce.items()})
-    values.update({f"ic_{name.split('.')[0].lower()}_ma": value * 1e3 for name, value in result.currents.items()
-                   if name.endswith(".ic")})
-    return values, result.op1db_dbm
+def command_line(target, trials, samples, check_corners):
+    words = ["python -m atrel size", str(target.path), f"--trials {trials}"]
+    if samples != SAMPLES:
+        words.append(f"--samples {samples}")
+    if check_corners is not None:
+        words.append(f"--check-corners {','.join(check_corners)}")
+    return " ".join(words)
 
 
-def hand_rows(design, target):
-    typical, op1db = hand_figures(design, target, "tt")
-    slow, _ = hand_figures(design, target, "hbt_wcs")
-    rows = margins(typical, target, op1db)
-    rows["gain.s21_slow_min_db"] = (slow["s21_min_db"] - target.gain.s21_slow_min_db) / 1.0
-    return rows, typical
-
-
-def hand_size(target, start=None, evaluations=400):
-    """Step 1: Nelder-Mead on the hand model at tt and hbt_wcs; unmet rows weigh HARD times a missed goal."""
-    start = start or START_OHMS
-    names = [d.name for d in DEVICES if d.kind == "rppd" and d.name != "Rq"]
-    floor = np.log([sizes_module.rppd_ohms(WIDTH_UM[name], L_MIN_UM) * 1.001 for name in names])
-    ceiling = np.log([20000.0] * len(names))
-    x0 = np.clip(np.log([start[name] for name in names]), floor + 1e-6, ceiling - 1e-6)
-
-    def design_of(x):
-        ohms = {"Rq": start["Rq"]}
-        ohms.update({name: math.exp(value) for name, value in zip(names, np.clip(x, floor, ceiling))})
-        return build(NX, ohms)
-
-    def objective(x):
-        # a point where the operating point does not converge is only a bad point of the search
-        try:
-            rows, typical = hand_rows(design_of(x), target)
-        except ConvergenceError:
-            return 1e6
-        return cost(rows, typical["idd_ma"])
-
-    fit = minimize(objective, x0, method="Nelder-Mead",
-                   options={"maxfev": evaluations, "xatol": 1e-4, "fatol": 1e-6, "adaptive": True})
-    design = design_of(fit.x)
-    rows, typical = hand_rows(design, target)
-    # only rows of the target file make it unreachable; the design rules are left to step 2
-    unmet = {name: value for name, value in rows.items() if value < 0 and "." in name}
-    if unmet:
-        row = min(unmet, key=unmet.get)
-        raise UnreachableTarget(target.path, row, f"the hand model's best sizing leaves a margin of {unmet[row]:.2f} "
-                                f"(in units of the row's scale); idd {typical['idd_ma']:.2f} mA")
-    return design, rows
-
-
-def size(target, design_dir, trials, workers, root=Path("build/sizing")):
+def size(target, design_dir, trials, workers, samples=SAMPLES, check_corners=None, root=Path("build/sizing")):
     from atrel.cli import staged
+    command = command_line(target, trials, samples, check_corners)
+    root = Path(root)
     from atrel import hand
-    command = f"python -m atrel size {target.path} --trials {trials}"
-    start, rows = hand_size(target)
-    print("step 1, hand model at tt and hbt_wcs: margins " + ", ".join(f"{k} {v:.2f}" for k, v in rows.items()))
-    print(hand.print_terms(hand.analyse(start, "tt", rs=target.ports.rs_ohm, rl=target.ports.rl_ohm,
+    start, ohms = hand_size(target)
+    print(f"step 1, hand model at {', '.join(REFINE_CORNERS)}: {describe(start)}")
+    print(hand.print_terms(hand.analyse(start.design, "tt", rs=target.ports.rs_ohm, rl=target.ports.rl_ohm,
                                         vcc=target.supply.vcc_v)) or "")
-    # the hand P1dB estimate is calibrated once against the p1db bench between two halves of the search
-    first = max(trials // 2, 1)
-    _, design, result, rows = refine(start, target, first, workers, root / "refine1")
-    measured = figures(design, target, "tt", root / "calibrate", workers, "p1db", ("p1db",))["op1db_dbm"]
-    estimate = hand.analyse(design, "tt", rs=target.ports.rs_ohm, rl=target.ports.rl_ohm,
-                            vcc=target.supply.vcc_v).op1db_dbm
-    goals = dict(GOAL, **{"limits.op1db_min_dbm": GOAL["limits.op1db_min_dbm"] + max(estimate - measured, 0.0)})
-    print(f"p1db at tt: bench {measured:.2f} dBm, hand estimate {estimate:.2f} dBm")
-    if trials > first:
-        _, design, result, rows = refine(design, target, trials - first, workers, root / "refine2", goals)
-    print("step 2, ngspice at tt: margins " + ", ".join(f"{k} {v:.2f}" for k, v in rows.items()))
-    table = {}
-    for corner in CHECK_CORNERS:
-        table[corner] = figures(design, target, corner, root / "corners", workers, "final", ("op", "sp", "p1db"))
+    best = refine(ohms, target, trials, workers, root / "refine", samples)
+    print(f"step 2, ngspice, trial {best.number} of at most {trials}: {describe(best)}")
+    table, misses, _ = check(best.design, target, root / "check", workers, check_corners, samples)
+    for corner, values in table.items():
+        print(f"{corner}: " + ", ".join(f"{name} {values[name]:.4g}" for name in
+                                        ("s21_min_db", "s11_max_db", "s22_max_db", "nf_max_db", "ip1db_dbm", "idd_ma",
+                                         "vce_max_v", "vbc_max_v", "ic_q3_ma", "sink_margin_min_v")
+                                        if name in values))
+    folder_name = "lna_unmet" if misses else "lna"
+    note = ", with rows unmet" if misses else ""
     with staged(Path(design_dir)) as folder:
-        (folder / "lna").mkdir(exist_ok=True)
-        write_sizes(folder / "lna" / "sizes.toml", design, command)
-        write_figures(folder / "lna" / "figures.toml", table, command)
-    return design, table
+        (folder / folder_name).mkdir(exist_ok=True)
+        write_sizes(folder / folder_name / "sizes.toml", best.design, command, note)
+        write_figures(folder / folder_name / "figures.toml", table, command, note)
+    if misses:
+        from atrel.cli import SizingMiss
+        lines = [f"{miss.row} at {miss.where}: {miss.value:.4g}, limit {miss.limit}" for miss in misses]
+        raise SizingMiss(f"the final design misses {len(misses)} rows and is written to "
+                         f"{Path(design_dir) / folder_name}:\n  " + "\n  ".join(lines))
+    return best.design, table

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -10,9 +11,21 @@ CORNER_LIBS = (("cornerHBT.lib", "hbt"), ("cornerRES.lib", "res"), ("cornerCAP.l
                ("cornerMOSlv.lib", "mos"), ("cornerMOShv.lib", "mos"))
 TYPICAL = {"hbt": "typ", "res": "typ", "cap": "typ", "mos": "tt"}
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\b", re.M)
+FAILED = re.compile(r"^\s*(Error|ERROR)\b.*$|fatal error|no convergence|singular matrix|not a valid .* line, ignored",
+                    re.M)
+CONVERGENCE = re.compile(r"no convergence|singular matrix|timestep too small|gmin stepping failed"
+                         r"|source stepping failed", re.I)
 
 
 class SimulationError(Exception):
+    pass
+
+
+class NoConvergence(SimulationError):
+    """ngspice found no operating point or lost the transient; the circuit, not the bench, is at fault."""
+
+
+class MissingFigure(SimulationError):
     pass
 
 
@@ -23,14 +36,25 @@ def kit_folder():
         raise SimulationError(str(error))
 
 
-def header(corner=None):
+def header(corner=None, mismatch=False):
     sections = dict(TYPICAL, **(corner or {}))
-    return "".join(f".lib {name} {key}_{sections[key]}\n" for name, key in CORNER_LIBS)
+    suffix = "_mismatch" if mismatch else ""
+    return "".join(f".lib {name} {key}_{sections[key]}{suffix}\n" for name, key in CORNER_LIBS)
 
 
-def spiceinit(seed):
+def spiceinit():
     text = (kit_folder() / ".spiceinit").read_text()
-    return text + f"set num_threads=1\nset rndseed={seed}\n"
+    return text + "set num_threads=1\n"
+
+
+def seeded(deck, seed):
+    """The deck with its seed as an option after the title line; ngspice 45 ignores rndseed set in .spiceinit."""
+    title, _, rest = deck.partition("\n")
+    return f"{title}\n.option seed={int(seed)}\n{rest}"
+
+
+def read_figures(text):
+    return {name: float(value) for name, value in FIGURE.findall(text)}
 
 
 def run(deck, folder, seed=1, timeout=600):
@@ -38,8 +62,8 @@ def run(deck, folder, seed=1, timeout=600):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path, log_path = folder / "deck.cir", folder / "deck.log"
-    deck_path.write_text(deck)
-    (folder / ".spiceinit").write_text(spiceinit(seed))
+    deck_path.write_text(seeded(deck, seed))
+    (folder / ".spiceinit").write_text(spiceinit())
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
@@ -49,16 +73,32 @@ def run(deck, folder, seed=1, timeout=600):
     except FileNotFoundError:
         raise SimulationError("ngspice is not on PATH")
     log_path.write_text(result.stdout + result.stderr)
-    failed = re.search(r"^\s*(Error|ERROR)\b.*$|fatal error|no convergence|singular matrix|not a valid .* line, ignored",
-                       result.stdout + result.stderr, re.M)
+    output = result.stdout + result.stderr
+    failed = FAILED.search(output)
     if result.returncode != 0 or failed:
         reason = failed.group(0).strip() if failed else f"exit {result.returncode}"
-        raise SimulationError(f"{deck_path}: {reason}; log {log_path}")
-    figures = {}
-    for name, value in FIGURE.findall(result.stdout):
-        figures[name] = float(value)
-    return figures
+        error = NoConvergence if CONVERGENCE.search(output) else SimulationError
+        raise error(f"{deck_path}: {reason}; log {log_path}")
+    return read_figures(result.stdout)
 
 
-def deck(sizes, bench, corner=None, title="atrel"):
-    return f"* {title}\n{header(corner)}{subcircuit(sizes)}{bench}"
+def require(figures, names, where):
+    """The named figures, each present and finite."""
+    picked = {}
+    for name in names:
+        if name not in figures:
+            raise MissingFigure(f"{where}: no {name} in the bench's output")
+        if not math.isfinite(figures[name]):
+            raise MissingFigure(f"{where}: {name} is {figures[name]}")
+        picked[name] = figures[name]
+    return picked
+
+
+def deck(sizes, bench, corner=None, title="atrel", temp=None, vdd=None, mismatch=False):
+    """A deck of the sized block and one bench, at a corner's sections, temperature and supply."""
+    if vdd is not None:
+        if "{vdd}" not in bench:
+            raise SimulationError(f"{title}: the bench has no {{vdd}} to set the supply with")
+        bench = bench.replace("{vdd}", f"{vdd:g}")
+    temperature = f".temp {temp:g}\n" if temp is not None else ""
+    return f"* {title}\n{header(corner, mismatch)}{temperature}{subcircuit(sizes)}{bench}"
