@@ -150,8 +150,8 @@ built yet.
    * - P1
      - No HBT sink fits under Q4, because Ic1 R1 + Ie4 R6a <= 2.7 V - 3 Vbe is about 0 V at tt.
      - serious
-     - Ms4 is an sg13_lv_nmos sink at a low overdrive (Vgs about 0.38 V, Vdsat about 0.16 V), with
-       no degeneration.
+     - Ms4 is an sg13_lv_nmos sink at a low overdrive with no degeneration, so its drain needs
+       only Vdsat plus 50 mV.
      - own rows sink_margin and sink_margin_mismatch
    * - P2
      - The R3 drop floor was wrong for an HBT sink under Q1, and a mirror cannot feed Iinj in the

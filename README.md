@@ -9,22 +9,28 @@ sized block, which the machine's sign-off command then checks.
 
 The amplifier `lna` has a common-emitter input pair (Q1 and Q1b, twenty emitters in all) with
 shunt feedback R3 from the follower Q2, and a common-emitter output stage Q4 with a diode-connected
-Q3 and R5 in its shunt feedback. Q1 and Q4 draw their currents from npn13G2 sinks with rppd
-degeneration under C2 and C3, mirrored from a resistor-fed reference diode. A current through Rinj
-from the filtered rail vq sets the DC drop across R3. The sizes are in `design/lna/sizes.toml`, and
-`design/lna/figures.toml` holds the figures of the run that wrote them.
+Q3 and R5 in its shunt feedback. The emitter currents of Q1 and Q4 and the current of Q3 are set by
+sg13_lv NMOS mirror outputs (Ms1, Ms4 and Mf4) of repeated units, Ms1 and Ms4 under the bypass
+capacitors C2 and C3. Stage 1, the injection resistor Rinj and both mirror references take their
+supply from the filtered rail vq (Rq and Cq), so that only R7 and Q4 hang on the supply pad. The
+sizes are in `design/lna/sizes.toml`, `design/lna/figures.toml` holds the figures of the run that
+wrote them, and `doc/design_notes.rst` gives the reasons for the bias and the supply.
 
-| corner | S21 (dB) | S11 (dB) | S22 (dB) | NF (dB) | input P1dB (dBm) | supply (mA) | largest Vce (V) |
-|---|---|---|---|---|---|---|---|
-| tt | 16.99 | -12.13 | -16.35 | 3.18 | -18.89 | 13.73 | 1.39 |
-| hbt_wcs | 15.78 | -11.61 | -17.58 | 3.46 | -19.19 | 12.94 | 1.41 |
-| hbt_bcs | 18.13 | -12.62 | -14.26 | 2.95 | -19.43 | 14.48 | 1.37 |
-| all_slow | 15.85 | -11.16 | -15.23 | 3.40 | -19.51 | 12.06 | 1.40 |
-| all_fast | 17.52 | -12.47 | -17.28 | 3.05 | -18.70 | 15.62 | 1.38 |
+| corner | S21 (dB) | S11 (dB) | S22 (dB) | NF (dB) | input P1dB (dBm) | supply (mA) | largest Vce (V) | Q3 (mA) | sink margin (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 17.39 | -14.56 | -12.93 | 3.27 | -19.30 | 13.65 | 1.37 | 0.33 | 0.20 |
+| hbt_wcs | 16.69 | -14.23 | -13.03 | 3.52 | -19.16 | 13.52 | 1.39 | 0.35 | 0.18 |
+| hbt_bcs | 18.07 | -14.89 | -12.83 | 3.08 | -19.48 | 13.76 | 1.36 | 0.31 | 0.22 |
+| all_slow | 16.44 | -13.25 | -11.73 | 3.57 | -19.83 | 12.04 | 1.39 | 0.33 | 0.21 |
+| all_fast | 18.22 | -15.25 | -14.45 | 3.07 | -18.79 | 15.56 | 1.37 | 0.32 | 0.19 |
+| passives_slow | 18.19 | -14.55 | -11.54 | 3.05 | -19.70 | 13.08 | 1.36 | 0.28 | 0.21 |
+| passives_fast | 16.50 | -14.47 | -14.70 | 3.56 | -18.90 | 14.34 | 1.40 | 0.37 | 0.19 |
 
-These are schematic figures over 0.5 GHz to 5 GHz from `make run` at commit 12d8b8f (S21 least,
-S11, S22 and NF greatest). The signed-off figures come from the extracted layout, over every corner
-of the specification and 40 mismatch samples, in `reports/`.
+These are schematic figures over 0.5 GHz to 5 GHz from `make run` with the sizing code of commit
+e844bfe (S21 least, S11, S22 and NF greatest). The sink margin is the least Vds - Vdsat of the
+mirror outputs. The signed-off figures come from the extracted layout, over every corner of the
+specification and 40 mismatch samples, in `reports/signoff_mirrors.md`, and the crossings outside
+the corners are in `reports/crossings.md`.
 
 ## Use
 
@@ -33,9 +39,11 @@ make run
 make test
 ```
 
-`make run` sizes the default target `targets/uwb_lna.toml`, writes the views into `design/` and
-prints the table of figures. `make test` runs the tests. Both create a virtual environment in
-`.venv` with Python 3.11 and install the pinned packages on the first call.
+`make run` sizes the default target `targets/uwb_lna.toml`, checks the result at every corner of the
+specification and over 40 mismatch samples, writes the views into `design/` and prints the table of
+figures. It runs one ngspice process for each core, and `ATREL_WORKERS=N` sets another count.
+`make test` runs the tests. Both create a virtual environment in `.venv` with Python 3.11 and
+install the pinned packages on the first call.
 
 ## Tools
 
