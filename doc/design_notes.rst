@@ -20,19 +20,21 @@ the ratios do not move with temperature.
      - reference
      - outputs
      - unit (w, l, fingers)
-     - overdrive at tt
+     - Vgs - Vth at tt
    * - g1
      - Mr1, fed by Rr1 from vq
      - Ms1 (I1 at e1b)
-     - 20 um, 1 um, 4
-     - about 0.2 V
+     - 20 um, 1 um, 1
+     - 0.17 V
    * - g4
      - Mr4, fed by Rr4 from vq
      - Ms4 (I4 at e4b), Mf4 (the source of Q3's current at f4)
-     - 40 um, 0.5 um, 8
-     - about 0.1 V
+     - 40 um, 0.5 um, 1
+     - 0.10 V
 
-The unit counts are in ``design/lna/sizes.toml``. Cg1 and Cg4 filter the gate lines, so the noise of
+The unit counts are in ``design/lna/sizes.toml``, and Vgs - Vth is the hand model's on the sizes of
+commit a0a4a96. Each unit has one finger, because the extraction writes every finger as a device of
+its own, and a p1db transient on 480 PSP fingers ran 16 times longer than on 65 units. Cg1 and Cg4 filter the gate lines, so the noise of
 the references and their feed resistors is shunted within the band. The NMOS sinks were chosen over
 npn13G2 mirrors for three reasons. An HBT mirror needs 0.2 V of degeneration in each unit and a
 helper for its base current, which lifts the reference collector to about 2.13 V at all_slow and
@@ -41,7 +43,7 @@ The kit draws one 10 % area sample for each npn13G2 instance, which a short mirr
 No HBT sink fits under Q4 at all (finding P1 of the design review). A feed resistor from vq drops
 about 2 V to an NMOS diode, so the reference current follows the supply and Vgs far less.
 
-Ms1 runs with more than 0.5 V between its Vds and Vdsat. The relation I3 R3 >= Ic1 R1 + Ie1 R2a +
+Ms1 keeps 0.46 V to 0.73 V between its Vds and Vdsat at every crossing of the crossings report. The relation I3 R3 >= Ic1 R1 + Ie1 R2a +
 0.19 V of the plan holds for an HBT sink under Q1 and does not bind here. The R3 drop is bounded
 above by Vce of Q1 and below by the saturation margin of Ms1.
 
