@@ -157,7 +157,7 @@ built yet.
      - The R3 drop floor was wrong for an HBT sink under Q1, and a mirror cannot feed Iinj in the
        0.7 V left across it.
      - serious
-     - I1 is the sg13_lv_nmos sink Ms1 at an overdrive of about 0.2 V, so the relation
+     - I1 is the sg13_lv_nmos sink Ms1 (see the design notes), so the relation
        I3 R3 >= Ic1 R1 + Ie1 R2a + 0.19 V of an HBT sink does not apply. The R3 drop is bounded
        above by Vce of Q1 and below by the saturation margin of Ms1. Iinj flows through the rppd
        Rinj from vq, a named term of the noise budget.
