@@ -58,18 +58,24 @@ def table(design_dir="design", limits_path=LIMITS):
     return "\n".join(lines)
 
 
-def signoff_table(values_path, rows_wanted=("s21", "s11", "s22", "nf", "ip1db", "idd", "vce")):
-    """The binding rows of a signoff run, one column a corner, from its values.csv."""
+def records(values_path):
+    """The records of a signoff values.csv."""
     import csv
     path = Path(values_path)
     try:
-        records = list(csv.DictReader(path.open()))
+        found = list(csv.DictReader(path.open()))
     except FileNotFoundError:
         raise ReportError(f"{path}: no such file")
-    if not records or set(records[0]) < {"row", "where", "value"}:
+    if not found or set(found[0]) < {"row", "where", "value"}:
         raise ReportError(f"{path}: not a signoff values table")
+    return found
+
+
+def signoff_table(values_path, rows_wanted=("s21", "s11", "s22", "nf", "ip1db", "idd", "vce")):
+    """The binding rows of a signoff run, one column a corner, from its values.csv."""
+    path = Path(values_path)
     corners, values = [], {}
-    for record in records:
+    for record in records(path):
         if record["row"] in rows_wanted and " " not in record["where"]:
             if record["where"] not in corners:
                 corners.append(record["where"])
@@ -121,17 +127,10 @@ def worst(values, low, high):
 
 def margin_table(values_path, rows=None):
     """Worst value of every binding row over corners and samples, its margin and the margin aimed for."""
-    import csv
     path = Path(values_path)
     rows = binding_rows() if rows is None else rows
-    try:
-        records = list(csv.DictReader(path.open()))
-    except FileNotFoundError:
-        raise ReportError(f"{path}: no such file")
-    if not records or set(records[0]) < {"row", "where", "value"}:
-        raise ReportError(f"{path}: not a signoff values table")
     values = {}
-    for record in records:
+    for record in records(path):
         if record["row"] in rows:
             try:
                 value = float(record["value"])
