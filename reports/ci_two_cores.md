@@ -1,18 +1,20 @@
 # CI on two cores
 
-`.ci/run` was run once in a fresh clone of commit 5194989 with an empty HOME, bound to two cores by
+`.ci/run` was run once in a fresh clone of commit ccd9847 with an empty HOME, bound to two cores by
 `taskset -c 0,1` and timed by GNU time. It passed, with the verdict `SIGNOFF OPEN`.
 
 | stage | wall time |
 |---|---|
 | setup | 0 s |
-| test (`make test`, venv and packages from PyPI included) | 55 s |
-| sizing-smoke (hand step and 8 ngspice trials, 2 workers) | 46 s |
-| views (xschem netlist and benches, compared with the committed ones) | 0 s |
-| layout (klayout.db generator) | 3 s |
-| signoff (`signoff run signoff/lna.toml`, whole) | 199 s |
-| total | 5 min 2 s |
+| test (`make test`, venv and packages from PyPI included) | 168 s |
+| sizing-smoke (hand step, 8 ngspice trials, final check at tt with 4 samples, 2 workers) | 107 s |
+| views (xschem netlist and benches, compared with the committed ones) | 1 s |
+| layout (klayout.db generator) | 4 s |
+| signoff (`signoff run signoff/lna.toml`, whole) | 303 s |
+| total | 9 min 43 s |
 
-The run used 476 s of user time and 19 s of system time, 8.2 core-minutes in all, and its largest
-process held 467 MB. The budget is 60 minutes on the machine CI runs on, with at most 50
-core-minutes of simulation and 10 minutes of serial work.
+The run used 935 s of user time and 34 s of system time, 16.1 core-minutes in all, and its largest
+process held 511 MB. The budget is 60 minutes on the machine CI runs on, with at most 50
+core-minutes of simulation and 10 minutes of serial work. The run of commit 5194989 had taken
+8.2 core-minutes; the mirrors added 66 PSP devices to every extracted simulation, and the
+specification gained two corners and the project its own rows and the package testbench.
