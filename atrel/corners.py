@@ -4,6 +4,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "lna.limits.toml"
+# the project's own configuration, which adds rows of its own to the specification's
+CONFIG = LIMITS.parent / "lna.toml"
+# margins aimed for beyond each binding row's limit, in the row's unit, at the worst corner and sample
+AIMS = {"s21": 1.0, "s11": 1.5, "s22": 1.5, "nf": 0.5, "ip1db": 0.5, "idd": 1.0, "vce": 0.05,
+        "lna_lv_mos_voltage": 0.05, "vbc_max": 0.05, "q3_current": 0.02, "sink_margin": 0.01}
 SECTION_KEYS = ("hbt", "res", "cap")
 
 
@@ -98,7 +103,7 @@ def point(name, temp=None, vdd=None, path=LIMITS):
 
 
 def rows(path=LIMITS, cell="lna"):
-    """The binding rows of one cell that hold at every corner, sampled rows included."""
+    """The binding rows of one cell in one file that hold at every corner, sampled rows included."""
     path = Path(path)
     found = []
     for entry in read(path).get("spec", []):
@@ -121,3 +126,8 @@ def rows(path=LIMITS, cell="lna"):
     if not found:
         raise CornerError(f"{path}: no binding row for {cell}")
     return found
+
+
+def own_rows(path=CONFIG, cell="lna"):
+    """The project's own binding rows at the corners, without their mismatch forms."""
+    return [row for row in rows(path, cell) if not row.samples]

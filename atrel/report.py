@@ -2,7 +2,8 @@ import math
 import tomllib
 from pathlib import Path
 
-from atrel.corners import LIMITS
+from atrel.corners import AIMS, CONFIG, LIMITS, CornerError
+from atrel.corners import rows as corner_rows
 
 
 class ReportError(Exception):
@@ -94,25 +95,13 @@ def signoff_table(values_path, rows_wanted=("s21", "s11", "s22", "nf", "ip1db", 
     return "\n".join(lines)
 
 
-# margins aimed for at the worst corner and sample, inside the specification's limits
-AIMS = {"s21": 1.0, "s11": 1.5, "s22": 1.5, "nf": 0.5, "ip1db": 0.5, "idd": 1.0, "vce": 0.05}
-CONFIG = LIMITS.parent / "lna.toml"
-
-
 def binding_rows(paths=(LIMITS, CONFIG)):
     """Every binding row of lna in the specification and the project's own configuration."""
-    found = {}
-    for path in paths:
-        try:
-            spec = tomllib.loads(Path(path).read_text())
-        except FileNotFoundError:
-            raise ReportError(f"{path}: no such file")
-        except tomllib.TOMLDecodeError as error:
-            raise ReportError(f"{path}: {error}")
-        for row in spec.get("spec", []):
-            if row.get("cell") == "lna" and not row.get("stretch") and not row.get("at"):
-                found[row["name"]] = (row.get("min"), row.get("max"), row.get("unit", ""))
-    return found
+    try:
+        found = [row for path in paths for row in corner_rows(path)]
+    except CornerError as error:
+        raise ReportError(str(error))
+    return {row.name: (row.low, row.high, row.unit) for row in found}
 
 
 def worst(values, low, high):

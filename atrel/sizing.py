@@ -43,14 +43,10 @@ ENDS = (("all_slow", -40.0, 1.0), ("all_fast", 125.0, 0.95), ("tt", 27.0, 0.95),
 P1DB_CORNERS = ("hbt_bcs", "passives_slow", "all_slow", "all_fast")
 P1DB_EVERY = 36
 SAMPLES = 40
-# margins aimed for beyond each limit, in the row's unit
-AIM = {"s21": 1.0, "s11": 1.5, "s22": 1.5, "nf": 0.5, "ip1db": 0.5, "idd": 1.0, "vce": 0.05,
-       "lna_lv_mos_voltage": 0.05, "vbc_max": 0.05, "q3_current": 0.02, "sink_margin": 0.01}
+AIM = corners.AIMS
 # only a stretch row there, yet the kit's BVCEO is 1.4 V, so the cost weighs it at the ends too
 HEADROOM_AT_ENDS = ("vce",)
-OWN_ROWS = (Row("vbc_max", "op", "vbc_max_v", high=0.4, unit="V"),
-            Row("q3_current", "op", "ic_q3_ma", low=0.2, unit="mA"),
-            Row("sink_margin", "op", "sink_margin_min_v", low=0.05, unit="V"))
+OWN_ROWS = tuple(corners.own_rows())
 # weight of the supply current at tt, as a share of its budget, against the least margin
 TIE = 0.001
 HAND_TRIALS = 180

@@ -173,7 +173,7 @@ def test_margin_table_picks_the_worst_either_way(tmp_path, order):
     assert rows["s21"][1:4] == ["15.58 dB", "all_slow", ">= 15"] and rows["s21"][4] == "+0.58"
     assert rows["s21"][5].strip(" |") == "1 (short)"
     assert rows["idd"][2] == "all_fast" and rows["idd"][4] == "+0.8"
-    assert rows["q3_current"][2] == "hbt_bcs" and rows["q3_current"][5].strip(" |") == ""
+    assert rows["q3_current"][2] == "hbt_bcs" and rows["q3_current"][5].strip(" |") == "0.02"
 
 
 def test_margin_table_just_past_a_limit(tmp_path):

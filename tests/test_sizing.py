@@ -538,3 +538,10 @@ def test_p1db_rows_are_split_by_branch(target):
     assert [row.figure for row in rows] == ["ip1db_q4_dbm", "ip1db_q1_dbm", "ip1db_q2_dbm"]
     assert all(row.bench == "p1db_estimate" and row.low == -20.0 for row in rows)
     assert len(split) == len(requirements(target)) + 2
+
+
+def test_own_rows_come_from_the_configuration():
+    rows = {row.name: row for row in sizing.OWN_ROWS}
+    assert set(rows) == {"vbc_max", "q3_current", "sink_margin"}
+    assert rows["vbc_max"].high == 0.4 and rows["q3_current"].low == 0.2 and rows["sink_margin"].low == 0.05
+    assert all(name in sizing.AIM for name in rows)

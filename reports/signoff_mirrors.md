@@ -58,13 +58,13 @@ limit and the margin that was aimed for.
 | nf_mismatch | 3.466 dB | tt sample 22 | <= 4 | +0.534 | 0.5 |
 | vce_mismatch | 1.383 V | tt sample 22 | <= 1.5 | +0.117 | 0.05 |
 | idd_mismatch | 13.44 mA | tt sample 32 | <= 16 | +2.56 | 1 |
-| lna_lv_mos_voltage | 0.822 V | hbt_bcs | <= 1.32 | +0.498 |  |
-| vbc_max | 0.05113 V | passives_slow | <= 0.4 | +0.349 |  |
-| q3_current | 0.254 mA | passives_slow | >= 0.2 | +0.054 |  |
-| sink_margin | 0.136 V | hbt_wcs | >= 0.05 | +0.086 |  |
-| vbc_max_mismatch | 0.03486 V | tt sample 32 | <= 0.4 | +0.365 |  |
-| q3_current_mismatch | 0.2516 mA | tt sample 19 | >= 0.2 | +0.0516 |  |
-| sink_margin_mismatch | 0.142 V | tt sample 40 | >= 0.05 | +0.092 |  |
+| lna_lv_mos_voltage | 0.822 V | hbt_bcs | <= 1.32 | +0.498 | 0.05 |
+| vbc_max | 0.05113 V | passives_slow | <= 0.4 | +0.349 | 0.05 |
+| q3_current | 0.254 mA | passives_slow | >= 0.2 | +0.054 | 0.02 |
+| sink_margin | 0.136 V | hbt_wcs | >= 0.05 | +0.086 | 0.01 |
+| vbc_max_mismatch | 0.03486 V | tt sample 32 | <= 0.4 | +0.365 | 0.05 |
+| q3_current_mismatch | 0.2516 mA | tt sample 19 | >= 0.2 | +0.0516 | 0.02 |
+| sink_margin_mismatch | 0.142 V | tt sample 40 | >= 0.05 | +0.092 | 0.01 |
 
 Four aims are not reached. Input P1dB has 0.08 dB at all_slow, where the refinement on the schematic
 saw 0.17 dB. S22 has 0.64 dB at passives_slow against 1.54 dB on the schematic, and the cause of that
