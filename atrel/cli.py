@@ -117,9 +117,10 @@ def run_size(arguments):
 
 
 def run_views(arguments):
-    from atrel import benches, views
+    from atrel import benches, sizes, views
     views.write(Path(arguments.design))
-    benches.write(Path(arguments.benches), load(arguments.target))
+    benches.write(Path(arguments.benches), load(arguments.target),
+                  sizes.load(Path(arguments.design) / "lna" / "sizes.toml"))
 
 
 def run_table(arguments):

@@ -111,8 +111,9 @@ def build(nx, ohms):
     return result
 
 
-def bench_texts(target):
-    return benches.render(target)
+def bench_texts(target, design):
+    # the op bench's replica units take their size from the design that is simulated
+    return benches.render(target, design)
 
 
 def ends(path=corners.LIMITS):
@@ -387,7 +388,7 @@ class Search:
         self.target, self.workers, self.root = target, workers, Path(root)
         self.candidates = Candidates(start_ohms)
         self.samples, self.p1db_corners = samples, tuple(p1db_corners)
-        self.texts = bench_texts(target)
+        self.texts = bench_texts(target, self.candidates.design(self.candidates.start)[0])
         self.corners = [corners.point(name, path=limits) for name in REFINE_CORNERS]
         self.ends = ends(limits)
         self.requirements = needs(target, corners.rows(limits), REFINE_CORNERS, self.p1db_corners,
@@ -639,7 +640,7 @@ def check(design, target, root, workers, check_corners=None, samples=SAMPLES, li
     spec_rows = corners.rows(limits)
     check_corners = list(check_corners or corners.load(limits))
     points, extra = check_points(check_corners, limits)
-    batch = Batch(design, target, bench_texts(target))
+    batch = Batch(design, target, bench_texts(target, design))
     for point in points:
         batch.add(point, "p1db")
     for point in points:
