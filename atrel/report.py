@@ -12,14 +12,11 @@ class ReportError(Exception):
 
 def rows(limits_path=LIMITS):
     """The binding rows of lna at the corners: (name, figure, min, max, unit)."""
-    spec = tomllib.loads(Path(limits_path).read_text())
-    found = []
-    for row in spec.get("spec", []):
-        if row.get("cell") != "lna" or row.get("stretch") or row.get("samples") or row.get("at"):
-            continue
-        figure = row["figure"].split(".", 1)[1]
-        found.append((row["name"], figure, row.get("min"), row.get("max"), row.get("unit", "")))
-    return found
+    try:
+        found = corner_rows(limits_path)
+    except CornerError as error:
+        raise ReportError(str(error))
+    return [(row.name, row.figure, row.low, row.high, row.unit) for row in found if not row.samples]
 
 
 def margin(value, low, high):
