@@ -92,17 +92,19 @@ def parser():
     size.add_argument("--trials", type=count, default=TRIALS, help=f"simulation trials (default {TRIALS})")
     size.add_argument("--workers", type=count, help="parallel ngspice runs (default ATREL_WORKERS or the core count)")
     size.add_argument("--samples", type=count,
-                      help="mismatch samples at tt, for the allowance and the final check (default 40)")
+                      help="mismatch samples at tt, for the allowance and the final check (default the target's)")
     size.add_argument("--check-corners", type=corner_list, metavar="NAME,...",
-                      help="corners of the final check (default every corner of the specification)")
+                      help="corners of the final check (default the target's)")
 
     views = commands.add_parser("views", help="write schematics, netlists and testbenches")
     views.add_argument("--design", default="design", help="design folder (default design)")
     views.add_argument("--benches", default="benches", help="testbench folder (default benches)")
     views.add_argument("--target", default=str(DEFAULT), help=f"target file for the ports (default {DEFAULT})")
 
-    table = commands.add_parser("table", help="print the table of figures")
+    table = commands.add_parser("table", help="print the figures of a sized design against its target")
     table.add_argument("--design", default="design", help="design folder (default design)")
+    table.add_argument("--target", help="target file that judges the figures (default the one they were sized for)")
+    table.add_argument("--unmet", action="store_true", help="the design written under lna_unmet")
     return top
 
 
@@ -125,7 +127,7 @@ def run_views(arguments):
 
 def run_table(arguments):
     from atrel import report
-    text = report.table(Path(arguments.design))
+    text = report.table(Path(arguments.design), arguments.target, "lna_unmet" if arguments.unmet else "lna")
     if isinstance(text, str):
         print(text)
 

@@ -131,3 +131,16 @@ def rows(path=LIMITS, cell="lna"):
 def own_rows(path=CONFIG, cell="lna"):
     """The project's own binding rows at the corners, without their mismatch forms."""
     return [row for row in rows(path, cell) if not row.samples]
+
+
+# thin-oxide voltage of the specification, a safe-operating row for every target
+SAFETY = ("lna_lv_mos_voltage",)
+
+
+def health_rows(limits=LIMITS, config=CONFIG):
+    """Rows that keep the block's devices in their safe and saturated regions, whatever the target."""
+    found = [row for row in rows(limits) if row.name in SAFETY]
+    missing = set(SAFETY) - {row.name for row in found}
+    if missing:
+        raise CornerError(f"{limits}: no row {', '.join(sorted(missing))}")
+    return found + own_rows(config)

@@ -31,28 +31,97 @@ def margin(value, low, high):
     return min(candidates)
 
 
-def table(design_dir="design", limits_path=LIMITS):
-    path = Path(design_dir) / "lna" / "figures.toml"
+# what the figures were measured for must match the target that judges them
+RUN_KEYS = (("f_low_ghz", "band.f_low_ghz"), ("f_high_ghz", "band.f_high_ghz"), ("p1db_ghz", "p1db.f_ghz"),
+            ("vcc_v", "supply.vcc_v"), ("rs_ohm", "ports.rs_ohm"), ("rl_ohm", "ports.rl_ohm"))
+
+
+def read_figures(path):
     try:
-        figures = tomllib.loads(path.read_text())
+        figures = tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
         raise ReportError(f"{path}: no such file; run `python -m atrel size` first")
     except tomllib.TOMLDecodeError as error:
         raise ReportError(f"{path}: {error}")
+    run = figures.pop("run", None)
+    if not isinstance(run, dict):
+        raise ReportError(f"{path}: no [run] table naming the target it was sized for; size again")
     if not figures:
         raise ReportError(f"{path}: no corner in it")
+    return run, figures
+
+
+def run_value(run, key, path):
+    value = run.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ReportError(f"{path}: [run] has no number {key}")
+    return float(value)
+
+
+def matching(target, run, path):
+    """Refuse figures measured over another band, frequency, supply or ports than the target's."""
+    wanted = {"f_low_ghz": target.band.f_low_ghz, "f_high_ghz": target.band.f_high_ghz,
+              "p1db_ghz": target.p1db_ghz, "vcc_v": target.supply.vcc_v, "rs_ohm": target.ports.rs_ohm,
+              "rl_ohm": target.ports.rl_ohm}
+    for key, name in RUN_KEYS:
+        measured = run_value(run, key, path)
+        if abs(measured - wanted[key]) > 1e-9 * max(1.0, abs(wanted[key])):
+            raise ReportError(f"{path}: measured with {name} = {measured:g}, but {target.path} asks for "
+                              f"{wanted[key]:g}; size for that target first")
+
+
+def cell(value, low, high):
+    if value is None or not math.isfinite(value):
+        return None
+    return f"{value:8.2f} ({margin(value, low, high):+6.2f})"
+
+
+def table(design_dir="design", target_path=None, folder="lna", limits_path=LIMITS):
+    """The target's rows and the block's health rows against the figures of a sized design."""
+    from atrel.corners import health_rows
+    from atrel.target import load
+
+    path = Path(design_dir) / folder / "figures.toml"
+    run, figures = read_figures(path)
+    if target_path is None:
+        if not isinstance(run.get("target"), str):
+            raise ReportError(f"{path}: [run] names no target")
+        target_path = run["target"]
+    target = load(target_path, limits_path)
+    matching(target, run, path)
+
     corners = list(figures)
-    lines = [f"{'row':20s} {'limit':>10s} " + " ".join(f"{name:>16s}" for name in corners)]
-    for name, figure, low, high, unit in rows(limits_path):
-        limit = f">= {low:g}" if low is not None else f"<= {high:g}"
+    sampled = isinstance(figures.get("tt", {}).get("mismatch_worst"), dict)
+    columns = corners + (["mismatch"] if sampled else [])
+    try:
+        health = health_rows(limits_path)
+    except CornerError as error:
+        raise ReportError(str(error))
+    lines = [f"target {target.path}: {target.band.f_low_ghz:g} GHz to {target.band.f_high_ghz:g} GHz, "
+             f"P1dB at {target.p1db_ghz:g} GHz",
+             f"{'row':28s} {'limit':>12s} " + " ".join(f"{name:>16s}" for name in columns)]
+    unmet = 0
+    for row in (*target.rows, *health):
+        limit = (f">= {row.low:g}" if row.low is not None else f"<= {row.high:g}") + (f" {row.unit}" if row.unit else "")
         cells = []
-        for corner in corners:
-            value = figures[corner].get(figure)
-            if value is None or not math.isfinite(value):
-                raise ReportError(f"{path}: [{corner}] has no {figure}")
-            cells.append(f"{value:8.2f} ({margin(value, low, high):+6.2f})")
-        lines.append(f"{name:20s} {limit:>10s} " + " ".join(f"{cell:>16s}" for cell in cells))
-    lines.append("values with their margins to the specification's limits; negative margins are unmet")
+        for column in columns:
+            if column == "mismatch":
+                judged = row not in target.typical and row.bench in ("op", "sp")
+                values = figures["tt"]["mismatch_worst"]
+            else:
+                judged = column == "tt" or row not in target.typical
+                values = figures[column]
+            if not judged:
+                cells.append("-")
+                continue
+            text = cell(values.get(row.figure), row.low, row.high)
+            if text is None:
+                raise ReportError(f"{path}: [{column}] has no {row.figure}")
+            unmet += margin(values[row.figure], row.low, row.high) < 0
+            cells.append(text)
+        lines.append(f"{row.name:28s} {limit:>12s} " + " ".join(f"{text:>16s}" for text in cells))
+    lines.append(f"values with their margins to the limits of {target.path} and of the block's health rows; "
+                 + (f"{unmet} negative margins are unmet" if unmet else "every margin is met"))
     return "\n".join(lines)
 
 

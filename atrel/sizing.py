@@ -1,3 +1,4 @@
+import json
 import math
 import subprocess
 from dataclasses import dataclass
@@ -35,18 +36,13 @@ START_OHMS = {"R1": 143.5, "R2a": 5.5, "R3": 473, "R4": 3012, "R5": 339, "R6a": 
 # Rq only filters the rail; the reference feeds Rr1 and Rr4 set the mirror currents
 RESISTORS = tuple(device.name for device in DEVICES if device.kind == "rppd" and device.name != "Rq")
 
-# every trial runs op and sp at these corners and op alone at the ends, where the headroom rows bind
-REFINE_CORNERS = ("tt", "hbt_wcs", "hbt_bcs", "res_bcs", "passives_slow", "passives_fast", "all_slow", "all_fast")
-# corner, temperature (C) and supply as a share of the corner's own
-ENDS = (("all_slow", -40.0, 1.0), ("all_fast", 125.0, 0.95), ("tt", 27.0, 0.95), ("tt", 27.0, 1.05))
-# gain binds P1dB at the fast ends and the stage currents at the slow ends
-P1DB_CORNERS = ("hbt_bcs", "passives_slow", "all_slow", "all_fast")
 P1DB_EVERY = 36
-SAMPLES = 40
-AIM = corners.AIMS
+# aimed margins of the target's rows at every corner, from those of the specification's rows
+AIM = {"s21_min_db": "s21", "s11_max_db": "s11", "s22_max_db": "s22", "nf_max_db": "nf", "ip1db_dbm": "ip1db",
+       "op1db_dbm": "ip1db", "idd_ma": "idd", "vce_max_v": "vce"}
 # only a stretch row there, yet the kit's BVCEO is 1.4 V, so the cost weighs it at the ends too
-HEADROOM_AT_ENDS = ("vce",)
-OWN_ROWS = tuple(corners.own_rows())
+HEADROOM_AT_ENDS = ("vce_max_v",)
+HEALTH_ROWS = tuple(corners.health_rows())
 # weight of the supply current at tt, as a share of its budget, against the least margin
 TIE = 0.001
 HAND_TRIALS = 180
@@ -80,14 +76,6 @@ class Margin:
     aim: float = 0.0
 
 
-@dataclass(frozen=True)
-class Miss:
-    row: str
-    where: str
-    value: float
-    limit: str
-
-
 def resistor(name, ohms):
     width = WIDTH_UM[name]
     length = max(sizes_module.rppd_length(ohms, width), L_MIN_UM)
@@ -116,46 +104,43 @@ def bench_texts(target, design):
     return benches.render(target, design)
 
 
-def ends(path=corners.LIMITS):
-    known = corners.load(path)
-    return [corners.point(name, temp, round(known[name]["vdd"] * share, 4), path) for name, temp, share in ENDS]
+def corner_points(names, target, path=corners.LIMITS):
+    """Each corner at its own temperature and the target's supply, under the corner's own name."""
+    found = []
+    for name in names:
+        point = corners.point(name, path=path)
+        found.append(corners.Point(name, name, point.sections, target.supply.vcc_v, point.temp))
+    return found
+
+
+def ends(target, path=corners.LIMITS):
+    return [corners.point(end.corner, end.temp_c, end.vcc_v, path) for end in target.corners.ends]
 
 
 def limit_text(row):
-    return f">= {row.low:g}" if row.low is not None else f"<= {row.high:g}"
+    unit = f" {row.unit}" if row.unit else ""
+    return (f">= {row.low:g}" if row.low is not None else f"<= {row.high:g}") + unit
 
 
-def target_rows(target):
-    gain, supply = target.gain, target.supply
-    return [Need(Row("gain.s21_min_db", "sp", "s21_min_db", low=gain.s21_min_db, unit="dB"), ("tt",)),
-            Need(Row("gain.s21_max_db", "sp", "s21_max_db", high=gain.s21_max_db, unit="dB"), ("tt",)),
-            Need(Row("gain.s21_slow_min_db", "sp", "s21_min_db", low=gain.s21_slow_min_db, unit="dB"), ("hbt_wcs",)),
-            Need(Row("supply.idd_max_ma", "op", "idd_ma", high=supply.idd_max_ma, unit="mA"), ("tt",))]
+def needs(target, corner_names, p1db_corners, end_names=(), stretch=True):
+    """The rows of the cost and the points each must hold at; with `stretch`, Vce at the ends as well.
 
-
-def hand_rows(target):
-    """Rows of the target that only the hand step weighs, at tt."""
-    limits = target.limits
-    return [Need(Row("limits.vce_max_v", "op", "vce_max_v", high=limits.vce_max_v, unit="V"), ("tt",)),
-            Need(Row("limits.nf_max_db", "sp", "nf_max_db", high=limits.nf_max_db, unit="dB"), ("tt",)),
-            Need(Row("limits.op1db_min_dbm", "p1db", "op1db_dbm", low=limits.op1db_min_dbm, unit="dBm"), ("tt",))]
-
-
-def needs(target, spec_rows, corner_names=REFINE_CORNERS, p1db_corners=P1DB_CORNERS, end_names=(), stretch=True):
-    """The rows of the cost and the points each must hold at; with `stretch`, Vce at the ends as well."""
+    The typical rows hold at tt alone, the target's other rows at every corner asked for, and the block's
+    health rows at the ends as well.
+    """
     found = []
-    for row in spec_rows:
-        if row.samples:
-            continue
+    if "tt" in corner_names:
+        found.extend(Need(row, ("tt",)) for row in target.typical)
+    for row in target.every_corner:
         if row.bench not in BENCHES:
             raise SimulationError(f"row {row.name}: the sizing runs no bench {row.bench}")
         points = tuple(p1db_corners) if row.bench == "p1db" else tuple(corner_names)
-        if stretch and row.name in HEADROOM_AT_ENDS:
+        if stretch and row.figure in HEADROOM_AT_ENDS:
             points += tuple(end_names)
-        found.append(Need(row, points, AIM.get(row.name, 0.0)))
-    for row in OWN_ROWS:
-        found.append(Need(row, tuple(corner_names) + tuple(end_names), AIM[row.name]))
-    found.extend(need for need in target_rows(target) if set(need.points) <= set(corner_names))
+        if points:
+            found.append(Need(row, points, corners.AIMS.get(AIM.get(row.figure), 0.0)))
+    for row in HEALTH_ROWS:
+        found.append(Need(row, tuple(corner_names) + tuple(end_names), corners.AIMS[row.name]))
     return found
 
 
@@ -275,11 +260,14 @@ def spread(nominal, samples, requirements):
         if row.name in allowance:
             continue
         if row.bench == "p1db":
-            # input P1dB falls dB for dB with the gain and with Q4's current in dB; both taken at their worst
-            gain = [figure({"s": sample}, "s", "sp", "s21_2g_db") for sample in samples]
+            # output P1dB falls dB for dB with Q4's current in dB, and input P1dB with the gain as well;
+            # both taken at their worst
             current = [figure({"s": sample}, "s", "op", "ic_q4_ma") for sample in samples]
-            up = max(gain) - figure({"tt": nominal}, "tt", "sp", "s21_2g_db")
             down = 20 * math.log10(figure({"tt": nominal}, "tt", "op", "ic_q4_ma") / min(current))
+            up = 0.0
+            if row.figure.startswith("ip1db"):
+                gain = [figure({"s": sample}, "s", "sp", "s21_p1db_db") for sample in samples]
+                up = max(gain) - figure({"tt": nominal}, "tt", "sp", "s21_p1db_db")
             allowance[row.name] = max(up, 0.0) + max(down, 0.0)
             continue
         middle = figure({"tt": nominal}, "tt", row.bench, row.figure)
@@ -313,9 +301,11 @@ class Batch:
         self.jobs.append(Job(name, deck, seed, post))
         self.keys.append((key or point.name, bench))
 
-    def run(self, root, workers):
+    def run(self, root, workers, done=None):
+        """Figures by point and bench; done(key, figures) is called as each job ends."""
+        options = {} if done is None else {"done": lambda index, job, figures: done(self.keys[index], figures)}
         results = {}
-        for (where, bench), figures in zip(self.keys, runner.run_batch(self.jobs, root, workers)):
+        for (where, bench), figures in zip(self.keys, runner.run_batch(self.jobs, root, workers, **options)):
             results.setdefault(where, {})[bench] = figures
         return results
 
@@ -360,10 +350,11 @@ class Candidates:
 class HandSearch:
     """Trials of candidate resistors on the hand model at the corners of the refinement."""
 
-    def __init__(self, target, start_ohms, limits=corners.LIMITS):
+    def __init__(self, target, start_ohms):
         self.target, self.candidates = target, Candidates(start_ohms)
-        rows = corners.rows(limits)
-        self.requirements = branched(needs(target, rows, REFINE_CORNERS, P1DB_CORNERS) + hand_rows(target), "p1db")
+        refine = target.corners.refine
+        # the hand model has no mismatch and no temperature, so it weighs the rows at the corners alone
+        self.requirements = branched(needs(target, refine, target.corners.p1db), "p1db")
         self.count = 0
 
     def trial(self, x, calibrate=False):
@@ -371,28 +362,27 @@ class HandSearch:
         design, x = self.candidates.design(x)
         self.count += 1
         try:
-            results = {corner: hand_figures(design, self.target, corner) for corner in REFINE_CORNERS}
+            results = {corner: hand_figures(design, self.target, corner) for corner in self.target.corners.refine}
         except ConvergenceError:
             return None
         found = margins(self.requirements, results)
         idd = figure(results, "tt", "op", "idd_ma")
         return Trial(self.count - 1, np.array(x, dtype=float), design,
-                     cost(found, idd, self.target.supply.idd_max_ma), found, results, idd)
+                     cost(found, idd, self.target.idd_budget_ma), found, results, idd)
 
 
 class Search:
     """Trials of candidate resistors against ngspice, with the P1dB offsets and mismatch allowance of a round."""
 
-    def __init__(self, target, workers, root, start_ohms, samples=SAMPLES, p1db_corners=P1DB_CORNERS,
-                 limits=corners.LIMITS):
+    def __init__(self, target, workers, root, start_ohms, samples=None, limits=corners.LIMITS):
         self.target, self.workers, self.root = target, workers, Path(root)
         self.candidates = Candidates(start_ohms)
-        self.samples, self.p1db_corners = samples, tuple(p1db_corners)
+        self.samples = target.corners.samples if samples is None else samples
+        self.p1db_corners = target.corners.p1db
         self.texts = bench_texts(target, self.candidates.design(self.candidates.start)[0])
-        self.corners = [corners.point(name, path=limits) for name in REFINE_CORNERS]
-        self.ends = ends(limits)
-        self.requirements = needs(target, corners.rows(limits), REFINE_CORNERS, self.p1db_corners,
-                                  [point.name for point in self.ends])
+        self.corners = corner_points(target.corners.refine, target, limits)
+        self.ends = ends(target, limits)
+        self.requirements = needs(target, target.corners.refine, self.p1db_corners, [point.name for point in self.ends])
         self.offsets, self.allowance = {}, {}
         self.count = 0
 
@@ -409,7 +399,7 @@ class Search:
         for point in self.ends:
             batch.add(point, "op")
         if calibrate:
-            typical = self.corners[REFINE_CORNERS.index("tt")]
+            typical = self.corners[self.target.corners.refine.index("tt")]
             for seed in range(1, self.samples + 1):
                 for bench in ("op", "sp"):
                     batch.add(typical, bench, seed, mismatch=True, key=sample_key(seed))
@@ -436,7 +426,7 @@ class Search:
         found = margins(self.estimated(), results, self.allowance)
         idd = figure(results, "tt", "op", "idd_ma")
         return Trial(self.count - 1, np.array(x, dtype=float), design,
-                     cost(found, idd, self.target.supply.idd_max_ma), found, results, idd)
+                     cost(found, idd, self.target.idd_budget_ma), found, results, idd)
 
     def estimated(self):
         """The requirements, with input P1dB read from the estimate between calibrations."""
@@ -446,7 +436,9 @@ class Search:
         self.offsets = {where: figure(results, where, "p1db", "ip1db_dbm")
                         - min(p1db_raw(design, results, where, self.target).values()) for where in self.p1db_corners}
         samples = [results[sample_key(seed)] for seed in range(1, self.samples + 1)]
-        self.allowance = spread(results["tt"], samples, self.requirements)
+        # the typical rows are nominal, so only the others carry an allowance for mismatch
+        sampled = [need for need in self.requirements if need.row not in self.target.typical]
+        self.allowance = spread(results["tt"], samples, sampled) if samples else {}
 
     def summary(self):
         return ("p1db offsets " + ", ".join(f"{where} {offset:+.2f} dB" for where, offset in self.offsets.items())
@@ -493,7 +485,7 @@ def climb(search, trials, report=print, every=None, reach=math.inf):
     """
     low, high = search.candidates.low, search.candidates.high
     size = len(RESISTORS)
-    idd_limit = search.target.supply.idd_max_ma
+    idd_limit = search.target.idd_budget_ma
     radius, turn, calibrated = RADIUS, 0, 0
 
     def calibrate(x):
@@ -587,38 +579,49 @@ def hand_size(target, start_ohms=START_OHMS, trials=HAND_TRIALS, report=None):
     """Step 1: the hand model at the corners of the refinement; a target it shows out of reach is refused."""
     search = HandSearch(target, start_ohms)
     best = climb(search, trials, report or (lambda line: None))
-    # only rows of the target file make it unreachable; they carry no aim, so a negative margin is past the limit
-    unmet = [entry for entry in best.margins if "." in entry.row and entry.margin < 0]
+    # only the target's rows make it unreachable, judged on their limits without the aimed margins
+    names = {row.name: row for row in target.rows}
+    unmet = {}
+    for entry in best.margins:
+        if entry.row in names and entry.margin + entry.aim < 0:
+            if entry.row not in unmet or entry.margin + entry.aim < unmet[entry.row].margin + unmet[entry.row].aim:
+                unmet[entry.row] = entry
     if unmet:
-        limits = {need.row.name: limit_text(need.row) for need in search.requirements}
-        first = min(unmet, key=lambda entry: entry.margin)
-        detail = "; ".join(f"{entry.row} {entry.value:.4g} at {entry.where}, limit {limits[entry.row]}"
-                           for entry in unmet)
-        raise UnreachableTarget(target.path, first.row, f"the hand model's best sizing gives {detail}")
+        order = [row.name for row in target.rows if row.name in unmet]
+        detail = "; ".join(miss_text(names[name], unmet[name].where, unmet[name].value) for name in order)
+        raise UnreachableTarget(target.path, order, f"the hand model's best sizing gives {detail}")
     return best, search.candidates.ohms(best.x)
 
 
-def refine(start_ohms, target, trials, workers, root, samples=SAMPLES, every=P1DB_EVERY,
-           p1db_corners=P1DB_CORNERS, limits=corners.LIMITS, report=print):
+def refine(start_ohms, target, trials, workers, root, samples=None, every=P1DB_EVERY, limits=corners.LIMITS,
+           report=print):
     """Step 2: the climb against ngspice, with p1db and mismatch on the current point every `every` trials."""
-    search = Search(target, workers, root, start_ohms, samples, p1db_corners, limits)
+    search = Search(target, workers, root, start_ohms, samples, limits)
     return climb(search, trials, report, every, REACH)
 
 
-def check_points(check_corners, limits=corners.LIMITS):
+def check_points(check_corners, target, limits=corners.LIMITS):
     known = corners.load(limits)
     for name in check_corners:
         if name not in known:
             raise corners.CornerError(f"unknown corner {name!r}; known: {', '.join(known)}")
-    points = [corners.point(name, path=limits) for name in check_corners]
-    extra = [point for point in ends(limits) if point.corner in check_corners]
+    if target.typical and "tt" not in check_corners:
+        raise corners.CornerError("the check must hold tt, where the target's typical rows are judged")
+    points = corner_points(check_corners, target, limits)
+    extra = [point for point in ends(target, limits) if point.corner in check_corners]
     return points, extra
+
+
+def miss_text(row, where, value):
+    unit = f" {row.unit}" if row.unit else ""
+    return (f"{row.name} at {where}: {value:.4g}{unit}, limit {limit_text(row)}, "
+            f"short by {-slack(row, value):.3g}{unit}")
 
 
 def judge(requirements, sampled_rows, results, sample_keys):
     """Every row past its limit at a point or in a mismatch sample, and the worst sample of each row's figure."""
     # the limits alone decide, without the aimed margins
-    misses = [Miss(need.row.name, where, value, limit_text(need.row)) for need in requirements
+    misses = [(need.row.name, miss_text(need.row, where, value)) for need in requirements
               for where in need.points
               for value in [figure(results, where, need.row.bench, need.row.figure)] if slack(need.row, value) < 0]
     worst_sample = {}
@@ -629,17 +632,32 @@ def judge(requirements, sampled_rows, results, sample_keys):
         key = min(values, key=lambda name: slack(row, values[name]))
         if row.figure not in worst_sample or slack(row, values[key]) < slack(row, worst_sample[row.figure]):
             worst_sample[row.figure] = values[key]
-        if row.samples or row in OWN_ROWS:
-            if slack(row, values[key]) < 0:
-                misses.append(Miss(f"{row.name} (mismatch)", key, values[key], limit_text(row)))
+        if slack(row, values[key]) < 0:
+            misses.append((row.name, miss_text(row, f"{key} (mismatch)", values[key])))
     return misses, worst_sample
 
 
-def check(design, target, root, workers, check_corners=None, samples=SAMPLES, limits=corners.LIMITS):
+def progress_line(where, figures, rows):
+    """One line of the check: the figures that the rows judge at a point, and the rows it misses."""
+    shown, short = [], []
+    for row in rows:
+        value = figures.get(row.bench, {}).get(row.figure)
+        if value is None:
+            continue
+        text = f"{row.figure} {value:.4g}"
+        if text not in shown:
+            shown.append(text)
+        if not math.isfinite(value) or slack(row, value) < 0:
+            short.append(row.name)
+    verdict = "misses " + ", ".join(dict.fromkeys(short)) if short else "met"
+    return f"check {where}: {', '.join(shown)}; {verdict}"
+
+
+def check(design, target, root, workers, check_corners=None, samples=None, limits=corners.LIMITS, report=print):
     """The final design at every corner asked for, with its ends and mismatch samples: figures and misses."""
-    spec_rows = corners.rows(limits)
-    check_corners = list(check_corners or corners.load(limits))
-    points, extra = check_points(check_corners, limits)
+    check_corners = list(target.corners.check if check_corners is None else check_corners)
+    samples = target.corners.samples if samples is None else samples
+    points, extra = check_points(check_corners, target, limits)
     batch = Batch(design, target, bench_texts(target, design))
     for point in points:
         batch.add(point, "p1db")
@@ -648,17 +666,37 @@ def check(design, target, root, workers, check_corners=None, samples=SAMPLES, li
         batch.add(point, "sp")
     for point in extra:
         batch.add(point, "op")
-    typical = corners.point("tt", path=limits)
+    typical = corner_points(["tt"], target, limits)[0]
     keys = [sample_key(seed) for seed in range(1, samples + 1)]
     for seed, key in enumerate(keys, 1):
         for bench in ("op", "sp"):
             batch.add(typical, bench, seed, mismatch=True, key=key)
-    results = batch.run(root, workers)
 
-    requirements = needs(target, spec_rows, check_corners, check_corners, [point.name for point in extra],
-                         stretch=False)
-    # every row of op or sp is followed over the samples; the sampled rows and the own rows must hold in each
-    sampled = [row for row in spec_rows if row.bench in ("op", "sp")] + list(OWN_ROWS)
+    requirements = needs(target, check_corners, check_corners, [point.name for point in extra], stretch=False)
+    # the target's rows at every corner of op and sp and the health rows must hold in every sample too
+    sampled = [row for row in target.every_corner if row.bench in ("op", "sp")] + list(HEALTH_ROWS)
+    rows_at = {}
+    for need in requirements:
+        for where in need.points:
+            rows_at.setdefault(where, []).append(need.row)
+    group = {where: "tt, mismatch samples" if where in keys else where for where, _ in batch.keys}
+    pending = {}
+    for where, _ in batch.keys:
+        pending[group[where]] = pending.get(group[where], 0) + 1
+    partial = {}
+
+    def finished(key, figures):
+        where, bench = key
+        partial.setdefault(where, {})[bench] = figures
+        pending[group[where]] -= 1
+        if pending[group[where]]:
+            return
+        if where in keys:
+            report(f"check {group[where]}: {len(keys)} done")
+        else:
+            report(progress_line(where, partial[where], rows_at.get(where, [])))
+
+    results = batch.run(root, workers, finished)
     misses, worst_sample = judge(requirements, sampled, results, keys)
 
     table = {}
@@ -681,14 +719,25 @@ def commit():
         return "unknown"
 
 
-def write_sizes(path, design, command, note=""):
-    lines = [f"# generated by `{command}` at commit {commit()}{note}; do not edit", ""]
+def write_generated(path, command, body, note=""):
+    """Write a generated file, unless it holds this body already; then its header and commit stay as they are."""
+    path = Path(path)
+    if path.is_file():
+        _, _, old = path.read_text().partition("\n")
+        if old == body:
+            return path
+    path.write_text(f"# generated by `{command}` at commit {commit()}{note}; do not edit\n" + body)
+    return path
+
+
+def sizes_body(design):
+    lines = [""]
     for device in DEVICES:
         lines.append(f"[{device.name}]")
         for key, value in design[device.name].items():
             lines.append(f"{key} = {value!r}" if isinstance(value, float) else f"{key} = {value}")
         lines.append("")
-    Path(path).write_text("\n".join(lines))
+    return "\n".join(lines)
 
 
 def table_lines(name, values):
@@ -696,7 +745,9 @@ def table_lines(name, values):
     for key, value in sorted(values.items()):
         if isinstance(value, dict):
             continue
-        if isinstance(value, int) and not isinstance(value, bool):
+        if isinstance(value, str):
+            lines.append(f"{key} = {json.dumps(value)}")
+        elif isinstance(value, int) and not isinstance(value, bool):
             lines.append(f"{key} = {value}")
         elif math.isfinite(value):
             lines.append(f"{key} = {value:.6g}")
@@ -707,48 +758,60 @@ def table_lines(name, values):
     return lines
 
 
-def write_figures(path, table, command, note=""):
-    lines = [f"# generated by `{command}` at commit {commit()}{note}; do not edit", ""]
+def run_table(target, samples):
+    """What the figures were measured for, so that a table can refuse to judge them against another band."""
+    return {"target": str(target.path), "f_low_ghz": target.band.f_low_ghz, "f_high_ghz": target.band.f_high_ghz,
+            "p1db_ghz": target.p1db_ghz, "vcc_v": target.supply.vcc_v, "rs_ohm": target.ports.rs_ohm,
+            "rl_ohm": target.ports.rl_ohm, "samples": samples}
+
+
+def figures_body(table, run):
+    lines = [""] + table_lines("run", run)
     for corner, values in table.items():
         lines.extend(table_lines(corner, values))
-    Path(path).write_text("\n".join(lines))
+    return "\n".join(lines)
 
 
 def command_line(target, trials, samples, check_corners):
     words = ["python -m atrel size", str(target.path), f"--trials {trials}"]
-    if samples != SAMPLES:
+    if samples is not None:
         words.append(f"--samples {samples}")
     if check_corners is not None:
         words.append(f"--check-corners {','.join(check_corners)}")
     return " ".join(words)
 
 
-def size(target, design_dir, trials, workers, samples=SAMPLES, check_corners=None, root=Path("build/sizing")):
-    from atrel.cli import staged
+def size(target, design_dir, trials, workers, samples=None, check_corners=None, root=Path("build/sizing"),
+         report=print):
+    from atrel import hand, views
+    from atrel.cli import SizingMiss, staged
     command = command_line(target, trials, samples, check_corners)
-    root = Path(root)
-    from atrel import hand
+    samples = target.corners.samples if samples is None else samples
+    root, design_dir = Path(root), Path(design_dir)
+    band = f"{target.band.f_low_ghz:g} GHz to {target.band.f_high_ghz:g} GHz"
+    report(f"target {target.path}: {band}, P1dB at {target.p1db_ghz:g} GHz, {len(target.rows)} rows")
+
     start, ohms = hand_size(target)
-    print(f"step 1, hand model at {', '.join(REFINE_CORNERS)}: {describe(start)}")
-    print(hand.print_terms(hand.analyse(start.design, "tt", rs=target.ports.rs_ohm, rl=target.ports.rl_ohm,
-                                        vcc=target.supply.vcc_v)) or "")
-    best = refine(ohms, target, trials, workers, root / "refine", samples)
-    print(f"step 2, ngspice, trial {best.number} of at most {trials}: {describe(best)}")
-    table, misses, _ = check(best.design, target, root / "check", workers, check_corners, samples)
-    for corner, values in table.items():
-        print(f"{corner}: " + ", ".join(f"{name} {values[name]:.4g}" for name in
-                                        ("s21_min_db", "s11_max_db", "s22_max_db", "nf_max_db", "ip1db_dbm", "idd_ma",
-                                         "vce_max_v", "vbc_max_v", "ic_q3_ma", "sink_margin_min_v")
-                                        if name in values))
+    report(f"step 1, hand model at {', '.join(target.corners.refine)}: {describe(start)}")
+    report(hand.print_terms(hand.analyse(start.design, "tt", rs=target.ports.rs_ohm, rl=target.ports.rl_ohm,
+                                         vcc=target.supply.vcc_v)) or "")
+    best = refine(ohms, target, trials, workers, root / "refine", samples, report=report)
+    report(f"step 2, ngspice, trial {best.number} of at most {trials}: {describe(best)}")
+    table, misses, _ = check(best.design, target, root / "check", workers, check_corners, samples, report=report)
+
     folder_name = "lna_unmet" if misses else "lna"
     note = ", with rows unmet" if misses else ""
-    with staged(Path(design_dir)) as folder:
-        (folder / folder_name).mkdir(exist_ok=True)
-        write_sizes(folder / folder_name / "sizes.toml", best.design, command, note)
-        write_figures(folder / folder_name / "figures.toml", table, command, note)
+    with staged(design_dir) as folder:
+        cell = folder / folder_name
+        cell.mkdir(exist_ok=True)
+        written = [write_generated(cell / "sizes.toml", command, sizes_body(best.design), note),
+                   write_generated(cell / "figures.toml", command, figures_body(table, run_table(target, samples)),
+                                   note)]
+        # every view of the cell follows the new sizes, so none is left from an earlier run
+        written += views.write(folder, folder_name, design_dir.resolve().name)
+    report("wrote " + ", ".join(str(design_dir / path.relative_to(folder)) for path in written))
     if misses:
-        from atrel.cli import SizingMiss
-        lines = [f"{miss.row} at {miss.where}: {miss.value:.4g}, limit {miss.limit}" for miss in misses]
-        raise SizingMiss(f"the final design misses {len(misses)} rows and is written to "
-                         f"{Path(design_dir) / folder_name}:\n  " + "\n  ".join(lines))
+        rows = len({name for name, _ in misses})
+        raise SizingMiss(f"the final design misses {rows} rows of {target.path} at {len(misses)} points and is "
+                         f"written to {design_dir / folder_name}:\n  " + "\n  ".join(text for _, text in misses))
     return best.design, table

@@ -46,7 +46,7 @@ class TargetError(Exception):
 class UnreachableTarget(TargetError):
     def __init__(self, path, rows, detail):
         self.rows, self.detail = tuple(rows), detail
-        super().__init__(path, ", ".join(self.rows), f"cannot be met: {detail}")
+        super().__init__(path, ", ".join(self.rows), f"cannot be met together: {detail}")
 
     def __reduce__(self):
         return type(self), (self.path, self.rows, self.detail)

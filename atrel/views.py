@@ -179,12 +179,13 @@ def stamped(text, sizes_path):
     return "\n".join(lines) + "\n"
 
 
-def write(design_dir="design"):
-    cell_dir = Path(design_dir) / CELL
+def write(design_dir="design", folder_name=CELL, label=None):
+    """The schematic, symbol and netlist of the cell from folder_name/sizes.toml; label names the design folder."""
+    cell_dir = Path(design_dir) / folder_name
     sizes_path = cell_dir / "sizes.toml"
     sizes = load(sizes_path)
     # named from the design folder down, so that the views do not depend on where they were written
-    sizes_name = f"{Path(design_dir).resolve().name}/{CELL}/sizes.toml"
+    sizes_name = f"{label or Path(design_dir).resolve().name}/{folder_name}/sizes.toml"
     schematic, symbol = render(sizes, sizes_name)
 
     kit_rcfile()

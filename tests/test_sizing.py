@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 import re
@@ -36,15 +37,13 @@ def test_corner_sections():
     assert corners.sections("tt") == {"hbt": "typ", "res": "typ", "cap": "typ", "mos": "tt"}
     assert corners.sections("res_bcs") == {"hbt": "typ", "res": "bcs", "cap": "typ", "mos": "tt"}
     assert corners.sections("passives_slow") == {"hbt": "bcs", "res": "wcs", "cap": "wcs", "mos": "ff"}
-    known = set(corners.load())
-    assert set(sizing.REFINE_CORNERS) <= known and set(sizing.P1DB_CORNERS) <= set(sizing.REFINE_CORNERS)
-    assert len(known) == 15
+    assert len(corners.load()) == 15
 
 
-def test_points_at_the_ends():
-    names = [point.name for point in sizing.ends()]
+def test_points_at_the_ends(target):
+    names = [point.name for point in sizing.ends(target)]
     assert names == ["all_slow_m40c", "all_fast_125c_2v375", "tt_2v375", "tt_2v625"]
-    cold, hot = sizing.ends()[:2]
+    cold, hot = sizing.ends(target)[:2]
     assert (cold.temp, cold.vdd, cold.sections["mos"]) == (-40.0, 2.5, "ss")
     assert (hot.temp, hot.vdd, hot.sections["hbt"]) == (125.0, 2.375, "bcs")
     assert corners.point("tt").name == "tt"
@@ -112,8 +111,8 @@ def test_garbled_rows(tmp_path, old, new, problem):
 # margins, picks and cost
 
 def requirements(target):
-    return sizing.needs(target, corners.rows(), sizing.REFINE_CORNERS, sizing.P1DB_CORNERS,
-                        [point.name for point in sizing.ends()])
+    return sizing.needs(target, target.corners.refine, target.corners.p1db,
+                        [point.name for point in sizing.ends(target)])
 
 
 def all_rows(target):
@@ -123,24 +122,39 @@ def all_rows(target):
     return found
 
 
+EVERY = "every_corner."
+
+
 def test_every_row_of_the_cost(target):
     rows = all_rows(target)
-    assert {"s21", "s11", "s22", "nf", "ip1db", "idd", "vce", "vbc_max", "q3_current", "sink_margin",
-            "gain.s21_min_db", "gain.s21_max_db", "gain.s21_slow_min_db", "supply.idd_max_ma"} <= set(rows)
-    assert rows["ip1db"].points == sizing.P1DB_CORNERS
-    assert rows["s21"].points == sizing.REFINE_CORNERS
-    ends = {point.name for point in sizing.ends()}
-    assert set(rows["vbc_max"].points) == set(sizing.REFINE_CORNERS) | ends
-    assert set(rows["vce"].points) == set(sizing.REFINE_CORNERS) | ends
-    assert set(rows["nf"].points) == set(sizing.REFINE_CORNERS)
-    assert rows["gain.s21_max_db"].points == ("tt",) and rows["gain.s21_slow_min_db"].points == ("hbt_wcs",)
-    assert (rows["s21"].aim, rows["ip1db"].aim, rows["vce"].aim, rows["idd"].aim) == (1.0, 0.5, 0.05, 1.0)
-    assert (rows["s11"].aim, rows["s22"].aim, rows["nf"].aim) == (1.5, 1.5, 0.5)
+    assert set(rows) == {row.name for row in target.rows} | {"lna_lv_mos_voltage", "vbc_max", "q3_current",
+                                                              "sink_margin"}
+    refine = target.corners.refine
+    assert rows[EVERY + "ip1db_min_dbm"].points == target.corners.p1db
+    assert rows[EVERY + "s21_min_db"].points == refine
+    ends = {point.name for point in sizing.ends(target)}
+    assert set(rows["vbc_max"].points) == set(refine) | ends
+    assert set(rows[EVERY + "vce_max_v"].points) == set(refine) | ends
+    assert set(rows[EVERY + "nf_max_db"].points) == set(refine)
+    assert rows["typical.s21_max_db"].points == ("tt",) and rows["typical.op1db_min_dbm"].points == ("tt",)
+    aims = [rows[EVERY + key].aim for key in ("s21_min_db", "ip1db_min_dbm", "vce_max_v", "idd_max_ma")]
+    assert aims == [1.0, 0.5, 0.05, 1.0]
+    assert [rows[EVERY + key].aim for key in ("s11_max_db", "s22_max_db", "nf_max_db")] == [1.5, 1.5, 0.5]
+    assert rows["typical.s21_min_db"].aim == 0.0
 
 
-@pytest.mark.parametrize("name", ["s21", "s11", "s22", "nf", "ip1db", "idd", "vce", "lna_lv_mos_voltage", "vbc_max",
-                                  "q3_current", "sink_margin", "gain.s21_min_db", "gain.s21_max_db",
-                                  "gain.s21_slow_min_db", "supply.idd_max_ma"])
+def test_rows_follow_the_target(target):
+    narrow = load(CASES / "targets" / "near_miss.toml")
+    rows = all_rows(narrow)
+    assert rows["typical.s21_min_db"].row.low == 17.45
+    assert all_rows(target)["typical.s21_min_db"].row.low == 17.0
+
+
+@pytest.mark.parametrize("name", [EVERY + key for key in ("s21_min_db", "s11_max_db", "s22_max_db", "nf_max_db",
+                                                          "ip1db_min_dbm", "idd_max_ma", "vce_max_v")]
+                         + ["lna_lv_mos_voltage", "vbc_max", "q3_current", "sink_margin", "typical.s21_min_db",
+                            "typical.s21_max_db", "typical.idd_max_ma", "typical.vce_max_v",
+                            "typical.op1db_min_dbm"])
 def test_just_past_each_limit(target, name):
     row = all_rows(target)[name].row
     outward = -1.0 if row.low is not None else 1.0
@@ -217,9 +231,10 @@ def test_step_breaks_a_tie_on_the_supply_current():
 def bench_results(target, change=None):
     """Figures of op, sp and the P1dB estimate at every point, comfortably inside every row."""
     inside = {"s21_min_db": 17.5, "s21_max_db": 18.2, "s11_max_db": -13.0, "s22_max_db": -14.0, "nf_max_db": 3.3,
-              "s21_2g_db": 18.0, "idd_ma": 13.0, "vce_max_v": 1.40, "lv_vmax_v": 0.8, "vbc_max_v": 0.1,
-              "ic_q3_ma": 0.4, "sink_margin_min_v": 0.12, "ic_q4_ma": 9.0, "ip1db_dbm": -18.5}
-    points = list(sizing.REFINE_CORNERS) + [point.name for point in sizing.ends()]
+              "s21_2g_db": 18.0, "s21_p1db_db": 18.0, "idd_ma": 13.0, "vce_max_v": 1.35, "lv_vmax_v": 0.8,
+              "vbc_max_v": 0.1, "ic_q3_ma": 0.4, "sink_margin_min_v": 0.12, "ic_q4_ma": 9.0, "ip1db_dbm": -18.5,
+              "op1db_dbm": -1.5}
+    points = list(target.corners.refine) + [point.name for point in sizing.ends(target)]
     results = {}
     for where in points:
         results[where] = {bench: dict(inside) for bench in ("op", "sp", "p1db", "p1db_estimate")}
@@ -235,13 +250,14 @@ def test_every_row_met(target):
 
 
 @pytest.mark.parametrize("where, name, value, row", [
-    ("passives_slow", "ip1db_dbm", -20.01, "ip1db"),
-    ("all_fast", "idd_ma", 16.01, "idd"),
+    ("passives_slow", "ip1db_dbm", -20.01, EVERY + "ip1db_min_dbm"),
+    ("all_fast", "idd_ma", 16.01, EVERY + "idd_max_ma"),
     ("all_slow_m40c", "vbc_max_v", 0.401, "vbc_max"),
     ("all_fast_125c_2v375", "ic_q3_ma", 0.199, "q3_current"),
     ("tt_2v375", "sink_margin_min_v", 0.049, "sink_margin"),
-    ("tt", "s21_max_db", 19.01, "gain.s21_max_db"),
-    ("hbt_wcs", "s21_min_db", 14.99, "s21"),
+    ("tt", "s21_max_db", 19.01, "typical.s21_max_db"),
+    ("tt", "op1db_dbm", -3.01, "typical.op1db_min_dbm"),
+    ("hbt_wcs", "s21_min_db", 14.99, EVERY + "s21_min_db"),
 ])
 def test_a_row_past_its_limit_is_the_worst(target, where, name, value, row):
     found = sizing.margins(requirements(target), bench_results(target, {(where, name): value}))
@@ -276,7 +292,7 @@ def test_a_missing_point_fails(target):
 
 def sample(**values):
     base = {"s21_min_db": 17.0, "s21_max_db": 18.0, "s11_max_db": -13.0, "s22_max_db": -14.0, "nf_max_db": 3.3,
-            "s21_2g_db": 17.8, "idd_ma": 13.0, "vce_max_v": 1.40, "lv_vmax_v": 0.8, "vbc_max_v": 0.1,
+            "s21_p1db_db": 17.8, "idd_ma": 13.0, "vce_max_v": 1.40, "lv_vmax_v": 0.8, "vbc_max_v": 0.1,
             "ic_q3_ma": 0.4, "sink_margin_min_v": 0.12, "ic_q4_ma": 9.0}
     base.update(values)
     return {"op": dict(base), "sp": dict(base)}
@@ -285,15 +301,17 @@ def sample(**values):
 @pytest.mark.parametrize("order", [0, 1])
 def test_allowance_takes_the_worst_sample_in_both_orders(target, order):
     samples = [sample(s21_min_db=16.7, vce_max_v=1.43, ic_q3_ma=0.35),
-               sample(s21_min_db=16.9, vce_max_v=1.41, ic_q3_ma=0.45, s21_2g_db=18.1, ic_q4_ma=8.5)]
+               sample(s21_min_db=16.9, vce_max_v=1.41, ic_q3_ma=0.45, s21_p1db_db=18.1, ic_q4_ma=8.5)]
     if order:
         samples.reverse()
     allowance = sizing.spread(sample(), samples, requirements(target))
-    assert allowance["s21"] == pytest.approx(0.3)
-    assert allowance["vce"] == pytest.approx(0.03)
+    assert allowance[EVERY + "s21_min_db"] == pytest.approx(0.3)
+    assert allowance[EVERY + "vce_max_v"] == pytest.approx(0.03)
     assert allowance["q3_current"] == pytest.approx(0.05)
-    assert allowance["idd"] == 0.0
-    assert allowance["ip1db"] == pytest.approx(0.3 + 20 * math.log10(9.0 / 8.5))
+    assert allowance[EVERY + "idd_max_ma"] == 0.0
+    assert allowance[EVERY + "ip1db_min_dbm"] == pytest.approx(0.3 + 20 * math.log10(9.0 / 8.5))
+    # output P1dB does not fall with the gain
+    assert allowance["typical.op1db_min_dbm"] == pytest.approx(20 * math.log10(9.0 / 8.5))
 
 
 def test_allowance_with_a_sample_missing_a_figure_fails(target):
@@ -359,15 +377,15 @@ def test_climb_leaves_a_resistor_without_an_operating_point(target):
 # the final check's verdict
 
 def check_inputs(target, change=None, samples=None):
-    extra = [point.name for point in sizing.ends()]
-    needed = sizing.needs(target, corners.rows(), list(sizing.REFINE_CORNERS), list(sizing.REFINE_CORNERS), extra,
-                          stretch=False)
+    extra = [point.name for point in sizing.ends(target)]
+    refine = list(target.corners.refine)
+    needed = sizing.needs(target, refine, refine, extra, stretch=False)
     results = bench_results(target, change)
     keys = []
     for index, values in enumerate(samples or [sample(), sample()], 1):
         keys.append(sizing.sample_key(index))
         results[keys[-1]] = values
-    sampled = [row for row in corners.rows() if row.bench in ("op", "sp")] + list(sizing.OWN_ROWS)
+    sampled = [row for row in target.every_corner if row.bench in ("op", "sp")] + list(sizing.HEALTH_ROWS)
     return needed, sampled, results, keys
 
 
@@ -389,13 +407,15 @@ def test_check_judges_the_limit_and_not_the_aim(target, where, name, value):
     assert misses == []
 
 
-@pytest.mark.parametrize("where, name, value, row", [
-    ("all_slow", "ip1db_dbm", -20.01, "ip1db"), ("passives_fast", "vce_max_v", 1.501, "vce"),
-    ("all_fast_125c_2v375", "sink_margin_min_v", 0.0499, "sink_margin"), ("tt", "idd_ma", 13.91, "supply.idd_max_ma"),
+@pytest.mark.parametrize("where, name, value, row, text", [
+    ("all_slow", "ip1db_dbm", -20.01, EVERY + "ip1db_min_dbm", "-20.01 dBm, limit >= -20 dBm, short by 0.01 dBm"),
+    ("passives_fast", "vce_max_v", 1.501, EVERY + "vce_max_v", "1.501 V, limit <= 1.5 V, short by 0.001 V"),
+    ("all_fast_125c_2v375", "sink_margin_min_v", 0.0499, "sink_margin", "0.0499 V, limit >= 0.05 V, short by 0.0001 V"),
+    ("tt", "idd_ma", 13.91, "typical.idd_max_ma", "13.91 mA, limit <= 13.9 mA, short by 0.01 mA"),
 ])
-def test_check_names_a_row_just_past_its_limit(target, where, name, value, row):
+def test_check_names_a_row_just_past_its_limit(target, where, name, value, row, text):
     misses, _ = sizing.judge(*check_inputs(target, {(where, name): value}))
-    assert [(miss.row, miss.where, miss.value) for miss in misses] == [(row, where, value)]
+    assert misses == [(row, f"{row} at {where}: {text}")]
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -405,8 +425,9 @@ def test_check_names_the_sample_past_its_limit(target, order):
         samples.reverse()
     misses, worst_sample = sizing.judge(*check_inputs(target, samples=samples))
     noisy, starved = sizing.sample_key(1 + order), sizing.sample_key(2 - order)
-    assert {(miss.row, miss.where) for miss in misses} == {("nf_mismatch (mismatch)", noisy),
-                                                          ("q3_current (mismatch)", starved)}
+    assert {name for name, _ in misses} == {EVERY + "nf_max_db", "q3_current"}
+    assert any(text.startswith(f"{EVERY}nf_max_db at {noisy} (mismatch): 4.01 dB") for _, text in misses)
+    assert any(text.startswith(f"q3_current at {starved} (mismatch): 0.199 mA") for _, text in misses)
     assert (worst_sample["nf_max_db"], worst_sample["ic_q3_ma"]) == (4.01, 0.199)
 
 
@@ -417,15 +438,17 @@ def test_check_with_a_sample_missing_a_figure_fails(target):
         sizing.judge(*check_inputs(target, samples=[sample(), broken]))
 
 
-def test_figures_file_keeps_the_ends_and_the_worst_sample(tmp_path):
+def test_figures_file_keeps_the_ends_and_the_worst_sample(tmp_path, target):
     table = {"tt": {"s21_min_db": 17.1, "p1db_points": 61.0, "bad": float("nan"),
                     "at_2v375": {"idd_ma": 12.4}, "mismatch_worst": {"nf_max_db": 3.4, "samples": 40}},
              "all_fast": {"s21_min_db": 17.6}}
     path = tmp_path / "figures.toml"
-    sizing.write_figures(path, table, "python -m atrel size nokit.toml")
+    sizing.write_generated(path, "python -m atrel size nokit.toml",
+                           sizing.figures_body(table, sizing.run_table(target, 40)))
     assert path.read_text().startswith("# generated by `python -m atrel size nokit.toml`")
     read = tomllib.loads(path.read_text())
-    assert list(read) == ["tt", "all_fast"]
+    assert list(read) == ["run", "tt", "all_fast"]
+    assert read["run"]["target"] == target.path and read["run"]["f_high_ghz"] == 5.0
     assert read["tt"]["at_2v375"] == {"idd_ma": 12.4}
     assert read["tt"]["mismatch_worst"] == {"nf_max_db": 3.4, "samples": 40}
     assert "bad" not in read["tt"]
@@ -439,13 +462,14 @@ def test_unmet_design_is_written_under_its_own_name(monkeypatch, design_copy, ta
                          [sizing.Margin("s21", "tt", 17.0, 0.1)], bench_results(target), 13.0)
     monkeypatch.setattr(sizing, "hand_size", lambda *arguments, **options: (trial, sizing.START_OHMS))
     monkeypatch.setattr(sizing, "refine", lambda *arguments, **options: trial)
-    miss = sizing.Miss("ip1db", "passives_slow", -20.1, ">= -20")
+    miss = (EVERY + "ip1db_min_dbm", "every_corner.ip1db_min_dbm at passives_slow: -20.1 dBm, limit >= -20 dBm")
     monkeypatch.setattr(sizing, "check", lambda *arguments, **options: ({"tt": {"s21_min_db": 17.0}}, [miss], {}))
     status = cli.main(["size", str(ROOT / "targets" / "uwb_lna.toml"), "--design", str(design_copy),
                        "--trials", "1", "--samples", "2", "--check-corners", "tt"])
     assert status == 1
     error = capsys.readouterr().err
-    assert "ip1db at passives_slow: -20.1, limit >= -20" in error and "lna_unmet" in error
+    assert "every_corner.ip1db_min_dbm at passives_slow: -20.1 dBm, limit >= -20 dBm" in error
+    assert "lna_unmet" in error
     after = snapshot(design_copy)
     assert {name: value for name, value in after.items() if not name.startswith("lna_unmet")} == before
     assert b"with rows unmet" in after["lna_unmet/sizes.toml"].splitlines()[0]
@@ -465,7 +489,7 @@ def test_unreachable_target_leaves_the_design(design_copy):
     result = atrel("size", case, "--design", design_copy, "--trials", 1)
     assert result.returncode == 2, result.stderr
     assert "unreachable.toml" in result.stderr
-    assert "gain.s21_min_db" in result.stderr
+    assert "typical.s21_min_db" in result.stderr
     assert "cannot be met" in result.stderr
     assert snapshot(design_copy) == before
 
@@ -485,14 +509,14 @@ def test_missing_kit_is_an_error_that_leaves_the_design(design_copy):
 def test_refinement_of_three_trials(target, tmp_path):
     # the start, one probe and one step
     lines = []
-    best = sizing.refine(sizing.START_OHMS, target, 3, 2, tmp_path, samples=2, p1db_corners=("hbt_bcs",),
-                         report=lines.append)
+    one = dataclasses.replace(target, corners=dataclasses.replace(target.corners, p1db=("hbt_bcs",)))
+    best = sizing.refine(sizing.START_OHMS, one, 3, 2, tmp_path, samples=2, report=lines.append)
     assert best.number in (0, 2)
     assert lines[0].startswith("trial 0, calibration: p1db offsets hbt_bcs")
     assert len(lines) == 4
     assert lines[2].startswith("  trial 1, R2a +0.02: cost ")
     assert lines[3].startswith("  trial 2, step of ") and " in radius 0.100, least margin " in lines[3]
-    assert set(best.results) >= set(sizing.REFINE_CORNERS) | {point.name for point in sizing.ends()}
+    assert set(best.results) >= set(target.corners.refine) | {point.name for point in sizing.ends(target)}
     assert {"hbt_bcs_p1db", "all_fast_op", "all_fast_sp", "tt_2v625_op", "tt_sample02_sp"} <= {
         path.name for path in (tmp_path / "round0000").iterdir()}
     assert (tmp_path / "round0000" / "tt_sample02_sp" / "deck.cir").read_text().count("_mismatch\n") == 5
@@ -524,24 +548,25 @@ def test_hand_figures_agree_with_the_op_bench(target, tmp_path):
 
 def test_p1db_estimate_falls_with_the_gain(target):
     design = sizing.build(sizing.NX, sizing.START_OHMS)
-    low = sizing.p1db_raw(design, {"hbt_bcs": {"sp": {"s21_2g_db": 18.0}}}, "hbt_bcs", target)
-    high = sizing.p1db_raw(design, {"hbt_bcs": {"sp": {"s21_2g_db": 19.0}}}, "hbt_bcs", target)
+    low = sizing.p1db_raw(design, {"hbt_bcs": {"sp": {"s21_p1db_db": 18.0}}}, "hbt_bcs", target)
+    high = sizing.p1db_raw(design, {"hbt_bcs": {"sp": {"s21_p1db_db": 19.0}}}, "hbt_bcs", target)
     assert set(low) == {"q4", "q1", "q2"}
     assert all(high[name] == pytest.approx(low[name] - 1.0) for name in low)
-    with pytest.raises(MissingFigure, match="s21_2g_db"):
+    with pytest.raises(MissingFigure, match="s21_p1db_db"):
         sizing.p1db_raw(design, {"hbt_bcs": {"sp": {}}}, "hbt_bcs", target)
 
 
 def test_p1db_rows_are_split_by_branch(target):
     split = sizing.branched(requirements(target), "p1db_estimate")
-    rows = [need.row for need in split if need.row.name == "ip1db"]
+    rows = [need.row for need in split if need.row.name == EVERY + "ip1db_min_dbm"]
     assert [row.figure for row in rows] == ["ip1db_q4_dbm", "ip1db_q1_dbm", "ip1db_q2_dbm"]
     assert all(row.bench == "p1db_estimate" and row.low == -20.0 for row in rows)
-    assert len(split) == len(requirements(target)) + 2
+    assert len(split) == len(requirements(target)) + 2 * 2
 
 
-def test_own_rows_come_from_the_configuration():
-    rows = {row.name: row for row in sizing.OWN_ROWS}
-    assert set(rows) == {"vbc_max", "q3_current", "sink_margin"}
+def test_health_rows_come_from_the_configuration_and_the_specification():
+    rows = {row.name: row for row in sizing.HEALTH_ROWS}
+    assert set(rows) == {"lna_lv_mos_voltage", "vbc_max", "q3_current", "sink_margin"}
     assert rows["vbc_max"].high == 0.4 and rows["q3_current"].low == 0.2 and rows["sink_margin"].low == 0.05
-    assert all(name in sizing.AIM for name in rows)
+    assert rows["lna_lv_mos_voltage"].high == 1.32
+    assert all(name in corners.AIMS for name in rows)

@@ -1,25 +1,0 @@
-# slow corner floor above the window
-
-[band]
-f_low_ghz = 0.5
-f_high_ghz = 5.0
-
-# window at the typical corner, floor at hbt_wcs
-[gain]
-s21_min_db = 17.0
-s21_max_db = 19.0
-s21_slow_min_db = 19.5
-
-[ports]
-rs_ohm = 50.0
-rl_ohm = 50.0
-
-# supply current at the typical corner, bias included
-[supply]
-vcc_v = 2.5
-idd_max_ma = 13.9
-
-[limits]
-vce_max_v = 1.40
-op1db_min_dbm = -3.0
-nf_max_db = 4.0
