@@ -453,6 +453,10 @@ def describe(trial):
             f"{least.margin:+.4f} of its limit), {trial.idd_ma:.2f} mA at tt")
 
 
+def best_text(trial):
+    return f"best so far trial {trial.number}, least margin {worst(trial.margins).margin:+.4f}"
+
+
 def step(margins, slopes, idd_slope, radius, low, high, held=None):
     """The change of x that most raises the least linearised margin within the trust region, and that margin.
 
@@ -521,7 +525,8 @@ def climb(search, trials, report=print, every=None, reach=math.inf):
         for k in chosen:
             h = PROBE if base.x[k] + PROBE <= high[k] else -PROBE
             probe = search.trial(base.x + h * np.eye(size)[k])
-            report(f"  trial {search.count - 1}, {RESISTORS[k]} {'+' if h > 0 else '-'}{PROBE:g}: {describe(probe)}")
+            report(f"  trial {search.count - 1} of {trials}, {RESISTORS[k]} {'+' if h > 0 else '-'}{PROBE:g}: "
+                   f"{describe(probe)}; {best_text(base)}")
             if probe is not None and probe.x[k] != base.x[k]:
                 slopes[:, k] = (vector(probe) - vector(base)) / (probe.x[k] - base.x[k])
                 known[k] = True
@@ -549,8 +554,9 @@ def climb(search, trials, report=print, every=None, reach=math.inf):
                 full = True
                 break
             trial = search.trial(base.x + change)
-            report(f"  trial {search.count - 1}, step of {np.max(np.abs(change)):.3f} in radius {radius:.3f}, "
-                   f"least margin {least:+.4f} to {predicted:+.4f} predicted: {describe(trial)}")
+            report(f"  trial {search.count - 1} of {trials}, step of {np.max(np.abs(change)):.3f} in radius "
+                   f"{radius:.3f}, least margin {least:+.4f} to {predicted:+.4f} predicted: {describe(trial)}; "
+                   f"{best_text(base)}")
             if trial is not None and np.any(trial.x != base.x):
                 # rank-one update of the slopes from what the step did, as drawn
                 moved = trial.x - base.x

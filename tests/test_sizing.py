@@ -370,7 +370,7 @@ def test_climb_leaves_a_resistor_without_an_operating_point(target):
     lines = []
     best = sizing.climb(search, 30, report=lines.append)
     assert best.x[k3] == search.candidates.start[k3]
-    assert any("R3 +0.02: no operating point" in line for line in lines)
+    assert any("R3 +0.02: no operating point; best so far trial 0" in line for line in lines)
     assert sizing.worst(best.margins).margin > 0.015
 
 
@@ -514,8 +514,8 @@ def test_refinement_of_three_trials(target, tmp_path):
     assert best.number in (0, 2)
     assert lines[0].startswith("trial 0, calibration: p1db offsets hbt_bcs")
     assert len(lines) == 4
-    assert lines[2].startswith("  trial 1, R2a +0.02: cost ")
-    assert lines[3].startswith("  trial 2, step of ") and " in radius 0.100, least margin " in lines[3]
+    assert lines[2].startswith("  trial 1 of 3, R2a +0.02: cost ") and "; best so far trial 0, " in lines[2]
+    assert lines[3].startswith("  trial 2 of 3, step of ") and " in radius 0.100, least margin " in lines[3]
     assert set(best.results) >= set(target.corners.refine) | {point.name for point in sizing.ends(target)}
     assert {"hbt_bcs_p1db", "all_fast_op", "all_fast_sp", "tt_2v625_op", "tt_sample02_sp"} <= {
         path.name for path in (tmp_path / "round0000").iterdir()}
