@@ -14,7 +14,7 @@ sg13_lv NMOS mirror outputs (Ms1, Ms4 and Mf4) of repeated units, Ms1 and Ms4 un
 capacitors C2 and C3. Stage 1, the injection resistor Rinj and both mirror references take their
 supply from the filtered rail vq (Rq and Cq), so that only R7 and Q4 hang on the supply pad. The
 sizes are in `design/lna/sizes.toml`, `design/lna/figures.toml` holds the figures of the run that
-wrote them, and `doc/design_notes.rst` gives the reasons for the bias and the supply.
+wrote them, and the Design notes give the reasons for the bias and the supply.
 
 | corner | S21 (dB) | S11 (dB) | S22 (dB) | NF (dB) | input P1dB (dBm) | supply (mA) | largest Vce (V) | Q3 (mA) | sink margin (V) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -40,10 +40,16 @@ make test
 ```
 
 `make run` sizes the default target `targets/uwb_lna.toml`, checks the result at every corner of the
-specification and over 40 mismatch samples, writes the views into `design/` and prints the table of
+target and over its mismatch samples, writes the views into `design/` and prints the table of
 figures. It runs one ngspice process for each core, and `ATREL_WORKERS=N` sets another count.
 `make test` runs the tests. Both create a virtual environment in `.venv` with Python 3.11 and
 install the pinned packages on the first call.
+
+A target of your own is sized with `.venv/bin/python -m atrel size TARGET --design DIR` and printed
+with `.venv/bin/python -m atrel table --design DIR`. The target file carries the band, the ports,
+the supply, the P1dB frequency, every limit and the corners, as the Targets page of the
+documentation describes. A design that misses a row of its target is written to `DIR/lna_unmet`
+with every miss printed, and the command exits with status 1, so `make run` stops there.
 
 ## Tools
 
