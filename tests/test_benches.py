@@ -23,8 +23,8 @@ def pad(loss, z0=50.0):
                       f"rshunt mid GND {shunt!r}", "rvcc VCC GND 10k", ".ends", ""])
 
 
-def bench(name):
-    text = benches.render()[name].replace("{vdd}", f"{SUPPLY_V:g}")
+def bench(name, target=None):
+    text = benches.render(target)[name].replace("{vdd}", f"{SUPPLY_V:g}")
     assert "{" not in text
     return text
 
@@ -61,6 +61,7 @@ def test_pad_gain_and_flatness(pad_figures, temp):
         assert abs(figures[f"flatness{band}_db"]) < 0.01
         assert figures[f"s11_max{band}_db"] < -30
         assert figures[f"s22_max{band}_db"] < -30
+    assert figures["s21_p1db_db"] == pytest.approx(-10 * math.log10(LOSS), abs=0.02)
 
 
 @pytest.mark.parametrize("temp", TEMPERATURES)
@@ -76,15 +77,19 @@ def cubic_amplifier(a1, a3):
                       "rvcc VCC GND 10k", ".ends", ""])
 
 
-def test_p1db_bench_on_a_cubic_amplifier(tmp_path):
+@pytest.mark.parametrize("case", [None, "narrow_band"])
+def test_p1db_bench_on_a_cubic_amplifier(tmp_path, case):
+    from atrel.target import load
+    target = load(ROOT / "tests" / "cases" / "targets" / f"{case}.toml") if case else None
     a1, a3 = 10.0, 200.0
     volts = math.sqrt((a1 - a1 * 10 ** (-1 / 20)) / (0.75 * a3))
     expected = 10 * math.log10(volts ** 2 / (2 * 50) * 1e3)
-    figures = spice.run(f"* memoryless cubic\n{cubic_amplifier(a1, a3)}{bench('p1db')}", tmp_path)
+    figures = spice.run(f"* memoryless cubic\n{cubic_amplifier(a1, a3)}{bench('p1db', target)}", tmp_path)
     assert figures["p1db_points"] == benches.staircase(50.0)[1]
     settings = benches.P1DB
-    measured = p1db.measure(tmp_path / "p1db.dat", settings["f_hz"], settings["first_dbm"], settings["step_db"],
-                            settings["periods"], settings["settle_periods"], settings["first_settle_ns"], 50.0, 50.0)
+    measured = p1db.measure(tmp_path / "p1db.dat", benches.p1db_hz(target), settings["first_dbm"],
+                            settings["step_db"], settings["periods"], settings["settle_periods"],
+                            settings["first_settle_ns"], 50.0, 50.0)
     assert measured["ip1db_dbm"] == pytest.approx(expected, abs=0.1)
     assert measured["p1db_gain_db"] == pytest.approx(20 * math.log10(a1), abs=0.05)
 

@@ -1,6 +1,7 @@
 {% if package %}
 {% set board = "board" %}
 * lna {{ name }}: s-parameters, noise figure and stability in a package, 0.1 GHz to 30 GHz
+* band figures over {{ band.low_ghz }} GHz to {{ band.high_ghz }} GHz
 * {{ generated }}
 * ngspice reads every node named GND as node 0, the block's own ground port too, so node 0 is the
 * down-bonded paddle here and the supply and both ports return to a board ground of their own
@@ -11,6 +12,7 @@ xdut in out vcc_pad 0 lna
 {% else %}
 {% set board = "0" %}
 * lna {{ name }}: s-parameters, noise figure and stability, 0.1 GHz to 30 GHz
+* band figures over {{ band.low_ghz }} GHz to {{ band.high_ghz }} GHz
 * {{ generated }}
 vvcc vcc 0 {vdd}
 xdut in out vcc 0 lna
@@ -52,5 +54,22 @@ echo flatness{{ band }}_db = $&flatness{{ band }}_db
 meas sp nf_2g_db find nf290 at=2e9
 meas sp s21_2g_db find s21 at=2e9
 meas sp mu_min min mu from={{ f_start }} to={{ f_stop }}
+
+* band sweep, edge to edge
+* a second sp opens a plot of its own, so the responses are taken again there
+* every meas spans the whole plot, because ngspice can step to a band edge a hair outside the band
+sp lin {{ band.points }} {{ band.low }} {{ band.high }} 1
+let s21 = db(s_2_1)
+let s11 = db(s_1_1)
+let s22 = db(s_2_2)
+let nf290 = 10*log10(1 + (10^(real(nf)/10) - 1)*$kelvin/290)
+meas sp s21_min_db min s21
+meas sp s21_max_db max s21
+meas sp s11_max_db max s11
+meas sp s22_max_db max s22
+meas sp nf_max_db max nf290
+let flatness_db = s21_max_db - s21_min_db
+echo flatness_db = $&flatness_db
+meas sp s21_p1db_db find s21 at={{ p1db_hz }}
 .endc
 .end
