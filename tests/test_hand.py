@@ -103,6 +103,22 @@ def test_evaluation_returns_every_figure(sizes):
     assert result.eq4_f1 > 1
 
 
+def test_spot_figures_at_the_spot_frequency(sizes, typical):
+    freqs = [2e9, 2.45e9]
+    moved = hand.analyse(sizes, freqs_hz=freqs, spot_hz=2.45e9)
+    assert moved.spot["s21_db"] == pytest.approx(float(moved.s21_db[1]), abs=1e-9)
+    assert moved.spot["nf_db"] == pytest.approx(float(moved.nf_db[1]), abs=1e-9)
+    assert moved.spot["s21_db"] != pytest.approx(typical.spot["s21_db"], abs=1e-3)
+    assert typical.spot["s21_db"] == pytest.approx(float(moved.s21_db[0]), abs=1e-9)
+    assert np.all(moved.s21_db == hand.analyse(sizes, freqs_hz=freqs).s21_db)
+
+
+@pytest.mark.parametrize("spot_hz", [0.0, -2e9, float("nan"), float("inf"), "2e9", True, None])
+def test_garbled_spot_frequency_fails(sizes, spot_hz):
+    with pytest.raises(ValueError, match="spot frequency"):
+        hand.analyse(sizes, freqs_hz=[2e9], spot_hz=spot_hz)
+
+
 # noise figure against ngspice
 
 def test_noise_against_ngspice(typical, tmp_path):

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -58,18 +59,21 @@ def sinks(op):
     return {name: {key: op.mos[name][key] for key in ("vds", "vdsat", "id")} for name in outputs}
 
 
-def analyse(sizes, corner="tt", freqs_hz=BAND_HZ, rs=50.0, rl=50.0, vcc=2.5, models=None):
+def analyse(sizes, corner="tt", freqs_hz=BAND_HZ, rs=50.0, rl=50.0, vcc=2.5, models=None, spot_hz=SPOT_HZ):
+    if isinstance(spot_hz, bool) or not isinstance(spot_hz, (int, float)) or not math.isfinite(spot_hz) \
+            or spot_hz <= 0:
+        raise ValueError(f"the spot frequency must be a positive number of Hz, got {spot_hz!r}")
     amplifier = circuit.build(sizes, corner, models)
     op = dc.solve(amplifier, vcc)
     network = small.Network(op)
     freqs = np.atleast_1d(np.asarray(freqs_hz, dtype=float))
-    everything = np.append(freqs, SPOT_HZ)
+    everything = np.append(freqs, spot_hz)
     result = small.solve(network, everything, rs, rl)
     noise_result = noise.analyse(op, network, result, len(freqs), rs)
     s22 = small.reflection(result.zout, rl)
-    op1db, load = small.output_p1db(op, network, SPOT_HZ, rs, rl)
+    op1db, load = small.output_p1db(op, network, spot_hz, rs, rl)
     # stage 1 and the follower can clip before Q4 does
-    op1db = min(op1db, *small.swing_limits(op, network, SPOT_HZ, rs, rl, ("Q1", "Q2")).values())
+    op1db = min(op1db, *small.swing_limits(op, network, spot_hz, rs, rl, ("Q1", "Q2")).values())
     last = slice(0, len(freqs))
     spot = {
         "s21_db": float(small.db(result.s21[-1])),
@@ -94,7 +98,7 @@ def analyse(sizes, corner="tt", freqs_hz=BAND_HZ, rs=50.0, rl=50.0, vcc=2.5, mod
         nf_db=10 * np.log10(noise_result.factor[last]),
         zin=result.zin[last],
         zout=result.zout[last],
-        rout_ohm=small.output_resistance(op, SPOT_HZ, rs),
+        rout_ohm=small.output_resistance(op, spot_hz, rs),
         op1db_dbm=op1db,
         noise_terms=noise_result.terms,
         eq4_f1=noise_result.eq4_f1,
