@@ -208,7 +208,10 @@ def hand_figures(design, target, corner):
     """The hand model's figures under the names that the op, sp and p1db benches print."""
     from atrel import hand
     band = np.linspace(target.band.f_low_ghz * 1e9, target.band.f_high_ghz * 1e9, 19)
-    result = hand.analyse(design, corner, band, target.ports.rs_ohm, target.ports.rl_ohm, target.supply.vcc_v)
+    # 2 GHz goes last in the sweep for s21_2g_db and stays out of the band figures
+    result = hand.analyse(design, corner, np.append(band, 2e9), target.ports.rs_ohm, target.ports.rl_ohm,
+                          target.supply.vcc_v, spot_hz=benches.p1db_hz(target))
+    inside = slice(0, len(band))
     op = {"idd_ma": result.idd_a * 1e3, "vce_max_v": max(result.vce.values()), "vbc_max_v": max(result.vbc.values())}
     op.update({f"vce_{name.lower()}_v": value for name, value in result.vce.items()})
     op.update({f"vbc_{name.lower()}_v": value for name, value in result.vbc.items()})
@@ -222,9 +225,10 @@ def hand_figures(design, target, corner):
     volts = dict(result.voltages, GND=0.0)
     op["lv_vmax_v"] = max(abs(volts[a] - volts[b]) for device in DEVICES if device.kind == "sg13_lv_nmos"
                           for a in device.pins for b in device.pins)
-    sp = {"s21_min_db": float(np.min(result.s21_db)), "s21_max_db": float(np.max(result.s21_db)),
-          "s11_max_db": float(np.max(result.s11_db)), "s22_max_db": float(np.max(result.s22_db)),
-          "nf_max_db": float(np.max(result.nf_db)), "s21_2g_db": result.spot["s21_db"]}
+    sp = {"s21_min_db": float(np.min(result.s21_db[inside])), "s21_max_db": float(np.max(result.s21_db[inside])),
+          "s11_max_db": float(np.max(result.s11_db[inside])), "s22_max_db": float(np.max(result.s22_db[inside])),
+          "nf_max_db": float(np.max(result.nf_db[inside])), "s21_2g_db": float(result.s21_db[-1]),
+          "s21_p1db_db": result.spot["s21_db"]}
     p1db_figures = {}
     for name, value in p1db_branches(design, corner, target).items():
         p1db_figures[f"op1db_{name}_dbm"] = value
@@ -234,21 +238,22 @@ def hand_figures(design, target, corner):
 
 
 def p1db_branches(design, corner, target):
-    """Output P1dB by hand (dBm) where each stage clips: Q4 in class A, and the swing of Q1 and of Q2."""
+    """Output P1dB by hand (dBm) at the target's P1dB frequency where each stage clips: Q4 in class A, and the
+    swing of Q1 and of Q2."""
     from atrel.hand import circuit, dc, small
-    from atrel.hand import SPOT_HZ
     rs, rl = target.ports.rs_ohm, target.ports.rl_ohm
+    spot_hz = benches.p1db_hz(target)
     op = dc.solve(circuit.build(design, corner), target.supply.vcc_v)
     network = small.Network(op)
-    found = {"q4": small.output_p1db(op, network, SPOT_HZ, rs, rl)[0]}
+    found = {"q4": small.output_p1db(op, network, spot_hz, rs, rl)[0]}
     found.update({name.lower(): value for name, value in
-                  small.swing_limits(op, network, SPOT_HZ, rs, rl, BRANCHES[1:]).items()})
+                  small.swing_limits(op, network, spot_hz, rs, rl, BRANCHES[1:]).items()})
     return found
 
 
 def p1db_raw(design, results, where, target):
-    """Input P1dB of each branch from the hand model's output P1dB and the simulated gain at 2 GHz."""
-    gain = figure(results, where, "sp", "s21_2g_db")
+    """Input P1dB of each branch from the hand model's output P1dB and the simulated gain at the P1dB frequency."""
+    gain = figure(results, where, "sp", "s21_p1db_db")
     # the 1 dB point: output power = input power + gain - 1 dB
     return {name: value - gain + 1.0 for name, value in p1db_branches(design, where, target).items()}
 
@@ -290,9 +295,10 @@ def spread(nominal, samples, requirements):
 
 def p1db_post(target):
     settings = benches.P1DB
+    f_hz = benches.p1db_hz(target)
 
     def measure(folder):
-        return p1db.measure(Path(folder) / "p1db.dat", settings["f_hz"], settings["first_dbm"], settings["step_db"],
+        return p1db.measure(Path(folder) / "p1db.dat", f_hz, settings["first_dbm"], settings["step_db"],
                             settings["periods"], settings["settle_periods"], settings["first_settle_ns"],
                             target.ports.rs_ohm, target.ports.rl_ohm)
     return measure
