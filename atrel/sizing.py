@@ -385,6 +385,9 @@ class Search:
         self.candidates = Candidates(start_ohms)
         self.samples = target.corners.samples if samples is None else samples
         self.p1db_corners = target.corners.p1db
+        # a typical P1dB row needs its own run at tt
+        if any(row.bench == "p1db" for row in target.typical) and "tt" not in self.p1db_corners:
+            self.p1db_corners += ("tt",)
         self.texts = bench_texts(target, self.candidates.design(self.candidates.start)[0])
         self.corners = corner_points(target.corners.refine, target, limits)
         self.ends = ends(target, limits)
