@@ -425,9 +425,13 @@ class Search:
             if calibrate:
                 self.calibrate(design, results)
             for where in self.p1db_corners:
-                estimate = {f"ip1db_{name}_dbm": value + self.offsets[where]
-                            for name, value in p1db_raw(design, results, where, self.target).items()}
-                results[where]["p1db_estimate"] = dict(estimate, ip1db_dbm=min(estimate.values()))
+                inputs = {name: value + self.offsets[where]
+                          for name, value in p1db_raw(design, results, where, self.target).items()}
+                gain = figure(results, where, "sp", "s21_p1db_db")
+                estimate = {f"ip1db_{name}_dbm": value for name, value in inputs.items()}
+                estimate.update({f"op1db_{name}_dbm": value + gain - 1.0 for name, value in inputs.items()})
+                results[where]["p1db_estimate"] = dict(estimate, ip1db_dbm=min(inputs.values()),
+                                                       op1db_dbm=min(inputs.values()) + gain - 1.0)
         except (NoConvergence, ConvergenceError):
             if calibrate:
                 raise
