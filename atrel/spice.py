@@ -2,6 +2,8 @@ import math
 import os
 import re
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 from atrel import pdk
@@ -57,7 +59,50 @@ def read_figures(text):
     return {name: float(value) for name, value in FIGURE.findall(text)}
 
 
-def run(deck, folder, seed=1, timeout=600):
+class Processes:
+    """The ngspice processes of one batch, which can all be ended at once."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.live = set()
+        self.closed = False
+
+    def start(self, command, **options):
+        # started under the lock, so that a process cannot slip in after end() has looked
+        with self.lock:
+            if self.closed:
+                raise SimulationError("the batch was stopped before ngspice started")
+            process = subprocess.Popen(command, **options)
+            self.live.add(process)
+            return process
+
+    def forget(self, process):
+        with self.lock:
+            self.live.discard(process)
+
+    def end(self, grace=3.0):
+        """Start no more processes, terminate the live ones and kill those still running after grace seconds."""
+        with self.lock:
+            self.closed = True
+            processes = list(self.live)
+        for process in processes:
+            if process.poll() is None:
+                process.terminate()
+        # a second interrupt while waiting goes straight on to the kill
+        try:
+            deadline = time.monotonic() + grace
+            for process in processes:
+                process.wait(max(0.0, deadline - time.monotonic()))
+        except (subprocess.TimeoutExpired, KeyboardInterrupt):
+            pass
+        finally:
+            for process in processes:
+                if process.poll() is None:
+                    process.kill()
+        return processes
+
+
+def run(deck, folder, seed=1, timeout=600, processes=None):
     """Write the deck into its own folder, run ngspice once, return the printed figures."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -65,21 +110,32 @@ def run(deck, folder, seed=1, timeout=600):
     deck_path.write_text(seeded(deck, seed))
     (folder / ".spiceinit").write_text(spiceinit())
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    processes = Processes() if processes is None else processes
     try:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck_path}: ngspice ran past {timeout} s, log {log_path}")
+        process = processes.start(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
+                                  stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     except FileNotFoundError:
         raise SimulationError("ngspice is not on PATH")
-    log_path.write_text(result.stdout + result.stderr)
-    output = result.stdout + result.stderr
+    try:
+        stdout, stderr = process.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        process.communicate()
+        raise SimulationError(f"{deck_path}: ngspice ran past {timeout} s, log {log_path}")
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
+    finally:
+        processes.forget(process)
+    output = stdout + stderr
+    log_path.write_text(output)
     failed = FAILED.search(output)
-    if result.returncode != 0 or failed:
-        reason = failed.group(0).strip() if failed else f"exit {result.returncode}"
+    if process.returncode != 0 or failed:
+        reason = failed.group(0).strip() if failed else f"exit {process.returncode}"
         error = NoConvergence if CONVERGENCE.search(output) else SimulationError
         raise error(f"{deck_path}: {reason}; log {log_path}")
-    return read_figures(result.stdout)
+    return read_figures(stdout)
 
 
 def require(figures, names, where):
