@@ -1,6 +1,6 @@
 import os
 import shutil
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
@@ -46,13 +46,13 @@ def check_names(jobs):
         seen.add(name)
 
 
-def run_one(job, root):
+def run_one(job, root, processes=None):
     folder = Path(root) / job.name
     # stale outputs of an earlier batch must not be read as this run's
     if folder.exists():
         shutil.rmtree(folder)
     try:
-        figures = spice.run(job.deck, folder, job.seed)
+        figures = spice.run(job.deck, folder, job.seed, processes=processes)
         if job.post is not None:
             figures.update(job.post(folder))
         return figures
@@ -62,8 +62,11 @@ def run_one(job, root):
         raise SimulationError(f"{folder / 'deck.cir'}: {error}; log {folder / 'deck.log'}") from error
 
 
-def run_batch(jobs, root, workers=None):
-    """Run every job in root/NAME/ and return their figures in job order."""
+def run_batch(jobs, root, workers=None, done=None):
+    """Run every job in root/NAME/ and return their figures in job order.
+
+    done(index, job, figures) is called in the calling thread as each job succeeds, in the order they finish.
+    """
     jobs = [job if isinstance(job, Job) else Job(*job) for job in jobs]
     check_names(jobs)
     if not jobs:
@@ -76,13 +79,24 @@ def run_batch(jobs, root, workers=None):
 
     root = Path(root)
     root.mkdir(parents=True, exist_ok=True)
-    with ThreadPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
-        futures = [pool.submit(run_one, job, root) for job in jobs]
-        done, _ = wait(futures, return_when=FIRST_EXCEPTION)
-        if any(future.exception() for future in done):
-            for future in futures:
-                future.cancel()
-            wait(futures)
+    processes = spice.Processes()
+    pool = ThreadPoolExecutor(max_workers=min(workers, len(jobs)))
+    try:
+        futures = [pool.submit(run_one, job, root, processes) for job in jobs]
+        index = {future: number for number, future in enumerate(futures)}
+        for future in as_completed(futures):
+            if future.exception() is not None:
+                break
+            if done is not None:
+                done(index[future], jobs[index[future]], future.result())
+        pool.shutdown(wait=True, cancel_futures=True)
+    except BaseException:
+        # on an interrupt or a failing done() the running decks are ended rather than waited for,
+        # because they can take minutes
+        pool.shutdown(wait=False, cancel_futures=True)
+        processes.end()
+        pool.shutdown(wait=True)
+        raise
 
     # the pool starts jobs in list order, so the first failure in the list is the same for any worker count
     for future in futures:
