@@ -1,6 +1,7 @@
 import argparse
 import contextlib
 import importlib
+import io
 import os
 import shutil
 import sys
@@ -131,10 +132,20 @@ def run_table(arguments):
 
 
 def main(argv=None):
-    arguments = parser().parse_args(argv)
-    command = {"size": run_size, "views": run_views, "table": run_table}[arguments.command]
+    # progress lines must reach a pipe or log file as they are printed, not when the run ends
+    for stream in (sys.stdout, sys.stderr):
+        if isinstance(stream, io.TextIOWrapper):
+            stream.reconfigure(line_buffering=True)
+    name = None
     try:
-        command(arguments)
+        arguments = parser().parse_args(argv)
+        name = arguments.command
+        {"size": run_size, "views": run_views, "table": run_table}[name](arguments)
+    except KeyboardInterrupt:
+        # the sizing writes its design folder only through staged(), which drops its copy on the way out
+        left = "; design left as it was" if name == "size" else ""
+        print(f"interrupted{left}", file=sys.stderr)
+        return 130
     except TargetError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
