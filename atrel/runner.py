@@ -76,6 +76,8 @@ def run_batch(jobs, root, workers=None, done=None):
     workers = default_workers() if workers is None else workers
     if workers < 1:
         raise BatchError(f"workers must be at least 1, got {workers}")
+    if done is not None and not callable(done):
+        raise BatchError(f"done must be callable, got {done!r}")
 
     root = Path(root)
     root.mkdir(parents=True, exist_ok=True)
