@@ -1,9 +1,16 @@
 import os
+import signal
+import subprocess
+import sys
+import threading
+import time
+from pathlib import Path
 
 import pytest
 
 from atrel import sizes as sizes_file, spice
 from atrel.runner import BatchError, Job, default_workers, run_batch
+from atrel.spice import Processes
 from atrel.spice import MissingFigure, NoConvergence, SimulationError
 from conftest import ROOT
 
@@ -206,3 +213,174 @@ def test_a_seed_gives_the_same_draw_every_time(tmp_path):
     values = [figures["va"] for figures in run_batch(jobs, tmp_path, workers=2)]
     assert values[0] == values[1] == values[4] and values[2] == values[3]
     assert values[0] != values[2]
+
+
+# finished jobs and interrupts
+
+def rc_deck(stop):
+    """An RC low-pass on a 100 MHz pulse with only its last 0.05 % stored; 20 ms of it take about two minutes."""
+    return f"""* slow rc
+V1 in 0 pulse(0 1 0 1n 1n 4n 10n)
+R1 in out 1k
+C1 out 0 1p
+.control
+tran 1n {stop} {stop * 0.9995:.6g}
+let vend = v(out)[length(v(out)) - 1]
+echo vend = $&vend
+.endc
+.end
+"""
+
+
+SLOW = rc_deck(20e-3)
+SECONDS = rc_deck(0.5e-3)
+
+
+def children(pid):
+    found = []
+    for path in Path(f"/proc/{pid}/task").glob("*/children"):
+        found.extend(int(word) for word in path.read_text().split())
+    return found
+
+
+def identity(pid):
+    """The command name and start time of a process, or None where it has ended."""
+    try:
+        text = Path(f"/proc/{pid}/stat").read_text()
+    except FileNotFoundError:
+        return None
+    name = text[text.index("(") + 1:text.rindex(")")]
+    fields = text[text.rindex(")") + 2:].split()
+    return None if fields[0] == "Z" else (name, fields[19])
+
+
+def ngspice_children(pid):
+    return {child: identity(child) for child in children(pid) if (identity(child) or ("",))[0] == "ngspice"}
+
+
+def left_over(processes):
+    return [pid for pid, seen in processes.items() if identity(pid) == seen]
+
+
+def test_done_hears_every_job_once(tmp_path):
+    ratios = [9, 1, 4, 0.25, 3]
+    jobs = [Job(f"run{index}", divider(ratio)) for index, ratio in enumerate(ratios)]
+    heard = []
+    results = run_batch(jobs, tmp_path, workers=2,
+                        done=lambda index, job, figures: heard.append((index, job, figures, threading.current_thread())))
+    assert sorted(index for index, *_ in heard) == list(range(len(jobs)))
+    for index, job, figures, thread in heard:
+        assert job is jobs[index] and figures == results[index]
+        assert thread is threading.main_thread()
+
+
+@pytest.mark.parametrize("slow", [0, 1])
+def test_done_follows_the_order_of_finishing(tmp_path, slow):
+    jobs = [Job("first", divider(1)), Job("second", divider(3))]
+    jobs[slow] = Job(jobs[slow].name, SECONDS)
+    heard = []
+    results = run_batch(jobs, tmp_path, workers=2, done=lambda index, job, figures: heard.append(index))
+    assert heard == [1 - slow, slow]
+    assert "vend" in results[slow] and "vmid" in results[1 - slow]
+
+
+def test_done_hears_no_failed_job_and_the_failure_is_raised(tmp_path):
+    jobs = [Job("good", divider(1)), Job("bad", BROKEN), Job("late", divider(2))]
+    heard = []
+    with pytest.raises(SimulationError) as caught:
+        run_batch(jobs, tmp_path, workers=1, done=lambda index, job, figures: heard.append(job.name))
+    assert str(tmp_path / "bad" / "deck.cir") in str(caught.value)
+    assert heard == ["good"]
+
+
+def test_done_must_be_callable(tmp_path):
+    with pytest.raises(BatchError, match="done"):
+        run_batch([Job("one", divider(1))], tmp_path, workers=1, done="print")
+    assert not (tmp_path / "one").exists()
+
+
+def test_failing_done_ends_the_running_decks(tmp_path):
+    def done(index, job, figures):
+        raise ValueError("no room for the figures")
+    jobs = [Job("slow", SLOW), Job("fast", divider(1))]
+    with pytest.raises(ValueError, match="no room"):
+        run_batch(jobs, tmp_path, workers=2, done=done)
+    assert ngspice_children(os.getpid()) == {}
+    log = tmp_path / "slow" / "deck.log"
+    assert not log.exists() or "No. of Data Rows" not in log.read_text()
+
+
+def test_processes_started_after_the_end_are_refused():
+    processes = Processes()
+    processes.end()
+    with pytest.raises(SimulationError, match="stopped"):
+        processes.start(["true"])
+
+
+def test_process_deaf_to_terminate_is_killed():
+    processes = Processes()
+    process = processes.start(["sh", "-c", "trap '' TERM; exec sleep 60"])
+    try:
+        time.sleep(0.2)
+        processes.end(grace=0.5)
+        assert process.wait(5) == -signal.SIGKILL
+    finally:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+
+
+def test_run_past_its_time(tmp_path):
+    with pytest.raises(SimulationError, match="ran past 1 s"):
+        spice.run(SLOW, tmp_path / "slow", timeout=1)
+    assert ngspice_children(os.getpid()) == {}
+
+
+BATCH = """import sys
+from pathlib import Path
+
+from atrel.runner import Job, run_batch
+
+deck = Path(sys.argv[1]).read_text()
+try:
+    run_batch([Job(f"slow{index}", deck) for index in range(4)], Path(sys.argv[2]), workers=2)
+except KeyboardInterrupt:
+    print("interrupted", flush=True)
+    sys.exit(130)
+print("finished", flush=True)
+"""
+
+
+@pytest.mark.parametrize("group", [False, True], ids=["process", "group"])
+def test_interrupt_ends_the_batch(tmp_path, group):
+    (tmp_path / "slow.cir").write_text(SLOW)
+    (tmp_path / "batch.py").write_text(BATCH)
+    environment = dict(os.environ, PDK="ihp-sg13g2", PYTHONPATH=str(ROOT))
+    process = subprocess.Popen([sys.executable, str(tmp_path / "batch.py"), str(tmp_path / "slow.cir"),
+                                str(tmp_path / "runs")], env=environment, stdout=subprocess.PIPE,
+                               stderr=subprocess.PIPE, text=True, start_new_session=group)
+    running = {}
+    try:
+        for _ in range(600):
+            running = ngspice_children(process.pid)
+            started = all((tmp_path / "runs" / f"slow{index}" / "deck.cir").is_file() for index in range(2))
+            if len(running) == 2 and started or process.poll() is not None:
+                break
+            time.sleep(0.05)
+        assert len(running) == 2, f"ngspice did not start under the batch: {process.communicate(timeout=60)}"
+
+        if group:
+            os.killpg(process.pid, signal.SIGINT)
+        else:
+            os.kill(process.pid, signal.SIGINT)
+        stdout, stderr = process.communicate(timeout=10)
+        assert process.returncode == 130, stderr
+        assert stdout == "interrupted\n" and "Traceback" not in stderr
+        assert left_over(running) == []
+        assert not (tmp_path / "runs" / "slow2").exists() and not (tmp_path / "runs" / "slow3").exists()
+    finally:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+        for pid in left_over(running):
+            os.kill(pid, signal.SIGKILL)
