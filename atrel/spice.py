@@ -99,7 +99,6 @@ class Processes:
             for process in processes:
                 if process.poll() is None:
                     process.kill()
-        return processes
 
 
 def run(deck, folder, seed=1, timeout=600, processes=None):

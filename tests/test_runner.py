@@ -239,7 +239,11 @@ SECONDS = rc_deck(0.5e-3)
 def children(pid):
     found = []
     for path in Path(f"/proc/{pid}/task").glob("*/children"):
-        found.extend(int(word) for word in path.read_text().split())
+        # a thread can end between the listing and the read
+        try:
+            found.extend(int(word) for word in path.read_text().split())
+        except (FileNotFoundError, ProcessLookupError):
+            pass
     return found
 
 
@@ -255,7 +259,8 @@ def identity(pid):
 
 
 def ngspice_children(pid):
-    return {child: identity(child) for child in children(pid) if (identity(child) or ("",))[0] == "ngspice"}
+    found = {child: identity(child) for child in children(pid)}
+    return {child: seen for child, seen in found.items() if seen and seen[0] == "ngspice"}
 
 
 def left_over(processes):
