@@ -22,11 +22,6 @@ class SizingDidNotStart(AssertionError):
     pass
 
 
-OLD_TARGET = pytest.mark.xfail(raises=SizingDidNotStart, strict=False,
-                               reason="atrel size stops in its hand step on the old target attributes until "
-                                      "the sizing is moved to the new target")
-
-
 class Sizing:
     """`atrel size` on a design copy, its stdout read line by line and its stderr kept in a file."""
 
@@ -106,7 +101,6 @@ def sizing(tmp_path, design_copy):
         run.close()
 
 
-@OLD_TARGET
 @pytest.mark.parametrize("group", [False, True], ids=["process", "group"])
 def test_interrupted_sizing_leaves_the_design(sizing, design_copy, group):
     before = snapshot(design_copy)
@@ -122,7 +116,6 @@ def test_interrupted_sizing_leaves_the_design(sizing, design_copy, group):
     assert left_over(run.running) == []
 
 
-@OLD_TARGET
 def test_progress_reaches_a_pipe_as_printed(sizing):
     run = sizing(False)
     run.read_until("step 1")
