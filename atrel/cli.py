@@ -96,6 +96,8 @@ def parser():
                       help="mismatch samples at tt, for the allowance and the final check (default the target's)")
     size.add_argument("--check-corners", type=corner_list, metavar="NAME,...",
                       help="corners of the final check (default the target's)")
+    size.add_argument("--build", default="build/sizing",
+                      help="folder of the ngspice runs (default build/sizing); one for each sizing run at a time")
 
     views = commands.add_parser("views", help="write schematics, netlists and testbenches")
     views.add_argument("--design", default="design", help="design folder (default design)")
@@ -116,6 +118,7 @@ def run_size(arguments):
     # options left out keep the sizing's own defaults
     options = {name: getattr(arguments, name) for name in ("samples", "check_corners")
                if getattr(arguments, name) is not None}
+    options["root"] = Path(arguments.build)
     sizing.size(target, Path(arguments.design), arguments.trials, workers, **options)
 
 

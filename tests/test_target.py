@@ -173,7 +173,7 @@ def test_unreachable_target_message_and_pickle():
 def test_unreachable_target_from_sizing(monkeypatch, capsys, design_copy):
     before = snapshot(design_copy)
 
-    def size(target, design, trials, workers):
+    def size(target, design, trials, workers, root):
         with cli.staged(design) as folder:
             (folder / "lna" / "sizes.toml").write_text("half written\n")
             raise UnreachableTarget(target.path, ["typical.s21_min_db"], "best 12.3 dB at hbt_wcs")
@@ -189,11 +189,12 @@ def test_unreachable_target_from_sizing(monkeypatch, capsys, design_copy):
 def test_size_hands_over_target_and_counts(monkeypatch, design_copy):
     calls = []
     monkeypatch.setitem(sys.modules, "atrel.sizing",
-                        types.SimpleNamespace(size=lambda *arguments: calls.append(arguments)))
+                        types.SimpleNamespace(size=lambda *arguments, root: calls.append((*arguments, root))))
     monkeypatch.setenv("ATREL_WORKERS", "3")
     assert cli.main(["size", str(ROOT / "targets" / "uwb_lna.toml"), "--design", str(design_copy),
                      "--trials", "7"]) == 0
-    [(target, design, trials, workers)] = calls
+    [(target, design, trials, workers, root)] = calls
+    assert root == Path("build/sizing")
     assert (target.row("typical.s21_max_db").high, design, trials, workers) == (19.0, design_copy, 7, 3)
 
 
