@@ -4,7 +4,9 @@ import importlib
 import io
 import os
 import shutil
+import signal
 import sys
+import threading
 import tempfile
 from pathlib import Path
 
@@ -43,6 +45,26 @@ def replace_folder(tmp, dest):
     shutil.rmtree(old)
 
 
+class WrittenThenInterrupted(KeyboardInterrupt):
+    """SIGINT came while the finished folder took the place of the old one."""
+
+
+@contextlib.contextmanager
+def interrupts_held():
+    """Hold SIGINT off while the block runs; one that came meanwhile is raised after it as WrittenThenInterrupted."""
+    if threading.current_thread() is not threading.main_thread():
+        yield
+        return
+    came = []
+    previous = signal.signal(signal.SIGINT, lambda number, frame: came.append(number))
+    try:
+        yield
+    finally:
+        signal.signal(signal.SIGINT, previous)
+    if came:
+        raise WrittenThenInterrupted()
+
+
 @contextlib.contextmanager
 def staged(dest):
     """Yield a copy of dest beside it; it replaces dest only if the block ends without an error."""
@@ -53,7 +75,8 @@ def staged(dest):
         if dest.exists():
             shutil.copytree(dest, tmp, symlinks=True, dirs_exist_ok=True)
         yield tmp
-        replace_folder(tmp, dest)
+        with interrupts_held():
+            replace_folder(tmp, dest)
     finally:
         if tmp.exists():
             shutil.rmtree(tmp)
@@ -146,6 +169,9 @@ def main(argv=None):
         arguments = parser().parse_args(argv)
         name = arguments.command
         {"size": run_size, "views": run_views, "table": run_table}[name](arguments)
+    except WrittenThenInterrupted:
+        print("interrupted after the design was written", file=sys.stderr)
+        return 130
     except KeyboardInterrupt:
         # the sizing writes its design folder only through staged(), which drops its copy on the way out
         left = "; design left as it was" if name == "size" else ""

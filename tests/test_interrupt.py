@@ -4,6 +4,7 @@ import subprocess
 import sys
 import threading
 import time
+import types
 
 import pytest
 
@@ -133,3 +134,35 @@ def test_interrupt_is_one_line_and_status_130(monkeypatch, capsys, command, line
     assert cli.main(command) == 130
     captured = capsys.readouterr()
     assert captured.err == f"{line}\n" and captured.out == ""
+
+
+def test_interrupt_during_the_swap_is_held_until_the_folder_is_whole(monkeypatch, tmp_path):
+    dest = tmp_path / "design"
+    (dest / "lna").mkdir(parents=True)
+    (dest / "lna" / "sizes.toml").write_text("old\n")
+    swap = cli.replace_folder
+
+    def interrupted_swap(new, old):
+        os.kill(os.getpid(), signal.SIGINT)
+        swap(new, old)
+
+    monkeypatch.setattr(cli, "replace_folder", interrupted_swap)
+    with pytest.raises(cli.WrittenThenInterrupted):
+        with cli.staged(dest) as folder:
+            (folder / "lna" / "sizes.toml").write_text("new\n")
+    assert snapshot(dest) == {"lna/sizes.toml": b"new\n"}
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["design"]
+    # the handler is back and takes the next interrupt as usual
+    with pytest.raises(KeyboardInterrupt) as caught:
+        os.kill(os.getpid(), signal.SIGINT)
+        time.sleep(1)
+    assert type(caught.value) is KeyboardInterrupt
+
+
+def test_interrupt_after_the_swap_says_so(monkeypatch, capsys, design_copy):
+    def size(*arguments, **options):
+        raise cli.WrittenThenInterrupted()
+
+    monkeypatch.setitem(sys.modules, "atrel.sizing", types.SimpleNamespace(size=size))
+    assert cli.main(["size", str(ROOT / "targets" / "uwb_lna.toml"), "--design", str(design_copy)]) == 130
+    assert capsys.readouterr().err == "interrupted after the design was written\n"
