@@ -8,6 +8,7 @@ import pytest
 
 from atrel import benches, cli, corners, sizing
 from atrel.corners import CornerError, Row
+from atrel import spice
 from atrel.spice import MissingFigure
 from atrel.target import load
 from conftest import CASES, ROOT, atrel, snapshot
@@ -143,11 +144,16 @@ def test_every_row_of_the_cost(target):
     assert rows["typical.s21_min_db"].aim == 0.0
 
 
-def test_rows_follow_the_target(target):
-    narrow = load(CASES / "targets" / "near_miss.toml")
-    rows = all_rows(narrow)
-    assert rows["typical.s21_min_db"].row.low == 17.45
+def test_rows_follow_the_target(target, tmp_path):
+    near = load(CASES / "targets" / "near_miss.toml")
+    assert all_rows(near)["typical.s21_min_db"].row.low == 17.45
     assert all_rows(target)["typical.s21_min_db"].row.low == 17.0
+    # a return loss of 15 dB
+    path = tmp_path / "match.toml"
+    path.write_text((ROOT / "targets" / "uwb_lna.toml").read_text().replace("s11_max_db = -10.0", "s11_max_db = -15.0"))
+    rows = all_rows(load(path))
+    assert rows[EVERY + "s11_max_db"].row.high == -15.0
+    assert sizing.margin(rows[EVERY + "s11_max_db"].row, -14.9) < 0 < sizing.margin(rows[EVERY + "s11_max_db"].row, -15.1)
 
 
 @pytest.mark.parametrize("name", [EVERY + key for key in ("s21_min_db", "s11_max_db", "s22_max_db", "nf_max_db",
@@ -570,3 +576,16 @@ def test_health_rows_come_from_the_configuration_and_the_specification():
     assert rows["vbc_max"].high == 0.4 and rows["q3_current"].low == 0.2 and rows["sink_margin"].low == 0.05
     assert rows["lna_lv_mos_voltage"].high == 1.32
     assert all(name in corners.AIMS for name in rows)
+
+
+def test_corners_run_at_the_target_supply(target, tmp_path):
+    path = tmp_path / "high.toml"
+    text = (ROOT / "targets" / "uwb_lna.toml").read_text().replace("[supply]\nvcc_v = 2.5", "[supply]\nvcc_v = 3.0")
+    path.write_text(text[:text.index("[corners]")])
+    high = load(path)
+    points = sizing.corner_points(["tt", "all_slow"], high)
+    assert [(point.name, point.vdd, point.temp) for point in points] == [("tt", 3.0, 27.0), ("all_slow", 3.0, 27.0)]
+    assert [point.vdd for point in sizing.corner_points(["tt"], target)] == [2.5]
+    deck = spice.deck(sizing.build(sizing.NX, sizing.START_OHMS), benches.render(high)["op"], points[0].sections,
+                      vdd=points[0].vdd)
+    assert "vvcc vcc 0 3\n" in deck
