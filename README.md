@@ -18,19 +18,20 @@ wrote them, and the Design notes give the reasons for the bias and the supply.
 
 | corner | S21 (dB) | S11 (dB) | S22 (dB) | NF (dB) | input P1dB (dBm) | supply (mA) | largest Vce (V) | Q3 (mA) | sink margin (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 17.39 | -14.56 | -12.93 | 3.27 | -19.30 | 13.65 | 1.37 | 0.33 | 0.20 |
-| hbt_wcs | 16.69 | -14.23 | -13.03 | 3.52 | -19.16 | 13.52 | 1.39 | 0.35 | 0.18 |
-| hbt_bcs | 18.07 | -14.89 | -12.83 | 3.08 | -19.48 | 13.76 | 1.36 | 0.31 | 0.22 |
-| all_slow | 16.44 | -13.25 | -11.73 | 3.57 | -19.83 | 12.04 | 1.39 | 0.33 | 0.21 |
-| all_fast | 18.22 | -15.25 | -14.45 | 3.07 | -18.79 | 15.56 | 1.37 | 0.32 | 0.19 |
-| passives_slow | 18.19 | -14.55 | -11.54 | 3.05 | -19.70 | 13.08 | 1.36 | 0.28 | 0.21 |
-| passives_fast | 16.50 | -14.47 | -14.70 | 3.56 | -18.90 | 14.34 | 1.40 | 0.37 | 0.19 |
+| tt | 17.00 | -12.77 | -13.06 | 3.22 | -19.05 | 13.47 | 1.37 | 0.33 | 0.18 |
+| hbt_wcs | 16.31 | -12.47 | -13.17 | 3.46 | -18.90 | 13.34 | 1.39 | 0.36 | 0.16 |
+| hbt_bcs | 17.67 | -13.07 | -12.95 | 3.02 | -19.26 | 13.58 | 1.36 | 0.31 | 0.20 |
+| all_slow | 16.03 | -11.58 | -11.84 | 3.53 | -19.56 | 11.88 | 1.38 | 0.34 | 0.19 |
+| all_fast | 17.93 | -13.65 | -14.61 | 3.01 | -18.56 | 15.35 | 1.36 | 0.33 | 0.17 |
+| passives_slow | 17.75 | -12.66 | -11.64 | 3.00 | -19.44 | 12.90 | 1.35 | 0.29 | 0.19 |
+| passives_fast | 16.16 | -12.80 | -14.85 | 3.50 | -18.66 | 14.15 | 1.39 | 0.38 | 0.17 |
 
 These are schematic figures over 0.5 GHz to 5 GHz from `make run` with the sizing code of commit
-e844bfe (S21 least, S11, S22 and NF greatest). The sink margin is the least Vds - Vdsat of the
+57958d5 (S21 least, S11, S22 and NF greatest). The sink margin is the least Vds - Vdsat of the
 mirror outputs. The signed-off figures come from the extracted layout, over every corner of the
-specification and 40 mismatch samples, in `reports/signoff_mirrors.md`, and the crossings outside
-the corners are in `reports/crossings.md`.
+specification and 40 mismatch samples, in the report on the sign-off of the target's rows. The
+crossings outside the corners were run on the sizes before these and are in the report on the
+crossings.
 
 ## Use
 
