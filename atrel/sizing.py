@@ -831,6 +831,6 @@ def size(target, design_dir, trials, workers, samples=None, check_corners=None, 
     report("wrote " + ", ".join(str(design_dir / path.relative_to(folder)) for path in written))
     if misses:
         rows = len({name for name, _ in misses})
-        raise SizingMiss(f"the final design misses {rows} rows of {target.path} at {len(misses)} points and is "
-                         f"written to {design_dir / folder_name}:\n  " + "\n  ".join(text for _, text in misses))
+        raise SizingMiss(f"the final design misses {rows} rows at {len(misses)} points and is written to "
+                         f"{design_dir / folder_name}:\n  " + "\n  ".join(text for _, text in misses))
     return best.design, table
