@@ -598,18 +598,22 @@ def hand_size(target, start_ohms=START_OHMS, trials=HAND_TRIALS, report=None):
     """Step 1: the hand model at the corners of the refinement; a target it shows out of reach is refused."""
     search = HandSearch(target, start_ohms)
     best = climb(search, trials, report or (lambda line: None))
-    # only the target's rows make it unreachable, judged on their limits without the aimed margins
-    names = {row.name: row for row in target.rows}
-    unmet = {}
-    for entry in best.margins:
-        if entry.row in names and entry.margin + entry.aim < 0:
-            if entry.row not in unmet or entry.margin + entry.aim < unmet[entry.row].margin + unmet[entry.row].aim:
-                unmet[entry.row] = entry
+    unmet = short_rows(target, best.margins)
     if unmet:
-        order = [row.name for row in target.rows if row.name in unmet]
-        detail = "; ".join(miss_text(names[name], unmet[name].where, unmet[name].value) for name in order)
-        raise UnreachableTarget(target.path, order, f"the hand model's best sizing gives {detail}")
+        detail = "; ".join(miss_text(target.row(name), entry.where, entry.value) for name, entry in unmet.items())
+        raise UnreachableTarget(target.path, list(unmet), f"the hand model's best sizing gives {detail}")
     return best, search.candidates.ohms(best.x)
+
+
+def short_rows(target, found):
+    """The target's rows past their limits, without the aimed margins, each at its worst point, in target order."""
+    worst_of = {}
+    for entry in found:
+        if entry.row in {row.name for row in target.rows} and entry.margin + entry.aim < 0:
+            known = worst_of.get(entry.row)
+            if known is None or entry.margin + entry.aim < known.margin + known.aim:
+                worst_of[entry.row] = entry
+    return {row.name: worst_of[row.name] for row in target.rows if row.name in worst_of}
 
 
 def refine(start_ohms, target, trials, workers, root, samples=None, every=P1DB_EVERY, limits=corners.LIMITS,

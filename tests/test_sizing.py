@@ -589,3 +589,19 @@ def test_corners_run_at_the_target_supply(target, tmp_path):
     deck = spice.deck(sizing.build(sizing.NX, sizing.START_OHMS), benches.render(high)["op"], points[0].sections,
                       vdd=points[0].vdd)
     assert "vvcc vcc 0 3\n" in deck
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_refusal_names_each_short_row_at_its_worst_in_both_orders(target, order):
+    found = [sizing.Margin(EVERY + "nf_max_db", "all_slow", 4.3, -0.2, 0.125),
+             sizing.Margin(EVERY + "nf_max_db", "hbt_wcs", 4.1, -0.15, 0.125),
+             sizing.Margin("typical.s21_min_db", "tt", 16.5, -0.03, 0.0),
+             # short of its aim only, so not refused
+             sizing.Margin(EVERY + "s11_max_db", "all_slow", -10.5, -0.1, 0.15),
+             # a health row is never the target's fault
+             sizing.Margin("q3_current", "all_fast", 0.19, -0.15, 0.1)]
+    if order:
+        found.reverse()
+    short = sizing.short_rows(target, found)
+    assert list(short) == ["typical.s21_min_db", EVERY + "nf_max_db"]
+    assert (short[EVERY + "nf_max_db"].where, short[EVERY + "nf_max_db"].value) == ("all_slow", 4.3)
