@@ -816,8 +816,10 @@ def size(target, design_dir, trials, workers, samples=None, check_corners=None, 
 
     start, ohms = hand_size(target)
     report(f"step 1, hand model at {', '.join(target.corners.refine)}: {describe(start)}")
-    report(hand.print_terms(hand.analyse(start.design, "tt", rs=target.ports.rs_ohm, rl=target.ports.rl_ohm,
-                                         vcc=target.supply.vcc_v)) or "")
+    report(f"noise of the hand model's design at tt and {target.p1db_ghz:g} GHz:")
+    band = np.linspace(target.band.f_low_ghz * 1e9, target.band.f_high_ghz * 1e9, 19)
+    hand.print_terms(hand.analyse(start.design, "tt", band, target.ports.rs_ohm, target.ports.rl_ohm,
+                                  target.supply.vcc_v, spot_hz=benches.p1db_hz(target)))
     best = refine(ohms, target, trials, workers, root / "refine", samples, report=report)
     report(f"step 2, ngspice, trial {best.number} of at most {trials}: {describe(best)}")
     table, misses, _ = check(best.design, target, root / "check", workers, check_corners, samples, report=report)
