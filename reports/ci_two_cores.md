@@ -18,3 +18,23 @@ process held 511 MB. The budget is 60 minutes on the machine CI runs on, with at
 core-minutes of simulation and 10 minutes of serial work. The run of commit 5194989 had taken
 8.2 core-minutes; the mirrors added 66 PSP devices to every extracted simulation, and the
 specification gained two corners and the project its own rows and the package testbench.
+
+## Run at a953636
+
+The same run on a fresh clone of a953636, after the sizing came to judge every row of its target,
+passed with `SIGNOFF OPEN` in 15 min 36 s.
+
+| stage | wall time |
+|---|---|
+| setup | 0 s |
+| test | 426 s |
+| sizing-smoke | 140 s |
+| views | 1 s |
+| layout | 5 s |
+| signoff | 364 s |
+| total | 15 min 36 s |
+
+It used 1500 s of user time and 48 s of system time, 25.8 core-minutes in all, and its largest
+process held 516 MB, within the budget above. The test stage grew by the interrupted sizing runs, the
+band testbench against a plain sweep, the P1dB bench at 2.45 GHz and the near-miss target checked in
+ngspice. The sp testbench now runs a second sweep over the band, which the signoff stage carries too.
