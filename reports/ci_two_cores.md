@@ -35,6 +35,7 @@ passed with `SIGNOFF OPEN` in 15 min 36 s.
 | total | 15 min 36 s |
 
 It used 1500 s of user time and 48 s of system time, 25.8 core-minutes in all, and its largest
-process held 516 MB, within the budget above. The test stage grew by the interrupted sizing runs, the
-band testbench against a plain sweep, the P1dB bench at 2.45 GHz and the near-miss target checked in
-ngspice. The sp testbench now runs a second sweep over the band, which the signoff stage carries too.
+process held 516 MB, within the budget above. Since ccd9847 the test stage gained the interrupted
+sizing runs, the band testbench against a plain sweep, the P1dB bench at 2.45 GHz and the near-miss
+target checked in ngspice; the time of each test was not taken. The sp testbench now runs a second
+sweep over the band, which the signoff stage carries too.
