@@ -2,8 +2,9 @@ import math
 import tomllib
 from pathlib import Path
 
-from atrel.corners import AIMS, CONFIG, LIMITS, CornerError
+from atrel.corners import AIMS, CONFIG, LIMITS, CornerError, health_rows
 from atrel.corners import rows as corner_rows
+from atrel.target import CONDITION_KEYS, load
 
 
 class ReportError(Exception):
@@ -31,11 +32,6 @@ def margin(value, low, high):
     return min(candidates)
 
 
-# what the figures were measured for must match the target that judges them
-RUN_KEYS = (("f_low_ghz", "band.f_low_ghz"), ("f_high_ghz", "band.f_high_ghz"), ("p1db_ghz", "p1db.f_ghz"),
-            ("vcc_v", "supply.vcc_v"), ("rs_ohm", "ports.rs_ohm"), ("rl_ohm", "ports.rl_ohm"))
-
-
 def read_figures(path):
     try:
         figures = tomllib.loads(Path(path).read_text())
@@ -60,14 +56,11 @@ def run_value(run, key, path):
 
 def matching(target, run, path):
     """Refuse figures measured over another band, frequency, supply or ports than the target's."""
-    wanted = {"f_low_ghz": target.band.f_low_ghz, "f_high_ghz": target.band.f_high_ghz,
-              "p1db_ghz": target.p1db_ghz, "vcc_v": target.supply.vcc_v, "rs_ohm": target.ports.rs_ohm,
-              "rl_ohm": target.ports.rl_ohm}
-    for key, name in RUN_KEYS:
+    for key, wanted in target.conditions.items():
         measured = run_value(run, key, path)
-        if abs(measured - wanted[key]) > 1e-9 * max(1.0, abs(wanted[key])):
-            raise ReportError(f"{path}: measured with {name} = {measured:g}, but {target.path} asks for "
-                              f"{wanted[key]:g}; size for that target first")
+        if abs(measured - wanted) > 1e-9 * max(1.0, abs(wanted)):
+            raise ReportError(f"{path}: measured with {CONDITION_KEYS[key]} = {measured:g}, but {target.path} asks "
+                              f"for {wanted:g}; size for that target first")
 
 
 def cell(value, low, high):
@@ -78,9 +71,6 @@ def cell(value, low, high):
 
 def table(design_dir="design", target_path=None, folder="lna", limits_path=LIMITS):
     """The target's rows and the block's health rows against the figures of a sized design."""
-    from atrel.corners import health_rows
-    from atrel.target import load
-
     path = Path(design_dir) / folder / "figures.toml"
     run, figures = read_figures(path)
     if target_path is None:

@@ -783,9 +783,7 @@ def table_lines(name, values):
 
 def run_table(target, samples):
     """What the figures were measured for, so that a table can refuse to judge them against another band."""
-    return {"target": str(target.path), "f_low_ghz": target.band.f_low_ghz, "f_high_ghz": target.band.f_high_ghz,
-            "p1db_ghz": target.p1db_ghz, "vcc_v": target.supply.vcc_v, "rs_ohm": target.ports.rs_ohm,
-            "rl_ohm": target.ports.rl_ohm, "samples": samples}
+    return dict(target=str(target.path), **target.conditions, samples=samples)
 
 
 def figures_body(table, run):

@@ -107,6 +107,12 @@ class Target:
         return found[0]
 
     @property
+    def conditions(self):
+        """What the figures of a run depend on besides the sizes, by the key a figures file keeps it under."""
+        return {"f_low_ghz": self.band.f_low_ghz, "f_high_ghz": self.band.f_high_ghz, "p1db_ghz": self.p1db_ghz,
+                "vcc_v": self.supply.vcc_v, "rs_ohm": self.ports.rs_ohm, "rl_ohm": self.ports.rl_ohm}
+
+    @property
     def idd_budget_ma(self):
         """The tightest supply current limit, for the tie-breaker of the cost."""
         budgets = [row.high for row in self.rows if row.figure == "idd_ma"]
@@ -114,6 +120,9 @@ class Target:
 
 
 TABLES = ("band", "ports", "supply", "p1db", "typical", "every_corner", "corners")
+# the key of each condition in the target file
+CONDITION_KEYS = {"f_low_ghz": "band.f_low_ghz", "f_high_ghz": "band.f_high_ghz", "p1db_ghz": "p1db.f_ghz",
+                  "vcc_v": "supply.vcc_v", "rs_ohm": "ports.rs_ohm", "rl_ohm": "ports.rl_ohm"}
 REQUIRED = ("band", "ports", "supply")
 
 
