@@ -40,6 +40,14 @@ class Row:
     def limit(self):
         return self.low if self.low is not None else self.high
 
+    @property
+    def limit_text(self):
+        return limit_text(self.low, self.high, self.unit)
+
+
+def limit_text(low, high, unit=""):
+    return (f">= {low:g}" if low is not None else f"<= {high:g}") + (f" {unit}" if unit else "")
+
 
 def read(path):
     path = Path(path)

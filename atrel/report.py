@@ -2,7 +2,7 @@ import math
 import tomllib
 from pathlib import Path
 
-from atrel.corners import AIMS, CONFIG, LIMITS, CornerError, health_rows
+from atrel.corners import AIMS, CONFIG, LIMITS, CornerError, health_rows, limit_text
 from atrel.corners import rows as corner_rows
 from atrel.target import CONDITION_KEYS, load
 
@@ -92,7 +92,6 @@ def table(design_dir="design", target_path=None, folder="lna", limits_path=LIMIT
              f"{'row':28s} {'limit':>12s} " + " ".join(f"{name:>16s}" for name in columns)]
     unmet = 0
     for row in (*target.rows, *health):
-        limit = (f">= {row.low:g}" if row.low is not None else f"<= {row.high:g}") + (f" {row.unit}" if row.unit else "")
         cells = []
         for column in columns:
             if column == "mismatch":
@@ -109,7 +108,7 @@ def table(design_dir="design", target_path=None, folder="lna", limits_path=LIMIT
                 raise ReportError(f"{path}: [{column}] has no {row.figure}")
             unmet += margin(values[row.figure], row.low, row.high) < 0
             cells.append(text)
-        lines.append(f"{row.name:28s} {limit:>12s} " + " ".join(f"{text:>16s}" for text in cells))
+        lines.append(f"{row.name:28s} {row.limit_text:>12s} " + " ".join(f"{text:>16s}" for text in cells))
     lines.append(f"values with their margins to the limits of {target.path} and of the block's health rows; "
                  + (f"{unmet} negative margins are unmet" if unmet else "every margin is met"))
     return "\n".join(lines)
@@ -189,7 +188,7 @@ def margin_table(values_path, rows=None):
         if name not in values:
             raise ReportError(f"{path}: no value of the row {name}")
         where, value = worst(values[name], low, high)
-        limit = f">= {low:g}" if low is not None else f"<= {high:g}"
+        limit = limit_text(low, high)
         aim = AIMS.get(name.removesuffix("_mismatch"))
         aimed = "" if aim is None else f"{aim:g}" + ("" if margin(value, low, high) >= aim else " (short)")
         lines.append(f"| {name} | {value:.4g} {unit} | {where} | {limit} | {margin(value, low, high):+.3g} | {aimed} |")

@@ -117,11 +117,6 @@ def ends(target, path=corners.LIMITS):
     return [corners.point(end.corner, end.temp_c, end.vcc_v, path) for end in target.corners.ends]
 
 
-def limit_text(row):
-    unit = f" {row.unit}" if row.unit else ""
-    return (f">= {row.low:g}" if row.low is not None else f"<= {row.high:g}") + unit
-
-
 def needs(target, corner_names, p1db_corners, end_names=(), stretch=True):
     """The rows of the cost and the points each must hold at; with `stretch`, Vce at the ends as well.
 
@@ -637,7 +632,7 @@ def check_points(check_corners, target, limits=corners.LIMITS):
 
 def miss_text(row, where, value):
     unit = f" {row.unit}" if row.unit else ""
-    return (f"{row.name} at {where}: {value:.4g}{unit}, limit {limit_text(row)}, "
+    return (f"{row.name} at {where}: {value:.4g}{unit}, limit {row.limit_text}, "
             f"short by {-slack(row, value):.3g}{unit}")
 
 
