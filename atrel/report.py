@@ -11,15 +11,6 @@ class ReportError(Exception):
     pass
 
 
-def rows(limits_path=LIMITS):
-    """The binding rows of lna at the corners: (name, figure, min, max, unit)."""
-    try:
-        found = corner_rows(limits_path)
-    except CornerError as error:
-        raise ReportError(str(error))
-    return [(row.name, row.figure, row.low, row.high, row.unit) for row in found if not row.samples]
-
-
 def margin(value, low, high):
     """Distance to the nearer limit, negative when the value is outside."""
     candidates = []

@@ -116,6 +116,7 @@ class Target:
     def idd_budget_ma(self):
         """The tightest supply current limit, for the tie-breaker of the cost."""
         budgets = [row.high for row in self.rows if row.figure == "idd_ma"]
+        # without a supply limit the tie-breaker still needs a scale; 20 mA is above any sizing of this block
         return min(budgets) if budgets else 20.0
 
 
@@ -198,7 +199,7 @@ def names(path, key, value, known):
     return tuple(value)
 
 
-def read_ends(path, value, known, vcc):
+def read_ends(path, value, known):
     key = "corners.ends"
     if not isinstance(value, list) or not value:
         raise TargetError(path, key, f"expected a list of tables, got {describe(value)}")
@@ -229,7 +230,7 @@ def read_corners(path, entries, vcc, limits):
     p1db = names(path, "corners.p1db", entries["p1db"], known) if "p1db" in entries else P1DB
     check = names(path, "corners.check", entries["check"], known) if "check" in entries else tuple(known)
     if "ends" in entries:
-        ends = read_ends(path, entries["ends"], known, vcc)
+        ends = read_ends(path, entries["ends"], known)
     else:
         ends = tuple(End(corner, temp, round(vcc * share, 4)) for corner, temp, share in ENDS)
     samples = entries.get("samples", SAMPLES)

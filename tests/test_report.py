@@ -182,7 +182,7 @@ def printed_names():
 
 
 def test_benches_print_every_figure_of_the_table():
-    assert {figure for _, figure, _, _, _ in report.rows()} <= printed_names()
+    assert {row.figure for row in judged_rows()} <= printed_names()
 
 
 def write_values(tmp_path, lines):
