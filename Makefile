@@ -3,7 +3,7 @@ VENV := .venv
 VENV_PYTHON := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
-.PHONY: run test
+.PHONY: run test views layout
 
 run: $(STAMP)
 	$(VENV_PYTHON) -m atrel size targets/uwb_lna.toml
@@ -12,6 +12,14 @@ run: $(STAMP)
 
 test: $(STAMP)
 	$(VENV_PYTHON) -m pytest tests
+
+views: $(STAMP)
+	$(VENV_PYTHON) -m atrel views
+
+layout: $(STAMP)
+	mkdir -p build/gds
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r atrel/layout/lna.py \
+		-rd sizes=design/lna/sizes.toml -rd out=build/gds/lna.gds
 
 $(STAMP): pyproject.toml
 	@$(PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' || \
