@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from atrel import hand, sizes as sizes_file
-from atrel.hand import check, circuit, kit, mos, mosfit
+from atrel.hand import check, circuit, dc, kit, mos, mosfit, small
 from atrel.topology import DEVICES, Device
 
 from conftest import CASES, ROOT
@@ -29,11 +29,12 @@ def typical(sizes):
     return hand.analyse(sizes, freqs_hz=[check.SPOT_HZ])
 
 
-def run_comparison(project, kind, folder):
+def run_comparison(project, kind, folder, corner="tt", freq=check.SPOT_HZ):
     """Run the comparison in its own process from a project tree (the checkout or a patched copy)."""
     environment = dict(os.environ, PYTHONPATH=str(project), PDK="ihp-sg13g2")
     result = subprocess.run([sys.executable, "-m", "atrel.hand.check", kind, "--folder", str(folder),
-                             "--sizes", str(project / "design" / "lna" / "sizes.toml")],
+                             "--sizes", str(project / "design" / "lna" / "sizes.toml"), "--corner", corner,
+                             "--freq", repr(freq)],
                             cwd=project, env=environment, capture_output=True, text=True, timeout=300)
     if result.returncode not in (0, 1) or not result.stdout.strip():
         raise AssertionError(f"comparison {kind} could not run:\n{result.stderr}")
@@ -144,6 +145,193 @@ def test_noise_fault_is_caught(typical, tmp_path):
     print(f"patched hand F - 1 {outcome['hand']:.4f}, ngspice {outcome['spice']:.4f}")
     assert not outcome["within"]
     assert not outcome["terms"]["Q1"]["within"] and not outcome["terms"]["Q1b"]["within"]
+
+
+def print_noise(outcome):
+    print(f"{outcome['corner']} {outcome['freq_hz'] / 1e9:g} GHz: F - 1 hand {outcome['hand']:.4f}, "
+          f"ngspice {outcome['spice']:.4f}, ratio {outcome['ratio']:.3f}")
+    for name, term in sorted(outcome["terms"].items(), key=lambda item: -item[1]["spice"]):
+        print(f"{name:8s} hand {term['hand']:8.4f} ngspice {term['spice']:8.4f} "
+              f"ratio {term['hand'] / term['spice']:6.3f} share {100 * term['spice'] / outcome['spice']:5.1f} %")
+
+
+def test_noise_at_the_second_corner(tmp_path):
+    outcome = run_comparison(ROOT, "noise", tmp_path, "hbt_wcs", 5e9)
+    print_noise(outcome)
+    assert (outcome["corner"], outcome["freq_hz"]) == ("hbt_wcs", 5e9)
+    assert set(outcome["hand_devices"]) == {device.name for device in DEVICES}
+    assert {"Q1", "Q1b", "R2a", "R3", "R1"} <= set(outcome["terms"])
+    assert outcome["within"], outcome["terms"]
+
+
+def test_noise_fault_is_caught_at_the_second_corner(tmp_path):
+    project = patched_copy(tmp_path, FAULTS / "hand_noise_q1_doubled.patch")
+    outcome = run_comparison(project, "noise", tmp_path / "run", "hbt_wcs", 5e9)
+    print_noise(outcome)
+    assert not outcome["within"]
+    assert not outcome["terms"]["Q1"]["within"] and not outcome["terms"]["Q1b"]["within"]
+
+
+def test_unknown_corner_fails(tmp_path, capsys):
+    assert check.main(["noise", "--corner", "nokit", "--folder", str(tmp_path)]) == 2
+    assert "nokit" in capsys.readouterr().err
+    assert not any(tmp_path.iterdir())
+
+
+# S11 and S22 against ngspice
+
+def print_reflection(outcome):
+    for name, term in outcome["terms"].items():
+        state = "compared" if term["compared"] else "not compared"
+        print(f"{outcome['corner']} {outcome['freq_hz'] / 1e9:g} GHz {name}: hand {term['hand_db']:.2f} dB, "
+              f"ngspice {term['spice_db']:.2f} dB, difference {term['difference_db']:+.2f} dB ({state})")
+
+
+@pytest.mark.parametrize("corner, freq", [("tt", 2e9), ("all_fast", 0.5e9)])
+def test_reflection_against_ngspice(corner, freq, tmp_path):
+    outcome = run_comparison(ROOT, "reflection", tmp_path, corner, freq)
+    print_reflection(outcome)
+    assert set(outcome["terms"]) == {"S11", "S22"}
+    assert not outcome["undecided"]
+    assert outcome["within"], outcome["terms"]
+
+
+@pytest.mark.parametrize("corner, freq", [("tt", 2e9), ("all_fast", 0.5e9)])
+def test_reflection_fault_is_caught(corner, freq, tmp_path):
+    project = patched_copy(tmp_path, FAULTS / "hand_s11_denominator.patch")
+    outcome = run_comparison(project, "reflection", tmp_path / "run", corner, freq)
+    print_reflection(outcome)
+    assert outcome["terms"]["S11"]["compared"]
+    assert not outcome["within"]
+
+
+def test_reflection_by_hand():
+    assert small.reflection(50.0, 50.0) == 0
+    assert small.reflection(100.0, 50.0) == pytest.approx(1 / 3)
+    assert small.reflection(25.0, 50.0) == pytest.approx(-1 / 3)
+    assert small.reflection(50 + 50j, 50.0) == pytest.approx(0.2 + 0.4j)
+    zin = np.array([100.0, 25.0])
+    assert small.reflection(zin, 50.0) == pytest.approx([1 / 3, -1 / 3])
+
+
+def test_reflection_limits():
+    assert check.reflection_term(-10.0, -11.49)["within"]
+    assert check.reflection_term(-11.49, -10.0)["within"]
+    assert not check.reflection_term(-10.0, -11.51)["within"]
+    assert not check.reflection_term(-11.51, -10.0)["within"]
+    floor = check.reflection_term(-20.0, -8.0)
+    assert not floor["compared"] and floor["within"] is None and "not compared" in floor["note"]
+    assert check.reflection_term(-8.5, -8.001)["compared"]
+    for garbled in (float("nan"), float("inf"), None):
+        with pytest.raises(check.CheckError):
+            check.reflection_term(garbled, -12.0)
+        with pytest.raises(check.CheckError):
+            check.reflection_term(-12.0, garbled)
+
+
+def test_reflection_outcome_in_both_orders():
+    good, bad = (-14.0, -14.5), (-14.0, -12.0)
+    for first, second in ((good, bad), (bad, good)):
+        outcome = check.reflection_outcome({"S11": first[0], "S22": second[0]}, {"S11": first[1], "S22": second[1]})
+        assert not outcome["within"] and not outcome["undecided"]
+    # one figure above the floor leaves the other to decide
+    for first, second in (((-5.0, -6.0), good), (good, (-5.0, -6.0))):
+        outcome = check.reflection_outcome({"S11": first[0], "S22": second[0]}, {"S11": first[1], "S22": second[1]})
+        assert outcome["within"] and not outcome["undecided"]
+        assert [term["compared"] for term in outcome["terms"].values()].count(False) == 1
+
+
+def test_reflection_above_the_floor_twice_is_undecided():
+    outcome = check.reflection_outcome({"S11": -7.0, "S22": -6.0}, {"S11": -7.5, "S22": -6.5})
+    assert outcome["undecided"] and not outcome["within"]
+
+
+def test_reflection_without_a_figure_fails():
+    with pytest.raises(check.CheckError, match="S22"):
+        check.reflection_outcome({"S11": -14.0, "S22": -13.0}, {"S11": -14.0})
+    with pytest.raises(check.CheckError):
+        check.reflection_outcome({}, {})
+
+
+# output P1dB against the p1db bench
+
+def test_p1db_against_ngspice(typical, tmp_path):
+    outcome = run_comparison(ROOT, "p1db", tmp_path)
+    print(f"output P1dB hand {outcome['hand']:.2f} dBm, p1db bench {outcome['spice']:.2f} dBm "
+          f"(ip1db {outcome['spice_ip1db_dbm']:.2f} dBm, gain {outcome['spice_gain_db']:.2f} dB), "
+          f"difference {outcome['difference_db']:+.2f} dB")
+    assert outcome["hand"] == pytest.approx(typical.op1db_dbm)
+    assert outcome["spice"] == pytest.approx(outcome["spice_ip1db_dbm"] + outcome["spice_gain_db"] - 1)
+    assert outcome["within"], outcome
+
+
+def test_p1db_fault_is_caught(typical, tmp_path):
+    project = patched_copy(tmp_path, FAULTS / "hand_p1db_q4_half.patch")
+    outcome = run_comparison(project, "p1db", tmp_path / "run")
+    print(f"patched output P1dB hand {outcome['hand']:.2f} dBm (unpatched {typical.op1db_dbm:.2f} dBm), "
+          f"p1db bench {outcome['spice']:.2f} dBm, difference {outcome['difference_db']:+.2f} dB")
+    assert outcome["hand"] < typical.op1db_dbm - 2
+    assert not outcome["within"]
+
+
+def test_p1db_limits():
+    assert check.agrees_db(-2.0, -3.49, check.P1DB_DB) and check.agrees_db(-3.49, -2.0, check.P1DB_DB)
+    assert not check.agrees_db(-2.0, -3.51, check.P1DB_DB) and not check.agrees_db(-3.51, -2.0, check.P1DB_DB)
+    with pytest.raises(check.CheckError):
+        check.agrees_db(float("nan"), -2.0, check.P1DB_DB)
+
+
+@pytest.mark.parametrize("case, message", [("p1db_garbled.dat", "not a row"), ("p1db_missing.dat", "no such file")])
+def test_bad_p1db_data_fails(case, message):
+    with pytest.raises(check.CheckError, match=message):
+        check.read_p1db(HAND_CASES / case)
+
+
+def test_p1db_off_its_bench_frequency_fails(tmp_path, capsys):
+    assert check.main(["p1db", "--freq", "5e9", "--folder", str(tmp_path)]) == 2
+    assert "p1db bench runs at" in capsys.readouterr().err
+    assert not any(tmp_path.iterdir())
+
+
+# output P1dB estimate and the network it is given
+
+def test_p1db_estimate_leaves_the_network_unchanged(sizes):
+    for corner, freq in (("tt", 2e9), ("hbt_wcs", 5e9)):
+        op = dc.solve(circuit.build(sizes, corner), 2.5)
+        network = small.Network(op)
+        conductance = network.G.copy()
+        before = small.solve(network, [freq])
+        small.output_p1db(op, network, freq)
+        small.swing_limits(op, network, freq)
+        after = small.solve(network, [freq])
+        for name in ("s21", "zin", "zout"):
+            assert abs(getattr(after, name)[0] / getattr(before, name)[0] - 1) <= 1e-12, (corner, name)
+        assert np.array_equal(network.G, conductance), corner
+
+
+def test_network_check(tmp_path):
+    outcome = run_comparison(ROOT, "network", tmp_path)
+    print(f"changes {outcome['changes']}, load {outcome['load_ohm']:.4f} ohm against "
+          f"{outcome['reference_load_ohm']:.4f} ohm")
+    assert outcome["within"], outcome
+
+
+@pytest.mark.parametrize("patch", ["hand_p1db_gm_flipped.patch", "hand_p1db_network_shared.patch"])
+def test_network_fault_is_caught(patch, tmp_path):
+    project = patched_copy(tmp_path, FAULTS / patch)
+    outcome = run_comparison(project, "network", tmp_path / "run")
+    print(f"{patch}: changes {outcome['changes']}, load {outcome['load_ohm']:.4f} ohm against "
+          f"{outcome['reference_load_ohm']:.4f} ohm")
+    assert not outcome["within"]
+
+
+def test_unchanged_limits():
+    assert check.unchanged(1.0, 1 + 0.9e-12) and check.unchanged(1 + 0.9e-12, 1.0)
+    assert not check.unchanged(1.0, 1 + 1.1e-12) and not check.unchanged(1 + 1.1e-12, 1.0)
+    assert not check.unchanged(1j, 1j * (1 + 1.1e-12))
+    for before, after in ((float("nan"), 1.0), (1.0, float("inf")), (0.0, 1.0)):
+        with pytest.raises(check.CheckError):
+            check.unchanged(before, after)
 
 
 # output resistance against ngspice

@@ -5,11 +5,24 @@ import re
 import sys
 from pathlib import Path
 
-from atrel import hand, sizes as sizes_file, spice
+import numpy as np
+
+from atrel import benches, corners, hand, sizes as sizes_file, spice
+from atrel.hand import circuit, dc, small
+from atrel.hand.dc import ConvergenceError
+from atrel.hand.kit import KitError
+from atrel.measure import p1db
 from atrel.topology import DEVICES
 
 SPOT_HZ = 2e9
 FACTOR = 1.25
+REFLECTION_DB = 1.5
+# at a return loss this poor the figure in dB hardly moves with Z, so it says little of the hand model
+REFLECTION_FLOOR_DB = -8.0
+P1DB_DB = 1.5
+KEPT = 1e-12
+# the load by the check's own solve against the estimate's, two routes through the same matrix
+LOAD_TOLERANCE = 1e-9
 
 NOISE_BENCH = """
 x1 in rfout vcc 0 lna
@@ -40,8 +53,9 @@ let s22_re = real(S_2_2)
 let s22_im = imag(S_2_2)
 let s21_db = db(S_2_1)
 let s11_db = db(S_1_1)
+let s22_db = db(S_2_2)
 let nf_db = real(NF)
-print s22_re s22_im s21_db s11_db nf_db
+print s22_re s22_im s21_db s11_db s22_db nf_db
 .endc
 .end
 """
@@ -159,7 +173,7 @@ def spice_noise(sizes, folder, corner=None, rs=50.0, rl=50.0, vcc=2.5, freq=SPOT
 
 def spice_sp(sizes, folder, corner=None, rs=50.0, rl=50.0, vcc=2.5, freq=SPOT_HZ):
     figures = spice.run(spice.deck(sizes, SP_BENCH.format(vcc=vcc, rs=rs, rl=rl, freq=freq), corner), folder)
-    for key in ("s22_re", "s22_im", "s21_db", "s11_db", "nf_db"):
+    for key in ("s22_re", "s22_im", "s21_db", "s11_db", "s22_db", "nf_db"):
         if key not in figures:
             raise CheckError(f"{folder}: ngspice printed no {key}")
     s22 = complex(figures["s22_re"], figures["s22_im"])
@@ -215,6 +229,24 @@ def spice_op(sizes, folder, corner=None, vcc=2.5):
     }
 
 
+def spice_p1db(sizes, folder, corner=None, vcc=2.5):
+    """Output P1dB in dBm of the p1db bench, as ip1db + gain - 1 dB, with both of them."""
+    bench = benches.render(sizes=sizes)["p1db"]
+    spice.run(spice.deck(sizes, bench, corner, vdd=vcc), folder)
+    return read_p1db(Path(folder) / "p1db.dat")
+
+
+def read_p1db(path, rs=50.0, rl=50.0):
+    settings = benches.P1DB
+    try:
+        figures = p1db.measure(path, settings["f_hz"], settings["first_dbm"], settings["step_db"],
+                               settings["periods"], settings["settle_periods"], settings["first_settle_ns"], rs, rl)
+    except p1db.MeasureError as error:
+        raise CheckError(f"p1db bench: {error}")
+    return {"ip1db_dbm": figures["ip1db_dbm"], "gain_db": figures["p1db_gain_db"],
+            "op1db_dbm": figures["ip1db_dbm"] + figures["p1db_gain_db"] - 1.0}
+
+
 def ratio(value, reference):
     if not (math.isfinite(value) and math.isfinite(reference)) or value <= 0 or reference <= 0:
         raise CheckError(f"cannot compare {value} with {reference}")
@@ -229,6 +261,79 @@ def close(value, reference, tolerance=TWO_LOAD_TOLERANCE):
     return abs(ratio(value, reference) - 1) <= tolerance
 
 
+def difference_db(value, reference):
+    if not (isinstance(value, (int, float)) and isinstance(reference, (int, float))
+            and math.isfinite(value) and math.isfinite(reference)):
+        raise CheckError(f"cannot compare {value} dB with {reference} dB")
+    return float(value - reference)
+
+
+def agrees_db(value, reference, limit):
+    return abs(difference_db(value, reference)) <= limit
+
+
+def reflection_term(hand_db, spice_db, limit=REFLECTION_DB, floor=REFLECTION_FLOOR_DB):
+    difference = difference_db(hand_db, spice_db)
+    term = {"hand_db": float(hand_db), "spice_db": float(spice_db), "difference_db": difference}
+    if spice_db >= floor:
+        return dict(term, compared=False, within=None, note=f"ngspice at or above {floor:g} dB, not compared")
+    return dict(term, compared=True, within=agrees_db(hand_db, spice_db, limit))
+
+
+def reflection_outcome(hand_db, spice_db):
+    """S11 and S22 each against ngspice; undecided, and so failed, when neither could be compared."""
+    if set(hand_db) != set(spice_db) or not hand_db:
+        raise CheckError(f"hand figures {sorted(hand_db)} and ngspice figures {sorted(spice_db)} do not match")
+    terms = {name: reflection_term(hand_db[name], spice_db[name]) for name in hand_db}
+    compared = [term for term in terms.values() if term["compared"]]
+    return {"terms": terms, "undecided": not compared,
+            "within": bool(compared) and all(term["within"] for term in compared)}
+
+
+def relative_change(before, after):
+    before, after = complex(before), complex(after)
+    if not (np.isfinite(before) and np.isfinite(after)) or before == 0:
+        raise CheckError(f"cannot compare {after} with {before}")
+    return abs(after - before) / abs(before)
+
+
+def unchanged(before, after, limit=KEPT):
+    return relative_change(before, after) <= limit
+
+
+def stage_load(network, freq, rs=50.0, rl=50.0, device="Q4"):
+    """|V(RFOUT)| per ampere into the collector of the device with its gm and gmu out, by a solve of its own."""
+    ci, ei, bi, gm, gmu = network.transconductance[device]
+    at = network.position
+    if min(at[node] for node in (ci, ei, bi)) < 0:
+        raise CheckError(f"{device} has a terminal outside the solved nodes")
+    y = network.matrices([freq])[0]
+    for row, sign in ((ci, 1), (ei, -1)):
+        for column, g in ((bi, gm), (ei, -gm), (bi, gmu), (ci, -gmu)):
+            y[at[row], at[column]] -= sign * g
+    port_in, port_out = at[network.index("RFIN")], at[network.index("RFOUT")]
+    y[port_in, port_in] += 1 / rs
+    y[port_out, port_out] += 1 / rl
+    drive = np.zeros(len(network.active), dtype=complex)
+    drive[at[ci]] = 1
+    return float(abs(np.linalg.solve(y, drive)[port_out]))
+
+
+def network_kept(sizes, corner="tt", freq=SPOT_HZ, rs=50.0, rl=50.0, vcc=2.5):
+    """S21, Zin and Zout before and after the output P1dB estimate, and its load against stage_load."""
+    op = dc.solve(circuit.build(sizes, corner), vcc)
+    network = small.Network(op)
+    before = small.solve(network, [freq], rs, rl)
+    _, load = small.output_p1db(op, network, freq, rs, rl)
+    small.swing_limits(op, network, freq, rs, rl)
+    after = small.solve(network, [freq], rs, rl)
+    pairs = {name: (getattr(before, name)[0], getattr(after, name)[0]) for name in ("s21", "zin", "zout")}
+    reference = stage_load(small.Network(op), freq, rs, rl)
+    kept = all(unchanged(*pair) for pair in pairs.values()) and unchanged(reference, load, LOAD_TOLERANCE)
+    return {"changes": {name: relative_change(*pair) for name, pair in pairs.items()}, "load_ohm": load,
+            "reference_load_ohm": reference, "load_change": relative_change(reference, load), "within": kept}
+
+
 def device_shares(result):
     shares = {}
     for term in result.noise.terms:
@@ -236,12 +341,25 @@ def device_shares(result):
     return shares
 
 
-def compare(kind, sizes, folder):
-    result = hand.analyse(sizes, freqs_hz=[SPOT_HZ])
+KINDS = ("noise", "rout", "two_load", "reflection", "p1db", "network")
+
+
+def compare(kind, sizes, folder, corner="tt", freq=SPOT_HZ):
+    if kind not in KINDS:
+        raise CheckError(f"unknown comparison {kind}")
+    if isinstance(freq, bool) or not isinstance(freq, (int, float)) or not math.isfinite(freq) or freq <= 0:
+        raise CheckError(f"the frequency must be a positive number of Hz, got {freq!r}")
+    sections = corners.sections(corner)
+    point = {"kind": kind, "corner": corner, "freq_hz": freq}
+    if kind == "network":
+        return {**point, **network_kept(sizes, corner, freq)}
+    if kind == "p1db" and freq != benches.P1DB["f_hz"]:
+        raise CheckError(f"the p1db bench runs at {benches.P1DB['f_hz']:g} Hz, not at {freq:g} Hz")
+    result = hand.analyse(sizes, corner, freqs_hz=[freq], spot_hz=freq)
     folder = Path(folder)
     label = "hand"
     if kind == "noise":
-        reference = spice_noise(sizes, folder / "noise")
+        reference = spice_noise(sizes, folder / "noise", sections, freq=freq)
         value, target = result.noise.f_minus_1, reference["f_minus_1"]
         ours = device_shares(result)
         # every device of at least 5 % of F - 1 in .noise is held to the same factor as the total
@@ -252,27 +370,45 @@ def compare(kind, sizes, folder):
         extra = {"terms": terms, "spice_devices": reference["devices"], "hand_devices": ours,
                  "spice_sources": reference["sources"]}
     elif kind == "rout":
-        reference = spice_sp(sizes, folder / "sp")
+        reference = spice_sp(sizes, folder / "sp", sections, freq=freq)
         value, target = result.rout_ohm, reference["zout"].real
         agreed = within(value, target)
         extra = {"zout_hand": [result.spot["zout"].real, result.spot["zout"].imag]}
     elif kind == "two_load":
-        target = spice_sp(sizes, folder / "sp")["zout"].real
-        value = spice_two_load(sizes, folder / "two_load")
+        target = spice_sp(sizes, folder / "sp", sections, freq=freq)["zout"].real
+        value = spice_two_load(sizes, folder / "two_load", sections, freq=freq)
         agreed = close(value, target)
         label, extra = "two_load", {}
+    elif kind == "reflection":
+        reference = spice_sp(sizes, folder / "sp", sections, freq=freq)
+        ours = {"S11": small.db(small.reflection(result.zin[0], 50.0)),
+                "S22": small.db(small.reflection(result.zout[0], 50.0))}
+        return {**point, **reflection_outcome({name: float(value) for name, value in ours.items()},
+                                              {"S11": reference["s11_db"], "S22": reference["s22_db"]})}
     else:
-        raise CheckError(f"unknown comparison {kind}")
-    return {"kind": kind, label: value, "spice": target, "ratio": ratio(value, target), "within": agreed, **extra}
+        reference = spice_p1db(sizes, folder / "p1db", sections)
+        value, target = result.op1db_dbm, reference["op1db_dbm"]
+        return {**point, "hand": value, "spice": target, "difference_db": difference_db(value, target),
+                "spice_ip1db_dbm": reference["ip1db_dbm"], "spice_gain_db": reference["gain_db"],
+                "within": agrees_db(value, target, P1DB_DB)}
+    return {**point, label: value, "spice": target, "ratio": ratio(value, target), "within": agreed, **extra}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m atrel.hand.check")
-    parser.add_argument("kind", choices=("noise", "rout", "two_load"))
+    parser.add_argument("kind", choices=KINDS)
     parser.add_argument("--sizes", default="design/lna/sizes.toml")
     parser.add_argument("--folder", required=True)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--freq", type=float, default=SPOT_HZ)
     arguments = parser.parse_args(argv)
-    outcome = compare(arguments.kind, sizes_file.load(arguments.sizes), arguments.folder)
+    try:
+        outcome = compare(arguments.kind, sizes_file.load(arguments.sizes), arguments.folder, arguments.corner,
+                          arguments.freq)
+    except (CheckError, ConvergenceError, corners.CornerError, KitError, sizes_file.SizesError,
+            spice.SimulationError) as error:
+        print(f"atrel.hand.check: {error}", file=sys.stderr)
+        return 2
     json.dump(outcome, sys.stdout, indent=1)
     print()
     return 0 if outcome["within"] else 1

@@ -1,3 +1,4 @@
+import copy
 from dataclasses import dataclass
 
 import numpy as np
@@ -196,15 +197,13 @@ def output_p1db(op, network, freq=2e9, rs=50.0, rl=50.0, device="Q4"):
     names = [t.name for t in op.circuit.transistors]
     k = names.index(device)
     ci, ei, bi, gm, gmu = network.transconductance[device]
-    # the stage's own transconductance is taken out so that only the load it drives remains
-    network.controlled(ci, ei, bi, ei, -gm)
-    network.controlled(ci, ei, bi, ci, -gmu)
-    try:
-        result = solve(network, [freq], rs, rl)
-        load = abs(result.transfer[0, ci])
-    finally:
-        network.controlled(ci, ei, bi, ei, gm)
-        network.controlled(ci, ei, bi, ci, gmu)
+    # the stage's own transconductance is taken out of a copy, so that only the load it drives remains
+    # and the caller's network stays as it was
+    own = copy.copy(network)
+    own.G = network.G.copy()
+    own.controlled(ci, ei, bi, ei, -gm)
+    own.controlled(ci, ei, bi, ci, -gmu)
+    load = abs(solve(own, [freq], rs, rl).transfer[0, ci])
     # P1dB = (Ic4 * |R7 || RL || feedback path|)^2 / (2 RL), the swing at which Q4's current reaches zero
     peak = op.state["ic"][k] * load
     return float(10 * np.log10(peak ** 2 / (2 * rl) / 1e-3)), float(load)
