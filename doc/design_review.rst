@@ -32,7 +32,9 @@ built yet.
      - Gain window of 17 dB to 19 dB at tt in the target file, output P1dB from the bias current
        of Q4 and of the stages before it in the hand model, and one p1db bench run inside the
        sizing to calibrate that estimate.
-     - spec row ip1db at hbt_bcs and all_fast; ``atrel:hand:p1db_estimate`` is pending
+     - spec row ip1db at hbt_bcs and all_fast; ``tests/test_hand.py::test_p1db_against_ngspice``
+       (hand output P1dB against the p1db bench at tt, within 1.5 dB) and
+       ``test_p1db_fault_is_caught`` (Q4's current taken at half in the estimate by a patch)
    * - R3
      - Every current follows 1/Rsh of rppd, so the supply current passes 16 mA at res_bcs.
      - serious
@@ -56,8 +58,13 @@ built yet.
      - serious
      - Nodal noise model with every VBIC resistance, resistor and bias source. Eq. (4) is kept for
        the input pair with the (1 + Rs/R3)^2 referral and printed beside it.
-     - ``tests/test_hand.py::test_noise_against_ngspice`` and ``test_noise_fault_is_caught``
-       (the input pair's noise doubled by a patch)
+     - ``tests/test_hand.py::test_noise_against_ngspice`` at tt and 2 GHz,
+       ``test_noise_at_the_second_corner`` at hbt_wcs and 5 GHz (every device of at least 5 % of
+       F - 1 and the total, within 1.25), and ``test_noise_fault_is_caught`` with
+       ``test_noise_fault_is_caught_at_the_second_corner`` (the input pair's noise doubled by a
+       patch); ``test_reflection_against_ngspice`` holds S11 and S22 by eqs. (1) and (2) from the
+       hand Zin and Zout against ``.sp`` at tt 2 GHz and all_fast 0.5 GHz, and
+       ``test_reflection_fault_is_caught`` fails it with the reflection's denominator cut to Z
    * - R7
      - Sign-off extraction gives npn13G2 wires no resistance, so Q1's base and the emitter returns
        are too good after extraction.
@@ -182,6 +189,14 @@ built yet.
        stretch rows of the project's own.
      - stretch rows s21_package, s11_package, s22_package, nf_package and stability_package; their
        misses are in ``signoff/pending``
+
+The two design faults of the specification are ``[[fault]]`` entries of the sign-off
+configuration, each a patch applied to a copy of the project and rebuilt by ``make views layout``.
+R3 drawn at twice its resistance must fail spec:s11, and the input transistor cut to a single
+emitter (Q1 at Nx = 1 and Q1b removed) must fail both spec:nf and spec:s21. In the faults run of
+``signoff run signoff/lna.toml --only faults`` at commit f57c1fc, S11 rose to
+-5.65 dB at all_slow with R3 doubled, and with one emitter NF rose to 9.49 dB and S21 fell to
+10.14 dB, both at passives_fast.
 
 The minor findings of the first review are in the benches: the sp bench prints flatness_11g_db,
 Zout is taken from S22 in the hand model's Rout test, and the NF vector of ``.sp`` is used as a
