@@ -3,6 +3,7 @@ import re
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from atrel import benches, spice
@@ -67,6 +68,97 @@ def test_pad_gain_and_flatness(pad_figures, temp):
 @pytest.mark.parametrize("temp", TEMPERATURES)
 def test_pad_stability_factor_is_its_loss(pad_figures, temp):
     assert pad_figures[temp]["mu_min"] == pytest.approx(LOSS, rel=0.01)
+
+
+# one-way two-port
+
+# s21 falls across the band with the shunt capacitor of one case and rises with the series inductor of the other
+ONE_WAY = {"falling": ROOT / "tests" / "cases" / "benches" / "one_way.sp",
+           "rising": ROOT / "tests" / "cases" / "benches" / "one_way_rising.sp"}
+
+
+def element_values(text):
+    values = {words[0].lower(): float(words[-1]) for words in map(str.split, text.splitlines())
+              if words and words[0][0].lower() in "rclg"}
+    return dict(dict(cout=0.0, lout=0.0), **values)
+
+
+def one_way_s(values, freqs_hz, z0=50.0):
+    """S-parameters of the one-way case from its admittance matrix, one 2 x 2 matrix per frequency."""
+    matrices = []
+    for f_hz in freqs_hz:
+        omega = 2 * math.pi * f_hz
+        load = 1 / (values["rout"] + 1j * omega * values["lout"]) + 1j * omega * values["cout"]
+        y = z0 * np.array([[1 / values["rin"], values["greverse"]], [values["gforward"], load]])
+        unit = np.eye(2)
+        matrices.append((unit - y) @ np.linalg.inv(unit + y))
+    return np.array(matrices)
+
+
+def edwards_sinsky(s):
+    delta = s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
+    return (1 - abs(s[:, 0, 0]) ** 2) / (abs(s[:, 1, 1] - delta * np.conj(s[:, 0, 0])) + abs(s[:, 0, 1] * s[:, 1, 0]))
+
+
+def db(values):
+    return 20 * np.log10(np.abs(values))
+
+
+@pytest.fixture(scope="module", params=list(ONE_WAY))
+def one_way(request, tmp_path_factory):
+    text = ONE_WAY[request.param].read_text()
+    figures = spice.run(f"* one-way two-port, {request.param} gain\n{text}{bench('sp')}",
+                        tmp_path_factory.mktemp(f"sp_one_way_{request.param}"))
+    return element_values(text), figures
+
+
+def wide_sweep(low, high):
+    settings = benches.SP
+    count = round((settings["f_stop"] - settings["f_start"]) / settings["f_step"]) + 1
+    freqs = np.linspace(settings["f_start"], settings["f_stop"], count)
+    return freqs[(freqs >= low * (1 - 1e-9)) & (freqs <= high * (1 + 1e-9))]
+
+
+def test_one_way_case_is_far_from_reciprocal(one_way):
+    values, _ = one_way
+    s = one_way_s(values, [2e9])[0]
+    # a bench with its ports swapped reads s12 for s21 and s22 for s11
+    assert db(s[1, 0]) - db(s[0, 1]) > 30
+    assert abs(db(s[0, 0]) - db(s[1, 1])) > 3
+
+
+@pytest.mark.parametrize("band", ["", "_11g"])
+def test_one_way_band_figures_from_the_wide_sweep(one_way, band):
+    values, figures = one_way
+    low, high = benches.SP["bands"][band] if band else benches.SP["band"]
+    s = one_way_s(values, wide_sweep(low, high))
+    hand = {"s21_min": db(s[:, 1, 0]).min(), "s21_max": db(s[:, 1, 0]).max(),
+            "s11_max": db(s[:, 0, 0]).max(), "s22_max": db(s[:, 1, 1]).max()}
+    for name, value in hand.items():
+        print(f"{name}{band}_db bench {figures[f'{name}{band}_db']:8.3f} hand {value:8.3f}")
+    for name, value in hand.items():
+        assert figures[f"{name}{band}_db"] == pytest.approx(value, abs=0.05), name
+    assert figures[f"flatness{band}_db"] == pytest.approx(hand["s21_max"] - hand["s21_min"], abs=0.05)
+
+
+def test_one_way_figures_of_the_band_sweep(one_way):
+    values, figures = one_way
+    s = one_way_s(values, benches.band_frequencies(*benches.SP["band"]))
+    hand = {"s21_min_db": db(s[:, 1, 0]).min(), "s21_max_db": db(s[:, 1, 0]).max(),
+            "s11_max_db": db(s[:, 0, 0]).max(), "s22_max_db": db(s[:, 1, 1]).max(),
+            "s21_p1db_db": db(one_way_s(values, [benches.P1DB["f_hz"]])[0, 1, 0])}
+    hand["flatness_db"] = hand["s21_max_db"] - hand["s21_min_db"]
+    for name, value in hand.items():
+        print(f"{name} bench {figures[name]:8.3f} hand {value:8.3f}")
+    for name, value in hand.items():
+        assert figures[name] == pytest.approx(value, abs=0.05), name
+
+
+def test_one_way_stability_factor(one_way):
+    values, figures = one_way
+    hand = edwards_sinsky(one_way_s(values, wide_sweep(benches.SP["f_start"], benches.SP["f_stop"]))).min()
+    print(f"mu_min bench {figures['mu_min']:.4f} hand {hand:.4f}")
+    assert figures["mu_min"] == pytest.approx(hand, rel=1e-3)
 
 
 def cubic_amplifier(a1, a3):
