@@ -99,16 +99,11 @@ def test_printout_without_a_stage_2_group():
     assert (q1, referral) == pytest.approx((0.3, 0.3), abs=5e-5)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="print_terms prints F - 1 = 0 for an empty term list and nan for a nan term")
 @pytest.mark.parametrize("terms", [[], [Term("Q1.rb", "Q1", 0.3), Term("R3", "R3", math.nan)]],
                          ids=["no terms", "nan term"])
 def test_printout_of_missing_or_garbled_terms_fails(terms):
-    try:
-        lines = printed(noise_result(terms))
-    except (ValueError, ZeroDivisionError):
-        return
-    raise AssertionError("printed " + " / ".join(lines))
+    with pytest.raises(ValueError, match="no terms or a term that is not a number"):
+        printed(noise_result(terms))
 
 
 # noise budget

@@ -79,6 +79,8 @@ def analyse(op, network, small, freq_index, rs=50.0):
 
 def print_terms(result, file=None, floor=0.0):
     noise = getattr(result, "noise", result)
+    if not noise.terms or not all(np.isfinite(term.value) for term in noise.terms):
+        raise ValueError("the noise result has no terms or a term that is not a number")
     total = noise.f_minus_1
     lines = [f"F - 1 = {total:.4f} (NF {10 * np.log10(1 + total):.2f} dB)"]
     grouped = [term for term in noise.terms if term.group]
