@@ -67,6 +67,10 @@ The following must be installed on the machine.
 
 ## Sign-off
 
-The block is signed off only when the last line of `signoff run signoff/lna.toml` is
-`SIGNOFF PASS`. Every row, figure or check that is still open is listed with its reason in
+`make views` writes the schematic, symbol, netlist and testbenches from `design/lna/sizes.toml`, and
+`make layout` writes `build/gds/lna.gds` from the same file. The block is signed off only when the
+last line of `signoff run signoff/lna.toml` is `SIGNOFF PASS`. The run also plants the
+specification's two design faults in a copy of the project, rebuilt by `make views layout`: R3 at
+twice its resistance must fail S11, and Q1 cut to a single emitter (Q1b removed) must fail both NF
+and S21. Every row, figure or check that is still open is listed with its reason in
 `signoff/pending`.
