@@ -40,14 +40,16 @@ class Record:
     calibrated: bool = True
     cost: float | None = None
     failure: str = ""
+    # the target's rows past their limits, each at its worst point
+    short: tuple = ()
 
 
 def record(number, runs, calibration, trial, target, calibrated=True, failure=""):
     if trial is None:
         return Record(number, runs, calibration, None, False, calibrated, None, failure or NO_POINT)
-    met = not sizing.short_rows(target, trial.margins)
-    return Record(number, runs, calibration, float(sizing.worst(trial.margins).margin), met, calibrated,
-                  float(trial.cost))
+    short = tuple(f"{name} at {entry.where}" for name, entry in sizing.short_rows(target, trial.margins).items())
+    return Record(number, runs, calibration, float(sizing.worst(trial.margins).margin), not short, calibrated,
+                  float(trial.cost), short=short)
 
 
 def checked(records):
@@ -69,6 +71,10 @@ def checked(records):
         elif (isinstance(entry.least, bool) or not isinstance(entry.least, (int, float))
               or not math.isfinite(entry.least)):
             raise StudyError(f"trial {entry.trial}: least margin {entry.least!r} is not a finite number")
+        if not isinstance(entry.short, tuple) or not all(isinstance(text, str) for text in entry.short):
+            raise StudyError(f"trial {entry.trial}: short rows {entry.short!r} are not a list of texts")
+        if entry.least is not None and entry.met == bool(entry.short):
+            raise StudyError(f"trial {entry.trial}: met is {entry.met} with short rows {list(entry.short)}")
         if entry.trial != index:
             raise StudyError(f"trial {entry.trial} stands at place {index}; the records must run from trial 0 in order")
     return records
@@ -251,6 +257,18 @@ def best(records):
     return best_at(records, total_runs(records))
 
 
+def best_trial(records):
+    found = [entry for entry in checked(records) if entry.calibrated and entry.least is not None]
+    return max(found, key=lambda entry: entry.least) if found else None
+
+
+def short_text(records):
+    entry = best_trial(records)
+    if entry is None:
+        return "no trial"
+    return f"trial {entry.trial}: {', '.join(entry.short) or 'none'}"
+
+
 def first_calibration(records):
     for entry in checked(records):
         if entry.calibration and entry.least is not None:
@@ -261,9 +279,10 @@ def first_calibration(records):
 def search_text(label, records):
     found = first_met(records)
     if found is None:
-        least = best(records)
-        tail = ("none of them had a calibrated least margin" if least is None
-                else f"its best least margin was {margin_text(least)}")
+        entry = best_trial(records)
+        tail = ("none of them had a calibrated least margin" if entry is None
+                else f"its best least margin was {margin_text(entry.least)} at trial {entry.trial}, short of "
+                     f"{', '.join(entry.short)}")
         return (f"{label} met no design within its {plural(len(records), 'trial')} "
                 f"({plural(total_runs(records), 'ngspice run')}), and {tail}.")
     return (f"{label} first met every row at trial {found[1]}, after {found[0]} ngspice runs, and reached a best "
@@ -327,6 +346,7 @@ def body(command, runs, hand_seconds, timing, samples):
             ("ngspice runs", lambda run: str(total_runs(run.records))),
             ("ngspice runs to the first met design", lambda run: met_text(run.records)),
             ("best least margin", lambda run: margin_text(best(run.records))),
+            ("rows short at the best trial", lambda run: short_text(run.records)),
             ("load before (1, 5, 15 min)", lambda run: run.load),
             ("wall time", lambda run: f"{run.seconds:.0f} s")]
     for label, value in rows:

@@ -17,7 +17,11 @@ def target():
 
 def trials(*entries):
     """Records from (runs, least, met) in trial order; a least of None is a trial without figures."""
-    return [Record(number, runs, number == 0, least, met) for number, (runs, least, met) in enumerate(entries)]
+    found = []
+    for number, (runs, least, met) in enumerate(entries):
+        short = () if met or least is None else ("every_corner.nf_max_db at all_slow",)
+        found.append(Record(number, runs, number == 0, least, met, short=short))
+    return found
 
 
 # runs to the first met design
@@ -93,6 +97,9 @@ def garbled():
         "least as text": [dataclasses.replace(good[0], least="0.1"), good[1]],
         "met as text": [dataclasses.replace(good[0], met="no"), good[1]],
         "calibrated missing": [dataclasses.replace(good[0], calibrated=None), good[1]],
+        "met with a short row": [good[0], dataclasses.replace(good[1], short=("typical.s21_min_db at tt",))],
+        "unmet without a short row": [dataclasses.replace(good[0], short=()), good[1]],
+        "short rows not texts": [dataclasses.replace(good[0], short=(1,)), good[1]],
         "met without figures": [good[0], dataclasses.replace(good[1], least=None)],
         "trial out of order": good[::-1],
         "trial missing": [good[1]],
@@ -134,6 +141,7 @@ def standin(target, found):
 def test_met_is_judged_at_the_limit_itself(target, value, met):
     entry = study.record(3, 20, False, standin(target, margins(target, value)), target)
     assert entry.met is met
+    assert entry.short == (() if met else ("every_corner.nf_max_db at all_fast",))
     assert entry.least == pytest.approx(-0.3)
 
 
@@ -250,3 +258,4 @@ def test_report_of_stand_in_searches():
     assert "| trials judged uncalibrated | 0 | 1 |" in text
     assert "| 125 | +0.0100 | none yet |" in text
     assert "3.0 times faster" in text
+    assert "| rows short at the best trial | trial 1: none | no trial |" in text
