@@ -42,6 +42,13 @@ class Record:
     failure: str = ""
     # the target's rows past their limits, each at its worst point
     short: tuple = ()
+    # every row of the target within its limit at the nominal figures, without the mismatch allowance
+    nominal: bool = False
+
+
+def nominal_short(target, found):
+    rows = {row.name: row for row in target.rows}
+    return {entry.row for entry in found if entry.row in rows and sizing.slack(rows[entry.row], entry.value) < 0}
 
 
 def record(number, runs, calibration, trial, target, calibrated=True, failure=""):
@@ -49,7 +56,7 @@ def record(number, runs, calibration, trial, target, calibrated=True, failure=""
         return Record(number, runs, calibration, None, False, calibrated, None, failure or NO_POINT)
     short = tuple(f"{name} at {entry.where}" for name, entry in sizing.short_rows(target, trial.margins).items())
     return Record(number, runs, calibration, float(sizing.worst(trial.margins).margin), not short, calibrated,
-                  float(trial.cost), short=short)
+                  float(trial.cost), short=short, nominal=not nominal_short(target, trial.margins))
 
 
 def checked(records):
@@ -62,11 +69,11 @@ def checked(records):
         if isinstance(entry.runs, bool) or not isinstance(entry.runs, int) or entry.runs < 0:
             raise StudyError(f"trial {entry.trial}: ngspice runs must be a whole number of at least 0, "
                              f"got {entry.runs!r}")
-        for name in ("met", "calibrated", "calibration"):
+        for name in ("met", "nominal", "calibrated", "calibration"):
             if not isinstance(getattr(entry, name), bool):
                 raise StudyError(f"trial {entry.trial}: {name} must be true or false, got {getattr(entry, name)!r}")
         if entry.least is None:
-            if entry.met:
+            if entry.met or entry.nominal:
                 raise StudyError(f"trial {entry.trial}: met without a least margin")
         elif (isinstance(entry.least, bool) or not isinstance(entry.least, (int, float))
               or not math.isfinite(entry.least)):
@@ -75,6 +82,8 @@ def checked(records):
             raise StudyError(f"trial {entry.trial}: short rows {entry.short!r} are not a list of texts")
         if entry.least is not None and entry.met == bool(entry.short):
             raise StudyError(f"trial {entry.trial}: met is {entry.met} with short rows {list(entry.short)}")
+        if entry.met and not entry.nominal:
+            raise StudyError(f"trial {entry.trial}: met with the mismatch allowance but not without it")
         if entry.trial != index:
             raise StudyError(f"trial {entry.trial} stands at place {index}; the records must run from trial 0 in order")
     return records
@@ -84,12 +93,15 @@ def total_runs(records):
     return sum(entry.runs for entry in checked(records))
 
 
-def first_met(records):
-    """The ngspice runs up to and including the first trial that meets every row, and that trial; None if none does."""
+def first_met(records, nominal=False):
+    """The ngspice runs up to and including the first trial that meets every row, and that trial; None if none does.
+
+    With `nominal`, a row is met at its nominal figure, without the mismatch allowance.
+    """
     runs = 0
     for entry in checked(records):
         runs += entry.runs
-        if entry.met and entry.calibrated:
+        if (entry.nominal if nominal else entry.met) and entry.calibrated:
             return runs, entry.trial
     return None
 
@@ -179,10 +191,9 @@ def tpe(search, trials, seed=SEED, every=sizing.P1DB_EVERY, report=print):
     calibrated = None
     while search.count < trials:
         calibrate = calibrated is None or search.count - calibrated >= every
-        complete = study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,))
         if calibrate:
             calibrated = search.count
-            if complete:
+            if study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,)):
                 study.enqueue_trial(study.best_trial.params)
         asked = study.ask(space)
         x = np.array([asked.params[name] for name in sizing.RESISTORS])
@@ -237,8 +248,8 @@ def run_tpe(target, trials, workers, folder, report):
     return Run(folder.name, workers, load_before, time.perf_counter() - start, search.records)
 
 
-def met_text(records):
-    found = first_met(records)
+def met_text(records, nominal=False):
+    found = first_met(records, nominal)
     if found is None:
         return "not reached within the budget"
     runs, trial = found
@@ -298,6 +309,10 @@ def summary(runs, hand_seconds, timing):
     if failed:
         lines.append(f"Of the calibrations of TPE, {failed} gave no figures, and its first calibration with "
                      f"figures was {'never reached' if calibration is None else f'trial {calibration}'}.")
+    nominal = [first_met(records, nominal=True) for records in (atrel, other)]
+    texts = ["not within the budget" if found is None else f"at trial {found[1]} after {found[0]} runs"
+             for found in nominal]
+    lines.append(f"Without the mismatch allowance the climb met every row {texts[0]}, and TPE {texts[1]}.")
     found, seen = first_met(atrel), first_met(other)
     if found and seen:
         lines.append(f"TPE needed {seen[0] / found[0]:.1f} times the ngspice runs of the climb to its first met "
@@ -327,8 +342,10 @@ def body(command, runs, hand_seconds, timing, samples):
              f"bench and {samples} mismatch samples) runs on the first trial and again once {sizing.P1DB_EVERY} "
              "trials have passed, at the best point so far. The climb also calibrates early when it reaches the "
              "edge of the P1dB estimate's reach.", "",
-             "A trial is met when every row of the target holds at its limit at the trial's points, with input "
-             "P1dB from the calibrated hand estimate between calibrations. The least margin is the one the cost "
+             "A trial is met when every row of the target holds at its limit at the trial's points once the "
+             "mismatch allowance of the last calibration is taken off, which is how the sizing names its short "
+             "rows. The count without the mismatch allowance judges the nominal figures alone. Input P1dB comes "
+             "from the calibrated hand estimate between calibrations. The least margin is the one the cost "
              "weighs, past the aimed margin and the mismatch allowance, as a share of the limit. Every job of a "
              "batch counts as one ngspice run, including the jobs of a batch that stopped on a failed run.", "",
              "A calibration at a point that is no amplifier gives no figures, because its p1db run finds no 1 dB "
@@ -345,6 +362,7 @@ def body(command, runs, hand_seconds, timing, samples):
             ("trials judged uncalibrated", lambda run: str(sum(not entry.calibrated for entry in run.records))),
             ("ngspice runs", lambda run: str(total_runs(run.records))),
             ("ngspice runs to the first met design", lambda run: met_text(run.records)),
+            ("the same, without the mismatch allowance", lambda run: met_text(run.records, nominal=True)),
             ("best least margin", lambda run: margin_text(best(run.records))),
             ("rows short at the best trial", lambda run: short_text(run.records)),
             ("load before (1, 5, 15 min)", lambda run: run.load),

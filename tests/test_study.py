@@ -20,7 +20,7 @@ def trials(*entries):
     found = []
     for number, (runs, least, met) in enumerate(entries):
         short = () if met or least is None else ("every_corner.nf_max_db at all_slow",)
-        found.append(Record(number, runs, number == 0, least, met, short=short))
+        found.append(Record(number, runs, number == 0, least, met, short=short, nominal=met))
     return found
 
 
@@ -33,6 +33,15 @@ def trials(*entries):
 ])
 def test_first_met_counts_every_run_up_to_it(entries, expected):
     assert study.first_met(trials(*entries)) == expected
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_first_met_without_the_allowance_in_both_orders(order):
+    records = trials((105, -0.2, False), (20, -0.1, False), (20, -0.05, False))
+    nominal = [dataclasses.replace(records[1], nominal=True), records[2]][::order]
+    records = [records[0]] + [dataclasses.replace(entry, trial=number) for number, entry in enumerate(nominal, 1)]
+    assert study.first_met(records, nominal=True) == ((125, 1) if order == 1 else (145, 2))
+    assert study.first_met(records) is None
 
 
 def test_no_met_trial_is_not_reached():
@@ -100,6 +109,9 @@ def garbled():
         "met with a short row": [good[0], dataclasses.replace(good[1], short=("typical.s21_min_db at tt",))],
         "unmet without a short row": [dataclasses.replace(good[0], short=()), good[1]],
         "short rows not texts": [dataclasses.replace(good[0], short=(1,)), good[1]],
+        "met only with the allowance": [good[0], dataclasses.replace(good[1], nominal=False)],
+        "nominal without figures": [dataclasses.replace(good[0], least=None, short=(), nominal=True), good[1]],
+        "nominal as text": [dataclasses.replace(good[0], nominal="yes"), good[1]],
         "met without figures": [good[0], dataclasses.replace(good[1], least=None)],
         "trial out of order": good[::-1],
         "trial missing": [good[1]],
@@ -126,8 +138,12 @@ def test_empty_trial_list_fails(call):
 
 # a trial's verdict
 
+def inside(row):
+    return row.low + 0.5 if row.low is not None else row.high - 0.5
+
+
 def margins(target, value, name="every_corner.nf_max_db", aim=0.1):
-    found = [sizing.Margin(row.name, "tt", 1.0, 0.05, 0.0) for row in target.rows]
+    found = [sizing.Margin(row.name, "tt", inside(row), 0.05, 0.0) for row in target.rows]
     found.append(sizing.Margin("sink_margin", "tt", 1.0, -0.3, 0.1))
     found.append(sizing.Margin(name, "all_fast", 1.0, value, aim))
     return found
@@ -141,8 +157,17 @@ def standin(target, found):
 def test_met_is_judged_at_the_limit_itself(target, value, met):
     entry = study.record(3, 20, False, standin(target, margins(target, value)), target)
     assert entry.met is met
+    assert entry.nominal
     assert entry.short == (() if met else ("every_corner.nf_max_db at all_fast",))
     assert entry.least == pytest.approx(-0.3)
+
+
+@pytest.mark.parametrize("value, nominal", [(-20.0, True), (-20.0001, False)])
+def test_nominal_is_judged_on_the_figure_itself(target, value, nominal):
+    found = margins(target, -0.5, "every_corner.ip1db_min_dbm", 0.0)
+    found[-1] = dataclasses.replace(found[-1], value=value)
+    entry = study.record(3, 20, False, standin(target, found), target)
+    assert (entry.met, entry.nominal) == (False, nominal)
 
 
 def test_a_trial_without_figures_is_not_met(target):
@@ -255,6 +280,7 @@ def test_report_of_stand_in_searches():
               study.Run("timing_3w", 3, "1.00, 1.00, 1.00", 100.0, trials((105, -0.2, False), (20, -0.2, False)))]
     text = study.body("python -m atrel.study --trials 2", runs, 12.0, timing, 40)
     assert "| ngspice runs to the first met design | 125 (trial 1) | not reached within the budget |" in text
+    assert "| the same, without the mismatch allowance | 125 (trial 1) | not reached within the budget |" in text
     assert "| trials judged uncalibrated | 0 | 1 |" in text
     assert "| 125 | +0.0100 | none yet |" in text
     assert "3.0 times faster" in text
