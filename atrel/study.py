@@ -138,6 +138,7 @@ class CountedSearch(sizing.Search):
     def __init__(self, target, workers, root, start_ohms, log=None):
         super().__init__(target, workers, root, start_ohms)
         self.records, self.jobs, self.calibrated = [], 0, False
+        self.found = {}
         self.log = Path(log) if log else None
 
     def batch(self, design, calibrate):
@@ -169,6 +170,8 @@ class CountedSearch(sizing.Search):
                 raise
             return None
         self.keep(record(self.count - 1, self.jobs, calibrate, found, self.target, self.calibrated))
+        if found is not None:
+            self.found[found.number] = found
         return found
 
     def keep(self, entry):
@@ -230,22 +233,65 @@ class Run:
     load: str
     seconds: float
     records: list
+    final: "Final | None" = None
+
+
+@dataclass(frozen=True)
+class Final:
+    """The sizing's own final check of a search's best trial."""
+    trial: int
+    runs: int
+    misses: tuple = ()
+    error: str = ""
+
+
+def runs_through(records, trial):
+    """ngspice runs of every trial up to and including `trial`."""
+    records = checked(records)
+    if trial not in [entry.trial for entry in records]:
+        raise StudyError(f"no record of trial {trial}")
+    return sum(entry.runs for entry in records if entry.trial <= trial)
+
+
+def final_check(best, target, workers, folder, report):
+    if best is None:
+        return None
+    try:
+        _, misses, results = sizing.check(best.design, target, folder, workers, report=report)
+    except (SimulationError, ConvergenceError) as error:
+        return Final(best.number, 0, error=first_line(error))
+    runs = sum(len(benches) for benches in results.values())
+    return Final(best.number, runs, tuple(text for _, text in misses))
+
+
+def final_text(run, points):
+    final = run.final
+    if final is None:
+        return "no trial with figures"
+    head = f"trial {final.trial}, after {runs_through(run.records, final.trial)} runs"
+    if final.error:
+        return f"{head}: the check stopped on {final.error}"
+    if not final.misses:
+        return f"{head}: every row met at {points}, in {final.runs} runs"
+    return f"{head}: {plural(len(final.misses), 'point')} missed in {final.runs} runs, " + "; ".join(final.misses)
 
 
 def run_atrel(target, ohms, trials, workers, folder, report):
     search = CountedSearch(target, workers, folder, ohms, folder / "trials.json")
     load_before, start = load_text(), time.perf_counter()
     report(f"{folder.name}: {trials} trials on {workers} workers, load {load_before}")
-    sizing.climb(search, trials, report, sizing.P1DB_EVERY, sizing.REACH)
-    return Run(folder.name, workers, load_before, time.perf_counter() - start, search.records)
+    best = sizing.climb(search, trials, report, sizing.P1DB_EVERY, sizing.REACH)
+    return Run(folder.name, workers, load_before, time.perf_counter() - start, search.records), best
 
 
 def run_tpe(target, trials, workers, folder, report):
     search = CountedSearch(target, workers, folder, sizing.START_OHMS, folder / "trials.json")
     load_before, start = load_text(), time.perf_counter()
     report(f"{folder.name}: {trials} trials on {workers} workers, load {load_before}")
-    tpe(search, trials, report=report)
-    return Run(folder.name, workers, load_before, time.perf_counter() - start, search.records)
+    found = tpe(search, trials, report=report)
+    best = search.found.get(found.best_trial.number) if found.get_trials(
+        deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,)) else None
+    return Run(folder.name, workers, load_before, time.perf_counter() - start, search.records), best
 
 
 def met_text(records, nominal=False):
@@ -317,6 +363,15 @@ def summary(runs, hand_seconds, timing):
     if found and seen:
         lines.append(f"TPE needed {seen[0] / found[0]:.1f} times the ngspice runs of the climb to its first met "
                      "design.")
+    for label, run in (("the climb", runs["atrel"]), ("TPE", runs["tpe"])):
+        final = run.final
+        if final is None:
+            continue
+        verdict = ("stopped on an error" if final.error
+                   else "met every row" if not final.misses
+                   else f"missed rows at {plural(len(final.misses), 'point')}")
+        lines.append(f"In the sizing's final check, the pick of {label} (trial {final.trial}, after "
+                     f"{runs_through(run.records, final.trial)} runs) {verdict}.")
     points = checkpoints(atrel, other)
     ahead = sum(best_at(atrel, budget) is not None
                 and (best_at(other, budget) is None or best_at(atrel, budget) > best_at(other, budget))
@@ -331,7 +386,7 @@ def summary(runs, hand_seconds, timing):
     return " ".join(lines)
 
 
-def body(command, runs, hand_seconds, timing, samples):
+def body(command, runs, hand_seconds, timing, samples, points="the target's check points"):
     atrel, other = runs["atrel"], runs["tpe"]
     lines = ["# Sizing study: atrel against optuna TPE", "",
              summary(runs, hand_seconds, timing), "",
@@ -352,6 +407,9 @@ def body(command, runs, hand_seconds, timing, samples):
              "point or the hand model finds no operating point. TPE then goes on with the hand estimate "
              "uncalibrated and without a mismatch allowance until a calibration gives figures. Such trials count "
              "in the runs but neither as met nor in the least margins.", "",
+             "Each search's pick, its trial of least cost, then runs the sizing's own final check, as `atrel "
+             f"size` does on its result: every corner of the target's check with the p1db bench, its ends and "
+             f"{samples} mismatch samples at tt, each row judged on the simulated figures.", "",
              "## Searches", "",
              f"| | {NAMES['atrel']} | {NAMES['tpe']} |", "|---|---|---|"]
     rows = [("trials", lambda run: str(len(run.records))),
@@ -365,6 +423,7 @@ def body(command, runs, hand_seconds, timing, samples):
             ("the same, without the mismatch allowance", lambda run: met_text(run.records, nominal=True)),
             ("best least margin", lambda run: margin_text(best(run.records))),
             ("rows short at the best trial", lambda run: short_text(run.records)),
+            ("final check of the trial the search picks by cost", lambda run: final_text(run, points)),
             ("load before (1, 5, 15 min)", lambda run: run.load),
             ("wall time", lambda run: f"{run.seconds:.0f} s")]
     for label, value in rows:
@@ -432,11 +491,20 @@ def main(argv=None):
         _, ohms = sizing.hand_size(target)
         hand_seconds = time.perf_counter() - start
         print(f"hand step: {hand_seconds:.1f} s")
-        runs = {"atrel": run_atrel(target, ohms, arguments.trials, arguments.workers, root / "atrel", print),
-                "tpe": run_tpe(target, arguments.trials, arguments.workers, root / "tpe", print)}
-        timing = [run_atrel(target, ohms, arguments.timing_trials, workers, root / f"timing_{workers}w", print)
+        runs = {}
+        for name, search in (("atrel", lambda folder: run_atrel(target, ohms, arguments.trials, arguments.workers,
+                                                                folder, print)),
+                             ("tpe", lambda folder: run_tpe(target, arguments.trials, arguments.workers, folder,
+                                                            print))):
+            run, best = search(root / name)
+            print(f"{name}: final check of trial {'none' if best is None else best.number}")
+            run.final = final_check(best, target, arguments.workers, root / name / "check", print)
+            runs[name] = run
+        timing = [run_atrel(target, ohms, arguments.timing_trials, workers, root / f"timing_{workers}w", print)[0]
                   for workers in arguments.timing_workers]
-        text = body(command, runs, hand_seconds, timing, target.corners.samples)
+        points = (f"{plural(len(target.corners.check), 'corner')}, {plural(len(target.corners.ends), 'end')} and "
+                  f"{plural(target.corners.samples, 'sample')}")
+        text = body(command, runs, hand_seconds, timing, target.corners.samples, points)
     except (TargetError, SimulationError, ConvergenceError, MeasureError, StudyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

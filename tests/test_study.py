@@ -285,3 +285,30 @@ def test_report_of_stand_in_searches():
     assert "| 125 | +0.0100 | none yet |" in text
     assert "3.0 times faster" in text
     assert "| rows short at the best trial | trial 1: none | no trial |" in text
+
+
+# final check of the pick
+
+def test_runs_through_sums_up_to_the_trial():
+    records = trials((105, -0.2, False), (20, -0.1, False), (20, -0.3, False))
+    assert study.runs_through(records, 0) == 105
+    assert study.runs_through(records, 1) == 125
+    assert study.runs_through(records, 2) == 145
+
+
+def test_runs_through_an_unknown_trial_fails():
+    with pytest.raises(StudyError, match="no record of trial 5"):
+        study.runs_through(trials((105, -0.2, False)), 5)
+
+
+def test_final_text_of_a_met_and_a_missed_pick():
+    records = trials((105, -0.2, False), (20, -0.1, False))
+    met = study.Run("atrel", 3, "", 1.0, records, study.Final(1, 140))
+    missed = study.Run("tpe", 3, "", 1.0, records,
+                       study.Final(0, 140, ("typical.s21_min_db at tt: 16.5 dB", "every_corner.nf_max_db at all_slow")))
+    stopped = study.Run("tpe", 3, "", 1.0, records, study.Final(0, 0, error="gain never fell 1 dB"))
+    assert study.final_text(met, "15 corners") == "trial 1, after 125 runs: every row met at 15 corners, in 140 runs"
+    assert study.final_text(missed, "15 corners").startswith("trial 0, after 105 runs: 2 points missed in 140 runs, "
+                                                             "typical.s21_min_db at tt")
+    assert study.final_text(stopped, "15 corners") == "trial 0, after 105 runs: the check stopped on gain never fell 1 dB"
+    assert study.final_text(study.Run("tpe", 3, "", 1.0, records), "15 corners") == "no trial with figures"
