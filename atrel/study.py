@@ -261,7 +261,7 @@ def final_check(best, target, workers, folder, report):
     except (SimulationError, ConvergenceError) as error:
         return Final(best.number, 0, error=first_line(error))
     runs = sum(len(benches) for benches in results.values())
-    return Final(best.number, runs, tuple(text for _, text in misses))
+    return Final(best.number, runs, tuple(misses))
 
 
 def final_text(run, points):
@@ -273,7 +273,9 @@ def final_text(run, points):
         return f"{head}: the check stopped on {final.error}"
     if not final.misses:
         return f"{head}: every row met at {points}, in {final.runs} runs"
-    return f"{head}: {plural(len(final.misses), 'point')} missed in {final.runs} runs, " + "; ".join(final.misses)
+    rows = list(dict.fromkeys(name for name, _ in final.misses))
+    return (f"{head}: {plural(len(final.misses), 'point')} missed in {final.runs} runs, on "
+            f"{plural(len(rows), 'row')} ({', '.join(rows)}); first {final.misses[0][1]}")
 
 
 def run_atrel(target, ohms, trials, workers, folder, report):
@@ -340,7 +342,8 @@ def search_text(label, records):
         tail = ("none of them had a calibrated least margin" if entry is None
                 else f"its best least margin was {margin_text(entry.least)} at trial {entry.trial}, short of "
                      f"{', '.join(entry.short)}")
-        return (f"{label} met no design within its {plural(len(records), 'trial')} "
+        return (f"{label} met no trial by the search's own judgement within its "
+                f"{plural(len(records), 'trial')} "
                 f"({plural(total_runs(records), 'ngspice run')}), and {tail}.")
     return (f"{label} first met every row at trial {found[1]}, after {found[0]} ngspice runs, and reached a best "
             f"least margin of {margin_text(best(records))} in {plural(len(records), 'trial')}.")
@@ -367,11 +370,13 @@ def summary(runs, hand_seconds, timing):
         final = run.final
         if final is None:
             continue
+        spent = runs_through(run.records, final.trial)
         verdict = ("stopped on an error" if final.error
-                   else "met every row" if not final.misses
+                   else f"met every row, so it had reached a met design within {spent + final.runs} runs"
+                   if not final.misses
                    else f"missed rows at {plural(len(final.misses), 'point')}")
-        lines.append(f"In the sizing's final check, the pick of {label} (trial {final.trial}, after "
-                     f"{runs_through(run.records, final.trial)} runs) {verdict}.")
+        lines.append(f"In the sizing's final check ({final.runs} runs), the pick of {label} (trial {final.trial}, "
+                     f"after {spent} runs) {verdict}.")
     points = checkpoints(atrel, other)
     ahead = sum(best_at(atrel, budget) is not None
                 and (best_at(other, budget) is None or best_at(atrel, budget) > best_at(other, budget))

@@ -305,10 +305,13 @@ def test_final_text_of_a_met_and_a_missed_pick():
     records = trials((105, -0.2, False), (20, -0.1, False))
     met = study.Run("atrel", 3, "", 1.0, records, study.Final(1, 140))
     missed = study.Run("tpe", 3, "", 1.0, records,
-                       study.Final(0, 140, ("typical.s21_min_db at tt: 16.5 dB", "every_corner.nf_max_db at all_slow")))
+                       study.Final(0, 140, (("typical.s21_min_db", "typical.s21_min_db at tt: 16.5 dB"),
+                                            ("every_corner.nf_max_db", "every_corner.nf_max_db at all_slow: 4.2 dB"),
+                                            ("typical.s21_min_db", "typical.s21_min_db at tt: 16.5 dB"))))
     stopped = study.Run("tpe", 3, "", 1.0, records, study.Final(0, 0, error="gain never fell 1 dB"))
     assert study.final_text(met, "15 corners") == "trial 1, after 125 runs: every row met at 15 corners, in 140 runs"
-    assert study.final_text(missed, "15 corners").startswith("trial 0, after 105 runs: 2 points missed in 140 runs, "
-                                                             "typical.s21_min_db at tt")
+    assert study.final_text(missed, "15 corners") == (
+        "trial 0, after 105 runs: 3 points missed in 140 runs, on 2 rows (typical.s21_min_db, "
+        "every_corner.nf_max_db); first typical.s21_min_db at tt: 16.5 dB")
     assert study.final_text(stopped, "15 corners") == "trial 0, after 105 runs: the check stopped on gain never fell 1 dB"
     assert study.final_text(study.Run("tpe", 3, "", 1.0, records), "15 corners") == "no trial with figures"
