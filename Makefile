@@ -16,10 +16,14 @@ test: $(STAMP)
 views: $(STAMP)
 	$(VENV_PYTHON) -m atrel views
 
+# the kit's PCell library writes and deletes one preprocessed module in the temporary folder, so
+# layouts drawn at the same time each get a folder of their own
 layout: $(STAMP)
 	mkdir -p build/gds
-	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r atrel/layout/lna.py \
-		-rd sizes=design/lna/sizes.toml -rd out=build/gds/lna.gds
+	scratch=$$(mktemp -d) && status=0 && \
+	TMPDIR=$$scratch KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r atrel/layout/lna.py \
+		-rd sizes=design/lna/sizes.toml -rd out=build/gds/lna.gds || status=$$?; \
+	rm -rf $$scratch; exit $$status
 
 $(STAMP): pyproject.toml
 	@$(PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' || \
