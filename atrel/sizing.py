@@ -9,7 +9,6 @@ from scipy.optimize import linprog
 
 from atrel import benches, corners, runner, sizes as sizes_module, spice
 from atrel.corners import Row
-from atrel.measure import p1db
 from atrel.runner import Job
 from atrel.spice import MissingFigure, NoConvergence, SimulationError
 from atrel.target import UnreachableTarget
@@ -277,13 +276,10 @@ def spread(nominal, samples, requirements):
 
 
 def p1db_post(target):
-    settings = benches.P1DB
     f_hz = benches.p1db_hz(target)
 
     def measure(folder):
-        return p1db.measure(Path(folder) / "p1db.dat", f_hz, settings["first_dbm"], settings["step_db"],
-                            settings["periods"], settings["settle_periods"], settings["first_settle_ns"],
-                            target.ports.rs_ohm, target.ports.rl_ohm)
+        return benches.measure_p1db(Path(folder) / "p1db.dat", f_hz, target.ports.rs_ohm, target.ports.rl_ohm)
     return measure
 
 

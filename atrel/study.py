@@ -496,15 +496,12 @@ def main(argv=None):
         _, ohms = sizing.hand_size(target)
         hand_seconds = time.perf_counter() - start
         print(f"hand step: {hand_seconds:.1f} s")
-        runs = {}
-        for name, search in (("atrel", lambda folder: run_atrel(target, ohms, arguments.trials, arguments.workers,
-                                                                folder, print)),
-                             ("tpe", lambda folder: run_tpe(target, arguments.trials, arguments.workers, folder,
-                                                            print))):
-            run, best = search(root / name)
-            print(f"{name}: final check of trial {'none' if best is None else best.number}")
-            run.final = final_check(best, target, arguments.workers, root / name / "check", print)
-            runs[name] = run
+        picks = [run_atrel(target, ohms, arguments.trials, arguments.workers, root / "atrel", print),
+                 run_tpe(target, arguments.trials, arguments.workers, root / "tpe", print)]
+        for run, best in picks:
+            print(f"{run.name}: final check of trial {'none' if best is None else best.number}")
+            run.final = final_check(best, target, arguments.workers, root / run.name / "check", print)
+        runs = {run.name: run for run, _ in picks}
         timing = [run_atrel(target, ohms, arguments.timing_trials, workers, root / f"timing_{workers}w", print)[0]
                   for workers in arguments.timing_workers]
         points = (f"{plural(len(target.corners.check), 'corner')}, {plural(len(target.corners.ends), 'end')} and "

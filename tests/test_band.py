@@ -229,7 +229,7 @@ def test_p1db_estimate_reads_the_gain_at_the_p1db_frequency(sizes, narrow):
 def test_p1db_post_measures_at_the_target_frequency(narrow, default, monkeypatch):
     from atrel import sizing
     seen = []
-    monkeypatch.setattr(sizing.p1db, "measure", lambda path, freq, *rest: seen.append(freq) or {})
+    monkeypatch.setattr(benches.p1db, "measure", lambda path, freq, *rest: seen.append(freq) or {})
     sizing.p1db_post(narrow)("run")
     sizing.p1db_post(default)("run")
     assert seen == [2.45e9, 2e9]

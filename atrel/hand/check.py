@@ -236,11 +236,9 @@ def spice_p1db(sizes, folder, corner=None, vcc=2.5):
     return read_p1db(Path(folder) / "p1db.dat")
 
 
-def read_p1db(path, rs=50.0, rl=50.0):
-    settings = benches.P1DB
+def read_p1db(path):
     try:
-        figures = p1db.measure(path, settings["f_hz"], settings["first_dbm"], settings["step_db"],
-                               settings["periods"], settings["settle_periods"], settings["first_settle_ns"], rs, rl)
+        figures = benches.measure_p1db(path)
     except p1db.MeasureError as error:
         raise CheckError(f"p1db bench: {error}")
     return {"ip1db_dbm": figures["ip1db_dbm"], "gain_db": figures["p1db_gain_db"],
