@@ -94,7 +94,9 @@ def test_binding_rows_of_the_specification():
     assert (rows["ip1db"].bench, rows["ip1db"].figure, rows["ip1db"].low) == ("p1db", "ip1db_dbm", -20.0)
     assert (rows["s11"].high, rows["vce"].high) == (-10.0, 1.5)
     assert rows["nf_mismatch"].samples == 40 and rows["nf"].samples == 0
-    assert not {"vref_mismatch", "stability", "s21_temp"} & set(rows)
+    assert {"stability", "stability_assembly"} <= set(rows)
+    assert (rows["stability_assembly"].bench, rows["stability_assembly"].figure) == ("sp_package", "mu_min")
+    assert not {"vref_mismatch", "s21_temp", "ip1db_cold"} & set(rows)
 
 
 @pytest.mark.parametrize("old, new, problem", [
@@ -102,7 +104,8 @@ def test_binding_rows_of_the_specification():
      "BENCH.NAME"),
     ('figure = "op.vce_max_v"\nmax = 1.5\nunit = "V"\nabout', 'figure = "op.vce_max_v"\nmax = 1.5\nmin = 0.1\nabout',
      "exactly one"),
-    ('figure = "sp.s22_max_db"\nmax = -10', 'figure = "sp.s22_max_db"\nmax = "-10"', "number"),
+    ('name = "s22"\ncell = "lna"\nfigure = "sp.s22_max_db"\nmax = -10',
+     'name = "s22"\ncell = "lna"\nfigure = "sp.s22_max_db"\nmax = "-10"', "number"),
 ])
 def test_garbled_rows(tmp_path, old, new, problem):
     with pytest.raises(CornerError, match=problem):
