@@ -229,6 +229,14 @@ def test_reflection_limits():
             check.reflection_term(-12.0, garbled)
 
 
+def test_reflection_band_edge_is_inside_in_both_orders():
+    # the difference is exactly 1.5 dB in binary, so the edge itself is judged, whichever figure is the hand's
+    assert check.reflection_term(-10.0, -11.5) == {"hand_db": -10.0, "spice_db": -11.5, "difference_db": 1.5,
+                                                   "compared": True, "within": True}
+    assert check.reflection_term(-11.5, -10.0) == {"hand_db": -11.5, "spice_db": -10.0, "difference_db": -1.5,
+                                                   "compared": True, "within": True}
+
+
 def test_reflection_outcome_in_both_orders():
     good, bad = (-14.0, -14.5), (-14.0, -12.0)
     for first, second in ((good, bad), (bad, good)):
@@ -281,6 +289,13 @@ def test_p1db_limits():
         check.agrees_db(float("nan"), -2.0, check.P1DB_DB)
 
 
+def test_p1db_band_edge_agrees():
+    # -2.0 - -3.5 is exactly 1.5 in binary: the edge of the band is inside, in either order
+    assert check.agrees_db(-2.0, -3.5, check.P1DB_DB) is True
+    assert check.agrees_db(-3.5, -2.0, check.P1DB_DB) is True
+    assert check.agrees_db(-2.0, -3.5, 1.5) and not check.agrees_db(-2.0, -3.5, 1.4999)
+
+
 @pytest.mark.parametrize("case, message", [("p1db_garbled.dat", "not a row"), ("p1db_missing.dat", "no such file")])
 def test_bad_p1db_data_fails(case, message):
     with pytest.raises(check.CheckError, match=message):
@@ -307,6 +322,38 @@ def test_p1db_estimate_leaves_the_network_unchanged(sizes):
         for name in ("s21", "zin", "zout"):
             assert abs(getattr(after, name)[0] / getattr(before, name)[0] - 1) <= 1e-12, (corner, name)
         assert np.array_equal(network.G, conductance), corner
+
+
+def test_dc_unknowns_are_the_nodes_and_three_per_transistor(monkeypatch):
+    # a diode-connected HBT fed from VCC through 10 kohm: nodes GND, VCC and X, and one transistor
+    hbt = kit.hbt(1, kit.sections("tt")["hbt"])
+    small_circuit = circuit.Circuit(nodes=["GND", "VCC", "X"], resistors=[circuit.Resistor("R1", 1, 2, 10e3)],
+                                    transistors=[circuit.Transistor("Q1", 2, 2, 0, 0, hbt)])
+    layout = dc._Layout(small_circuit)
+    assert layout.size == 3 + 3
+    # the internal base, emitter and collector of the transistor are the unknowns after the nodes, and no more
+    assert sorted([*layout.bi, *layout.ei, *layout.ci]) == [3, 4, 5]
+    seeds = []
+    seed = dc._seed
+
+    def counted(*arguments):
+        voltages = seed(*arguments)
+        seeds.append(len(voltages))
+        return voltages
+
+    monkeypatch.setattr(dc, "_seed", counted)
+    op = dc.solve(small_circuit, 2.5)
+    assert seeds == [6]
+    assert 0.1e-3 < op.currents["Q1.ic"] < 0.2e-3
+
+
+def test_dc_unknowns_of_the_amplifier(sizes):
+    built = circuit.build(sizes, "tt")
+    layout = dc._Layout(built)
+    count = len(built.transistors)
+    assert count > 0
+    assert layout.size == len(built.nodes) + 3 * count
+    assert sorted([*layout.bi, *layout.ei, *layout.ci]) == list(range(len(built.nodes), layout.size))
 
 
 def test_network_check(tmp_path):
@@ -549,6 +596,19 @@ def test_law_against_ngspice(tmp_path):
         vdsat = law.vdsat(data["gate_v"][at])
         print(f"l={l_um:g} um Vdsat: largest error {1e3 * np.max(np.abs(vdsat - data['vdss_v'][at])):.1f} mV")
         assert np.max(np.abs(vdsat - data["vdss_v"][at])) < 0.005, l_um
+
+
+def test_mosfit_keeps_one_sweep_folder_for_each_unit(tmp_path):
+    folder = tmp_path / "fit"
+    result = subprocess.run([sys.executable, "-m", "atrel.hand.mosfit", "--folder", str(folder)], cwd=ROOT,
+                            env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.count("Fit(") == len(mosfit.FITTED_UNITS)
+    kept = {f"w{w_um:g}_l{l_um:g}": (w_um, l_um, ng) for w_um, l_um, ng in mosfit.FITTED_UNITS}
+    assert sorted(path.name for path in folder.iterdir()) == sorted(kept)
+    for name, (w_um, l_um, ng) in kept.items():
+        assert f"w={w_um}u l={l_um}u ng={ng}" in (folder / name / "deck.cir").read_text(), name
+        assert len(mosfit.read_sweep(folder / name / "sweep.dat")["gate_v"]) > 0, name
 
 
 def synthetic_sweep(law, errors):

@@ -11,6 +11,7 @@ from conftest import CASES, ROOT, atrel, snapshot
 
 BROKEN = {
     "garbled": ("typical.s21_min_db", "not valid TOML"),
+    "unclosed_header": ("line 18", "not valid TOML"),
     "unknown_key": ("typical.s21_typ_db", "unknown key"),
     "unknown_table": ("limits", "unknown table"),
     "wrong_type": ("typical.s21_min_db", 'expected a number, got "high"'),
