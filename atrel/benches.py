@@ -26,6 +26,11 @@ MIRROR = dict(feed="Rr1", first_c=-40.0, last_c=125.0, step_c=1.0, reference_c=2
 # package model of the sp_package bench: bond wire to VCC and a down-bonded paddle
 PACKAGE = dict(vcc="1n", gnd="0.1n")
 
+# charge kick into RFIN with twice the package model's ground wire; the decay compares the output's swing in
+# the last window of the run with that in the first window after the kick
+KICK = dict(vcc=PACKAGE["vcc"], gnd="0.2n", amps=200e-6, width=20e-12, edge=1e-12, at=2e-9, t_stop=6e-9,
+            t_max=2e-12, window=0.5e-9, floor_v=1e-3)
+
 
 class BenchError(Exception):
     pass
@@ -175,7 +180,29 @@ def render(target=None, sizes=None):
         step_ns=f"{P1DB['periods'] / f_hz * 1e9:g}", steps=count,
         staircase=" ".join(f"{time:.6g} {volts:.6g}" for time, volts in pairs),
         t_step=P1DB["t_step"], t_stop=f"{stop:.6g}")
-    return {"sp": sp, "sp_package": sp_package, "op": op, "p1db": p1db}
+    return {"sp": sp, "sp_package": sp_package, "op": op, "p1db": p1db, "kick": kick(rs, rl)}
+
+
+def engineering(value):
+    """A SPICE number with a scale suffix, 19p for 1.9e-11."""
+    for suffix, scale in (("", 1.0), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15)):
+        if abs(value) >= scale * (1 - 1e-9) or suffix == "f":
+            return f"{value / scale:.6g}{suffix}"
+
+
+def kick(rs=50.0, rl=50.0, gnd=KICK["gnd"]):
+    """The kick deck, with the shared ground wire in SPICE units."""
+    settings = KICK
+    at, window, stop = settings["at"], settings["window"], settings["t_stop"]
+    times = dict(at=at, edge=settings["edge"], width=settings["width"], top=settings["width"] - settings["edge"],
+                 t_max=settings["t_max"], t_stop=stop)
+    # the floor and the run's end enter control expressions, which take plain numbers
+    return templates().get_template("kick.sp.j2").render(
+        generated=GENERATED, rs=rs, rl=rl, vcc=settings["vcc"], ground=gnd,
+        charge=f"{settings['amps'] * settings['width'] * 1e15:g} fC", amps=engineering(settings["amps"]),
+        first=(engineering(at), engineering(at + window)), last=(engineering(stop - window), engineering(stop)),
+        floor=f"{settings['floor_v']:g}", end=f"{stop - settings['t_max'] / 2:g}",
+        **{name: engineering(value) for name, value in times.items()})
 
 
 def measure_p1db(path, f_hz=P1DB["f_hz"], rs=50.0, rl=50.0):

@@ -143,6 +143,8 @@ def own_rows(path=CONFIG, cell="lna"):
 
 # thin-oxide voltage of the specification, a safe-operating row for every target
 SAFETY = ("lna_lv_mos_voltage",)
+# the sizing runs the health rows on its op bench; the project's rows of other benches are judged by signoff alone
+HEALTH_BENCHES = ("op",)
 
 
 def health_rows(limits=LIMITS, config=CONFIG):
@@ -151,4 +153,4 @@ def health_rows(limits=LIMITS, config=CONFIG):
     missing = set(SAFETY) - {row.name for row in found}
     if missing:
         raise CornerError(f"{limits}: no row {', '.join(sorted(missing))}")
-    return found + own_rows(config)
+    return found + [row for row in own_rows(config) if row.bench in HEALTH_BENCHES]
