@@ -53,6 +53,20 @@ def hbts():
     return found
 
 
+def vce_probes():
+    """The HBTs whose Vce the p1db bench writes, one of each pair that shares its collector and emitter."""
+    found, seen = [], set()
+    for hbt in hbts():
+        if hbt["vce"] not in seen:
+            seen.add(hbt["vce"])
+            found.append(hbt)
+    return found
+
+
+def p1db_columns():
+    return ["v(amp)", "v(emf)", "v(pout)"] + [f"vce_{hbt['name']}" for hbt in vce_probes()]
+
+
 def lv_pairs():
     """Every pair of distinct nets that meet at a terminal of one sg13_lv device."""
     pairs = set()
@@ -174,20 +188,21 @@ def render(target=None, sizes=None):
         f_ghz=f"{f_hz / 1e9:g}", step_db=P1DB["step_db"],
         step_ns=f"{P1DB['periods'] / f_hz * 1e9:g}", steps=count,
         staircase=" ".join(f"{time:.6g} {volts:.6g}" for time, volts in pairs),
-        t_step=P1DB["t_step"], t_stop=f"{stop:.6g}")
+        t_step=P1DB["t_step"], t_stop=f"{stop:.6g}", hbts=vce_probes(), columns=" ".join(p1db_columns()))
     return {"sp": sp, "sp_package": sp_package, "op": op, "p1db": p1db}
 
 
-def measure_p1db(path, f_hz=P1DB["f_hz"], rs=50.0, rl=50.0):
+def measure_p1db(path, f_hz=P1DB["f_hz"], rs=50.0, rl=50.0, vce_dbm=None):
     """Figures of the p1db bench's data file, read with the staircase the bench was written with."""
     return p1db.measure(path, f_hz, P1DB["first_dbm"], P1DB["step_db"], P1DB["periods"], P1DB["settle_periods"],
-                        P1DB["first_settle_ns"], rs, rl)
+                        P1DB["first_settle_ns"], rs, rl, [hbt["name"] for hbt in vce_probes()], vce_dbm)
 
 
 def post_command(target=None):
     return (f"python3 -m atrel.measure.p1db --freq {spice_number(p1db_hz(target))} "
             f"--first-dbm {P1DB['first_dbm']:g} --step-db {P1DB['step_db']:g} --periods {P1DB['periods']} "
-            f"--settle-periods {P1DB['settle_periods']} --first-settle-ns {P1DB['first_settle_ns']:g}")
+            f"--settle-periods {P1DB['settle_periods']} --first-settle-ns {P1DB['first_settle_ns']:g} "
+            f"--hbts {','.join(hbt['name'] for hbt in vce_probes())}")
 
 
 def write(folder="benches", target=None, sizes=None):

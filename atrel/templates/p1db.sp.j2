@@ -12,8 +12,14 @@ bemf emf 0 v=v(amp)*sin(2*3.141592653589793*{{ f_hz }}*time)
 
 .control
 tran {{ t_step }} {{ t_stop }}
-linearize v(amp) v(emf) v(pout)
-wrdata p1db.dat v(amp) v(emf) v(pout)
+
+* collector-emitter voltages, one HBT of the input pair
+{% for hbt in hbts %}
+let vce_{{ hbt.name }} = {{ hbt.vce }}
+{% endfor %}
+
+linearize {{ columns }}
+wrdata p1db.dat {{ columns }}
 echo p1db_points = {{ steps }}
 .endc
 .end
