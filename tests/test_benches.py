@@ -161,12 +161,22 @@ def test_one_way_stability_factor(one_way):
     assert figures["mu_min"] == pytest.approx(hand, rel=1e-3)
 
 
+# inner nets of the amplifier that the p1db bench probes for Vce, held at distinct voltages
+INNER = {"c1": 1.5, "e1": 0.3, "c2": 2.1, "e2": 1.0, "e4": 0.3, "f4": 0.5}
+
+
 def cubic_amplifier(a1, a3):
     # ngspice's ^ takes the magnitude of a negative base, so the cube is written out
     cube = "v(RFIN)*v(RFIN)*v(RFIN)"
     return "\n".join([".subckt lna RFIN RFOUT VCC GND", "rterm RFIN GND 50",
                       f"bdrive drive GND v={2 * a1!r}*v(RFIN) - {2 * a3!r}*{cube}", "rback drive RFOUT 50",
-                      "rvcc VCC GND 10k", ".ends", ""])
+                      "rvcc VCC GND 10k", *(f"vinner_{net} {net} GND {volts!r}" for net, volts in INNER.items()),
+                      ".ends", ""])
+
+
+def volts_at(dbm, rs=50.0):
+    """Swing at the input of a matched amplifier driven at dbm of available power."""
+    return math.sqrt(2 * rs * 10 ** ((dbm - 30) / 10))
 
 
 @pytest.mark.parametrize("case", [None, "narrow_band"])
@@ -179,11 +189,21 @@ def test_p1db_bench_on_a_cubic_amplifier(tmp_path, case):
     figures = spice.run(f"* memoryless cubic\n{cubic_amplifier(a1, a3)}{bench('p1db', target)}", tmp_path)
     assert figures["p1db_points"] == benches.staircase(50.0)[1]
     settings = benches.P1DB
+    hbts = [hbt["name"] for hbt in benches.vce_probes()]
+    assert hbts == ["q1", "q2", "q4", "q3"]
     measured = p1db.measure(tmp_path / "p1db.dat", benches.p1db_hz(target), settings["first_dbm"],
                             settings["step_db"], settings["periods"], settings["settle_periods"],
-                            settings["first_settle_ns"], 50.0, 50.0)
+                            settings["first_settle_ns"], 50.0, 50.0, hbts, -20.0)
     assert measured["ip1db_dbm"] == pytest.approx(expected, abs=0.1)
     assert measured["p1db_gain_db"] == pytest.approx(20 * math.log10(a1), abs=0.05)
+
+    # each Vce column is its own HBT's, and Q4 and Q3 follow the output from emitters 0.2 V apart
+    assert measured["vce_peak_q1_v"] == pytest.approx(INNER["c1"] - INNER["e1"], abs=1e-6)
+    assert measured["vce_peak_q2_v"] == pytest.approx(INNER["c2"] - INNER["e2"], abs=1e-6)
+    assert measured["vce_peak_q4_v"] - measured["vce_peak_q3_v"] == pytest.approx(0.2, abs=1e-6)
+    crest = a1 * volts_at(-20.0) - a3 * volts_at(-20.0) ** 3
+    assert measured["vce_peak_q4_v"] == pytest.approx(crest - INNER["e4"], abs=0.005)
+    assert measured["vce_peak_v"] == max(measured[f"vce_peak_{name}_v"] for name in hbts)
 
 
 def configuration():
@@ -264,3 +284,61 @@ def test_package_wires_couple_the_ports(tmp_path, port, henries):
     figures = spice.run(f"* ports returned through {port}\n{text}{bench('sp_package')}", tmp_path)
     assert figures["s21_max_db"] == pytest.approx(coupled_s21_db(henries), abs=0.05)
     assert figures["s21_min_db"] < figures["s21_max_db"] - 10
+
+
+# hand check of the peak Vce on the sized amplifier
+
+def phasor(time, values, f_hz, begin, end):
+    """Complex amplitude at f_hz over whole periods of evenly spaced samples."""
+    inside = (time >= begin - 1e-15) & (time < end - 1e-15)
+    return 2 * np.mean(values[inside] * np.exp(-2j * np.pi * f_hz * time[inside]))
+
+
+def test_vce_peak_hand_check_ngspice_tt(tmp_path):
+    from atrel import sizes as sizes_module
+    from atrel.topology import DEVICES
+    sizes = sizes_module.load(benches.SIZES)
+    text = benches.render(sizes=sizes)["p1db"]
+
+    # collector and emitter of each probed HBT, written beside the bench's own columns
+    devices = {device.name.lower(): device for device in DEVICES}
+    names = [hbt["name"] for hbt in benches.vce_probes()]
+    lets, probes = [], []
+    for name in names:
+        for side, pin in (("c", 0), ("e", 2)):
+            lets.append(f"let hand_{side}_{name} = {benches.node(devices[name].pins[pin])}")
+            probes.append(f"hand_{side}_{name}")
+    columns = " ".join(benches.p1db_columns())
+    extra = " ".join(probes)
+    for old, new in ((f"linearize {columns}\n", "\n".join(lets) + f"\nlinearize {columns} {extra}\n"),
+                     (f"wrdata p1db.dat {columns}\n", f"wrdata p1db.dat {columns}\nwrdata nodes.dat {extra}\n")):
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    spice.run(spice.deck(sizes, text, title="p1db hand check at tt", vdd=SUPPLY_V), tmp_path)
+
+    dbm = p1db.specified_ip1db()
+    figures = benches.measure_p1db(tmp_path / "p1db.dat", vce_dbm=dbm)
+    peaking = max(names, key=lambda name: figures[f"vce_peak_{name}_v"])
+    data = np.loadtxt(tmp_path / "nodes.dat")
+    time = data[:, 0]
+    index = names.index(peaking)
+    collector, emitter = data[:, 4 * index + 1], data[:, 4 * index + 3]
+
+    # DC from the first settled step, swing from the step at the specified input P1dB
+    settings = benches.P1DB
+    window = (settings["f_hz"], settings["periods"], settings["settle_periods"], settings["first_settle_ns"])
+    first = p1db.settled(*window, 0)
+    inside = (time >= first[0]) & (time < first[1])
+    dc = float(np.mean(collector[inside] - emitter[inside]))
+    step = p1db.settled(*window, p1db.step_at(dbm, settings["first_dbm"], settings["step_db"]))
+    swing_c = phasor(time, collector, settings["f_hz"], *step)
+    swing_e = phasor(time, emitter, settings["f_hz"], *step)
+    swing = abs(swing_c - swing_e)
+    hand = dc + swing
+    angle = math.degrees(np.angle(swing_c / swing_e))
+    print(f"{peaking} at {dbm:g} dBm: Vce DC {dc:.4f} V, collector {abs(swing_c):.4f} V, emitter {abs(swing_e):.4f} V "
+          f"at {angle:.1f} deg to it, swing {swing:.4f} V, hand {hand:.4f} V, bench {figures['vce_peak_v']:.4f} V")
+
+    # the exponential's second harmonic flattens the crest of Vce (28 mV under a 230 mV swing for Q1 at tt), so a
+    # quarter of the swing is allowed, while a factor of 2 in it moves the peak by half and a swapped sign by twice
+    assert figures["vce_peak_v"] == pytest.approx(hand, abs=0.25 * swing)

@@ -3,6 +3,7 @@ import os
 import shlex
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 import pytest
@@ -10,7 +11,7 @@ import pytest
 from atrel import benches
 from atrel.measure import p1db
 from atrel.measure.p1db import MeasureError
-from conftest import ROOT
+from conftest import CASES, ROOT
 
 RS = 50.0
 GAIN = 10.0
@@ -42,11 +43,19 @@ def source():
     return time, amplitude, emf
 
 
-def write_data(path, source, a3, a1=GAIN, amplitude_scale=1.0):
+# DC Vce and swing at -20 dBm of each HBT the p1db bench writes, Q4 and Q3 in antiphase with Q1
+VCE = {"q1": (1.20, 0.20, 0.0), "q2": (1.05, 0.05, 0.0), "q4": (1.10, 0.15, 0.5), "q3": (0.80, 0.02, 0.5)}
+
+
+def write_data(path, source, a3, a1=GAIN, amplitude_scale=1.0, vce=None):
     time, amplitude, emf = source
     volts = emf / 2
     output = a1 * volts - a3 * volts ** 3
-    columns = np.column_stack([time, amplitude * amplitude_scale, time, emf, time, output])
+    columns = [time, amplitude * amplitude_scale, time, emf, time, output]
+    for dc, swing, offset in (vce or {}).values():
+        phase = 2 * np.pi * (benches.P1DB["f_hz"] * time - offset)
+        columns += [time, dc + swing * amplitude / benches.emf_volts(-20.0, RS) * np.sin(phase)]
+    columns = np.column_stack(columns)
     np.savetxt(path, columns, fmt="% .8e", delimiter=" ", newline=" \n")
     return path
 
@@ -155,11 +164,35 @@ def post(*arguments):
 
 
 def test_command_line_prints_the_compression_point(tmp_path, source):
-    path = write_data(tmp_path / "p1db.dat", source, 200.0)
+    path = write_data(tmp_path / "p1db.dat", source, 200.0, vce=VCE)
     result = post("--data", path)
     assert result.returncode == 0, result.stderr
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(printed["ip1db_dbm"]) == pytest.approx(compression_point(GAIN, 200.0), abs=0.1)
+    assert float(printed["vce_peak_v"]) == pytest.approx(1.40, abs=1e-6)
+    for name, (dc, swing, _) in VCE.items():
+        assert float(printed[f"vce_peak_{name}_v"]) == pytest.approx(dc + swing, abs=1e-6)
+
+
+def test_command_line_takes_the_peak_at_the_specified_input_p1db():
+    binding = tomllib.loads((ROOT / "signoff" / "lna.limits.toml").read_text())["spec"]
+    assert p1db.specified_ip1db() == next(row["min"] for row in binding if row["name"] == "ip1db") == -20.0
+
+
+def test_command_line_prints_a_peak_just_past_its_limit_as_it_is(tmp_path, source):
+    # the sample at the crest of the step is written as 1.50000100e+00
+    path = write_data(tmp_path / "p1db.dat", source, 200.0, vce=dict(VCE, q4=(1.20, 0.300001, 0.5)))
+    result = post("--data", path)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert printed["vce_peak_v"] == printed["vce_peak_q4_v"] == "1.500001"
+
+
+def test_command_line_fails_without_the_vce_columns(tmp_path, source):
+    result = post("--data", write_data(tmp_path / "p1db.dat", source, 200.0))
+    assert result.returncode == 1
+    assert "expected 14 columns" in result.stderr
+    assert "vce_peak_v" not in result.stdout
 
 
 def test_command_line_fails_on_a_missing_file(tmp_path):
@@ -170,8 +203,87 @@ def test_command_line_fails_on_a_missing_file(tmp_path):
 
 
 def test_command_line_fails_without_compression(tmp_path, source):
-    path = write_data(tmp_path / "p1db.dat", source, cubic_for(benches.P1DB["last_dbm"] + 0.1))
+    path = write_data(tmp_path / "p1db.dat", source, cubic_for(benches.P1DB["last_dbm"] + 0.1), vce=VCE)
     result = post("--data", path)
     assert result.returncode == 1
     assert "never fell 1 dB" in result.stderr
     assert "ip1db_dbm" not in result.stdout
+
+
+# peak Vce at the specified input P1dB, on the short staircase of the case files
+
+PEAK_CASES = CASES / "p1db"
+# the staircase of tests/cases/p1db/write.py
+SHORT = dict(freq=1e9, first_dbm=-21.5, step_db=0.5, periods=2, settle_periods=1, first_settle_ns=1.0, rs=50.0)
+
+
+def case_peak(name, dbm=-20.0, hbts=("q1", "q4")):
+    return p1db.vce_peak(PEAK_CASES / name, SHORT["freq"], SHORT["first_dbm"], SHORT["step_db"], SHORT["periods"],
+                         SHORT["settle_periods"], SHORT["first_settle_ns"], SHORT["rs"], hbts, dbm)
+
+
+# the unsettled period of the step rings to 1.95 V and the next step swings past 1.45 V: neither counts
+@pytest.mark.parametrize("name, q1, q4", [("q1_greater.dat", 1.45, 1.30), ("q4_greater.dat", 1.30, 1.45)])
+def test_greatest_vce_wins_whichever_column_holds_it(name, q1, q4):
+    figures = case_peak(name)
+    assert figures["vce_peak_q1_v"] == pytest.approx(q1, abs=1e-9)
+    assert figures["vce_peak_q4_v"] == pytest.approx(q4, abs=1e-9)
+    assert figures["vce_peak_v"] == pytest.approx(1.45, abs=1e-9)
+
+
+def test_vce_just_past_the_limit_is_reported_as_it_is():
+    figures = case_peak("just_past.dat")
+    assert figures["vce_peak_v"] == figures["vce_peak_q4_v"] == 1.500001
+
+
+def test_missing_vce_column_fails():
+    with pytest.raises(MeasureError, match="missing_column.dat:2: expected 10 columns"):
+        case_peak("missing_column.dat")
+
+
+def test_garbled_line_in_the_vce_data_fails():
+    with pytest.raises(MeasureError, match=":62: not a row of numbers"):
+        case_peak("garbled.dat")
+
+
+@pytest.mark.parametrize("word", ["nan", "inf"])
+def test_vce_that_is_not_a_number_fails(tmp_path, word):
+    lines = (PEAK_CASES / "q1_greater.dat").read_text().splitlines()
+    words = lines[70].split()
+    words[7] = word
+    lines[70] = " ".join(words)
+    path = tmp_path / "p1db.dat"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match=":71: not a finite number"):
+        p1db.vce_peak(path, SHORT["freq"], SHORT["first_dbm"], SHORT["step_db"], SHORT["periods"],
+                      SHORT["settle_periods"], SHORT["first_settle_ns"], SHORT["rs"], ("q1", "q4"), -20.0)
+
+
+@pytest.mark.parametrize("dbm, message", [(-20.25, "has no step at -20.25 dBm"), (-22.0, "has no step at -22 dBm"),
+                                          (-18.5, "transient ends at 1.3e-08 s, before the step at -18.5 dBm")])
+def test_no_step_at_the_power_fails(dbm, message):
+    with pytest.raises(MeasureError, match=message):
+        case_peak("q1_greater.dat", dbm)
+
+
+def test_step_at_the_power_with_another_source_level_fails():
+    # the file's staircase starts 0.5 dB higher than the one it is read with
+    with pytest.raises(MeasureError, match="step 4: source amplitude"):
+        p1db.vce_peak(PEAK_CASES / "q1_greater.dat", SHORT["freq"], SHORT["first_dbm"] - 0.5, SHORT["step_db"],
+                      SHORT["periods"], SHORT["settle_periods"], SHORT["first_settle_ns"], SHORT["rs"], ("q1", "q4"),
+                      -20.0)
+
+
+def test_no_vce_column_to_peak_fails(tmp_path, source):
+    path = write_data(tmp_path / "p1db.dat", source, 200.0)
+    settings = benches.P1DB
+    with pytest.raises(MeasureError, match="no Vce column"):
+        p1db.measure(path, settings["f_hz"], settings["first_dbm"], settings["step_db"], settings["periods"],
+                     settings["settle_periods"], settings["first_settle_ns"], RS, RS, (), -20.0)
+
+
+def test_sizing_reader_leaves_the_peak_out(tmp_path, source):
+    path = write_data(tmp_path / "p1db.dat", source, 200.0, vce=VCE)
+    figures = benches.measure_p1db(path)
+    assert set(figures) == {"ip1db_dbm", "op1db_dbm", "p1db_gain_db"}
+    assert figures["ip1db_dbm"] == pytest.approx(compression_point(GAIN, 200.0), abs=0.1)
