@@ -86,11 +86,18 @@ def check_nmos(device, entry):
     return nm(w), nm(l), int(ng), int(units)
 
 
+def output_load(device):
+    """An rppd from the supply to a signal port, which carries the port's whole current."""
+    nets = device.pins[:2]
+    return device.kind == "rppd" and "VCC" in nets and any(net in PORTS for net in nets if net not in ("VCC", "GND"))
+
+
 def build_part(layout, device, entry):
     if device.kind == "npn13G2":
         return parts.npn(layout, device, check_npn(device, entry))
     if device.kind == "rppd":
-        return parts.rppd(layout, device, *check_rppd(device, entry))
+        w, l = check_rppd(device, entry)
+        return parts.rppd(layout, device, w, l, max(w, RAIL) if output_load(device) else 0)
     if device.kind == "cap_cmim":
         return parts.cmim(layout, device, *check_cmim(device, entry))
     raise LayoutError(f"{device.name}: no drawing for kit kind {device.kind}")

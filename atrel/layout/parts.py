@@ -214,8 +214,12 @@ def npn(layout, device, nx):
 RPPD_WIDENING = 1000
 
 
-def rppd(layout, device, w, l):
-    """A straight rppd standing on its first contact, the second brought down beside it."""
+def rppd(layout, device, w, l, lead=0):
+    """A straight rppd standing on its first contact, the second brought down beside it.
+
+    A lead wider than the contact runs out to the left of the first contact, and sets the width of the
+    leg and the height of both contact pads.
+    """
     first, second, _bulk = device.pins
     cell = pcell(layout, "rppd", {"w": um(w), "l": um(l), "b": 0})
     part = Part(device.name)
@@ -223,21 +227,23 @@ def rppd(layout, device, w, l):
     contacts = shapes_of(layout, cell, 8, 2)
     low, high = contacts[0], contacts[-1]
     bottom = cell.bbox().bottom
-    stub_end = bottom - 1000
-    strap = snap(min(max(w / 4, 500), 5000))
-    leg = snap(min(max(w / 2, 1000), 6000))
+    widening = max(RPPD_WIDENING, snap(lead / 2))
+    stub_end = bottom - 1000 - (widening - RPPD_WIDENING)
+    strap = max(snap(min(max(w / 4, 500), 5000)), snap(lead / 2))
+    leg = max(snap(min(max(w / 2, 1000), 6000)), lead)
     leg_left = low.right + METAL_SPACE
+    first_left = min(low.left, low.right - lead)
 
     # contacts widened on Metal1 under their own Metal2 with rows of Via1, because the extraction
     # feeds each contact's current into one point
-    for contact in (db.Box(low.left, low.bottom - RPPD_WIDENING, low.right, low.top),
+    for contact in (db.Box(low.left, low.bottom - widening, low.right, low.top),
                     db.Box(high.left, high.bottom, high.right, high.top + strap)):
         part.add("Metal1", contact.left, contact.bottom, contact.right, contact.top)
         part.shapes.extend(cut_array("Via1", contact))
-    part.add("Metal2", low.left, stub_end, low.right, low.top)
+    part.add("Metal2", first_left, stub_end, low.right, low.top)
     part.add("Metal2", high.left, high.bottom, leg_left + leg, high.top + strap)
     part.add("Metal2", leg_left, stub_end, leg_left + leg, high.top + strap)
-    part.terminals += [Terminal(first, low.left, low.right, "Metal2"),
+    part.terminals += [Terminal(first, first_left, low.right, "Metal2"),
                        Terminal(second, leg_left, leg_left + leg, "Metal2")]
     part.moved(-stub_end)
     return part
