@@ -32,6 +32,7 @@ TOP_METAL1_WIDTH = 2000
 STACK_HEIGHT = 25000
 STACK_MIN = 1500
 METAL_GAP = 1000
+TOP_METAL1_INSET = 700
 
 
 class LayoutError(Exception):
@@ -172,6 +173,20 @@ def place_row(layout, row, mirror, edge):
         placed.append((part, trans))
         cursor = offset + box.right + PART_GAP
     return placed
+
+
+def port_leads(placed):
+    """Leads of the output loads to their signal port, in the cell's coordinates."""
+    leads = []
+    for part, trans in placed:
+        device = next((device for device in DEVICES if device.name == part.name), None)
+        if device is None or not output_load(device):
+            continue
+        for terminal in part.terminals:
+            if terminal.net != "VCC":
+                a, b = (trans * db.Point(terminal.x0, 0)).x, (trans * db.Point(terminal.x1, 0)).x
+                leads.append({"net": terminal.net, "x0": min(a, b), "x1": max(a, b)})
+    return leads
 
 
 def track_width(net, widths):
@@ -403,6 +418,20 @@ def draw(sizes):
             # a wide ground return crosses the supply track on Metal4, Metal5 and TopMetal1 together
             parts.plate(rails, db.Box(x0, edge, x1, bottom), "Metal4", "TopMetal1", cuts=False)
             parts.plate(rails, db.Box(x0, edge, x1, band_top), "Metal4", "TopMetal1")
+
+    # the output track doubled on TopMetal1 from the output load's lead to the port. TopMetal1 stays inset
+    # from the track's edges, because a stack on a neighbouring track would be closer than TM1.b
+    for lead in port_leads(placed_upper):
+        if lead["net"] != "RFOUT" or crossed(lead):
+            continue
+        bottom, upper_edge = tracks[lead["net"]]
+        landing = db.Box(lead["x0"], bottom, lead["x1"], upper_edge)
+        end = right - 5000
+        for stack in (landing, db.Box(end, bottom, end + 4000, upper_edge)):
+            parts.plate(rails, stack, "Metal3", "Metal5")
+            rails.shapes += parts.cut_array("TopVia1", stack.enlarged(0, -TOP_METAL1_INSET))
+        rails.add("TopMetal1", min(landing.left, end), bottom + TOP_METAL1_INSET, max(landing.right, end + 4000),
+                  upper_edge - TOP_METAL1_INSET)
 
     # supply and ground rails on TopMetal2, tied to their tracks at both ends and at every stub
     for net in ("VCC", "GND"):
