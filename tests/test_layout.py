@@ -411,3 +411,76 @@ def test_tall_units_of_several_shapes_keep_the_mirror_units(tall_mixed):
     for reference, outputs in MIRRORS.values():
         names = (reference,) + outputs
         assert len(lonely_units(tall_mixed, names)) == sum(len(marked(tall_mixed, name)) for name in names)
+
+
+def label_shape(layout, net, number):
+    """The merged polygon of layer number under the label net."""
+    point = next(point for layer, point in labels(layout)[net] if layer == number)
+    probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+    return region(layout, number).merged().interacting(probe)
+
+
+def load_leads(layout):
+    """R7's Metal2 leads where they leave the upper row, as boxes just below it."""
+    device = device_box(layout, "R7")
+    leads = region(layout, 10).merged().interacting(db.Region(device))
+    band = db.Region(db.Box(device.left - 100000, -1000, device.right + 100000, 0))
+    return [polygon.bbox() for polygon in (leads & band).each()]
+
+
+def check_load_leads(layout, sizes_path):
+    rail = label_shape(layout, "VCC", 134).bbox().height()
+    wanted = max(rail, round(tomllib.loads(Path(sizes_path).read_text())["R7"]["w_um"] * 1000))
+    leads = load_leads(layout)
+    assert len(leads) == 2, f"R7 has {len(leads)} Metal2 leads below the upper row, not 2"
+    for lead in leads:
+        assert lead.width() >= wanted, f"a lead of R7 is {lead.width() / 1000} um wide, less than {wanted / 1000} um"
+
+
+def test_output_load_leads_are_as_wide_as_the_rail(layout):
+    check_load_leads(layout, ROOT / "design" / "lna" / "sizes.toml")
+
+
+def test_lead_check_fails_for_a_2_um_stub(layout):
+    narrowed = db.Layout()
+    narrowed.assign(layout)
+    lead = min(load_leads(narrowed), key=lambda box: box.left)
+    shapes = narrowed.cell("lna").shapes(narrowed.find_layer(10, 0))
+    kept = db.Region(shapes) - db.Region(db.Box(lead.left + 2000, lead.bottom, lead.right, lead.top))
+    shapes.clear()
+    shapes.insert(kept)
+    with pytest.raises(AssertionError, match="R7 is 2.0 um wide"):
+        check_load_leads(narrowed, ROOT / "design" / "lna" / "sizes.toml")
+
+
+def test_output_load_wider_than_the_rail_gets_leads_of_its_width(tmp_path):
+    sizes = patched(tmp_path, ROOT / "design" / "lna" / "sizes.toml", "R7", w_um=12.0, l_um=4.38)
+    check_load_leads(built_at(tmp_path, sizes), sizes)
+
+
+def check_output_strap(layout):
+    track = label_shape(layout, "RFOUT", 30)
+    port = next(point for layer, point in labels(layout)["RFOUT"] if layer == 30)
+    landings = region(layout, 29) & track
+    lead = next(box for box in load_leads(layout)
+                if not (region(layout, 10).merged().interacting(db.Region(box)) & landings).is_empty())
+    strap = (region(layout, 126) & track).merged()
+    assert strap.count() == 1, f"the RFOUT track carries {strap.count()} pieces of TopMetal1, not 1"
+    span = strap.bbox()
+    assert span.left <= lead.right and span.right >= port.x - 5000, f"TopMetal1 over the RFOUT track spans only {span}"
+    cuts = region(layout, 125) & strap
+    for x0, x1 in ((lead.left, lead.right), (span.right - 5000, span.right)):
+        assert not (cuts & db.Region(db.Box(x0, span.bottom, x1, span.top))).is_empty(), \
+            f"no TopVia1 ties the RFOUT strap down between x = {x0} and {x1}"
+
+
+def test_output_track_doubled_from_the_load_to_the_port(layout):
+    check_output_strap(layout)
+
+
+def test_strap_check_fails_without_the_strap(layout):
+    bare = db.Layout()
+    bare.assign(layout)
+    bare.cell("lna").shapes(bare.find_layer(126, 0)).clear()
+    with pytest.raises(AssertionError, match="0 pieces of TopMetal1"):
+        check_output_strap(bare)
