@@ -27,7 +27,7 @@ CAPACITORS = {"C2": (72.0, 6), "C3": (72.0, 6), "Cc2": (30.0, 1), "Cq": (72.0, 2
 # one finger to a unit, because signoff's extraction writes every finger as a device of its own and
 # a p1db transient of 480 PSP fingers ran 16 times longer than one of 65 units
 NMOS = {"Mr1": (20.0, 1.0, 1, 1), "Ms1": (20.0, 1.0, 1, 11),
-        "Mr4": (40.0, 0.5, 1, 1), "Ms4": (40.0, 0.5, 1, 45), "Mf4": (40.0, 0.5, 1, 8)}
+        "Mr4": (60.0, 0.75, 1, 1), "Ms4": (60.0, 0.75, 1, 45), "Mf4": (60.0, 0.75, 1, 8)}
 # emitter counts: Q1 (two units) and Q4 at the kit's largest for low rb and high current
 NX = {"Q1": 10, "Q1b": 10, "Q2": 4, "Q3": 4, "Q4": 10}
 START_OHMS = {"R1": 143.5, "R2a": 5.5, "R3": 473, "R4": 3012, "R5": 339, "R6a": 16.8, "R7": 101.4, "Rc2": 130.5,
@@ -35,7 +35,7 @@ START_OHMS = {"R1": 143.5, "R2a": 5.5, "R3": 473, "R4": 3012, "R5": 339, "R6a": 
 # Rq only filters the rail; the reference feeds Rr1 and Rr4 set the mirror currents
 RESISTORS = tuple(device.name for device in DEVICES if device.kind == "rppd" and device.name != "Rq")
 
-P1DB_EVERY = 36
+P1DB_EVERY = 12
 # aimed margins of the target's rows at every corner, from those of the specification's rows
 AIM = {"s21_min_db": "s21", "s11_max_db": "s11", "s22_max_db": "s22", "nf_max_db": "nf", "ip1db_dbm": "ip1db",
        "op1db_dbm": "ip1db", "idd_ma": "idd", "vce_max_v": "vce"}

@@ -30,7 +30,8 @@ POSITIVE_LIMITS = ("nf_max_db", "idd_max_ma", "vce_max_v")
 REFINE = ("tt", "hbt_wcs", "hbt_bcs", "res_bcs", "passives_slow", "passives_fast", "all_slow", "all_fast")
 P1DB = ("hbt_bcs", "passives_slow", "all_slow", "all_fast")
 # corner, temperature and supply as a share of the target's
-ENDS = (("all_slow", -40.0, 1.0), ("all_fast", 125.0, 0.95), ("tt", 27.0, 0.95), ("tt", 27.0, 1.05))
+ENDS = (("all_slow", -40.0, 1.0), ("all_fast", 125.0, 0.95), ("tt", 27.0, 0.95), ("tt", 27.0, 1.05),
+        ("all_slow", -40.0, 0.95), ("mos_ff", -40.0, 0.95), ("passives_slow", 125.0, 1.05))
 SAMPLES = 40
 
 

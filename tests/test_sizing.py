@@ -43,7 +43,8 @@ def test_corner_sections():
 
 def test_points_at_the_ends(target):
     names = [point.name for point in sizing.ends(target)]
-    assert names == ["all_slow_m40c", "all_fast_125c_2v375", "tt_2v375", "tt_2v625"]
+    assert names == ["all_slow_m40c", "all_fast_125c_2v375", "tt_2v375", "tt_2v625", "all_slow_m40c_2v375",
+                     "mos_ff_m40c_2v375", "passives_slow_125c_2v625"]
     cold, hot = sizing.ends(target)[:2]
     assert (cold.temp, cold.vdd, cold.sections["mos"]) == (-40.0, 2.5, "ss")
     assert (hot.temp, hot.vdd, hot.sections["hbt"]) == (125.0, 2.375, "bcs")

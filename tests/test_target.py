@@ -102,7 +102,7 @@ def test_ends_follow_the_supply_when_left_out(tmp_path):
     text = (ROOT / "targets" / "uwb_lna.toml").read_text().replace("vcc_v = 2.5\n", "vcc_v = 3.0\n", 1)
     path = tmp_path / "high.toml"
     path.write_text(text[:text.index("[corners]")])
-    assert [end.vcc_v for end in load(path).corners.ends] == [3.0, 2.85, 2.85, 3.15]
+    assert [end.vcc_v for end in load(path).corners.ends] == [3.0, 2.85, 2.85, 3.15, 2.85, 2.85, 3.15]
 
 
 def test_no_rows_is_refused():

@@ -28,7 +28,7 @@ class Fit:
 
 
 # fit of `python -m atrel.hand.mosfit` to sg13_lv_nmos at mos_tt and 27 C, on single-finger units of
-# 40 um / 0.5 um and 20 um / 1 um. The hand model ignores the MOS corner, so ss, ff, sf and fs
+# 40 um / 0.5 um, 20 um / 1 um and 60 um / 0.75 um. The hand model ignores the MOS corner, so ss, ff, sf and fs
 # use these constants as well.
 FITS = (
     Fit(l_um=0.5, finger_um=40, vth=0.233279, slope=1.26184, kp=0.000379178, dibl=0.0806658,
@@ -37,6 +37,9 @@ FITS = (
     Fit(l_um=1, finger_um=20, vth=0.214044, slope=1.2569, kp=0.000395753, dibl=0.0623438,
         dibl_volts=0.56326, vdsat_floor=0.0828524, vdsat_gain=0.631335, gamma=0.770935,
         c_gate_f_um=7.31153e-15, c_gate_drain_f_um=6.53113e-16, c_drain_f_um=3.88158e-16),
+    Fit(l_um=0.75, finger_um=60, vth=0.201516, slope=1.23729, kp=0.000392808, dibl=0.0670273,
+        dibl_volts=0.550855, vdsat_floor=0.0836766, vdsat_gain=0.637827, gamma=0.771931,
+        c_gate_f_um=5.53705e-15, c_gate_drain_f_um=6.67557e-16, c_drain_f_um=3.98974e-16),
 )
 
 

@@ -15,7 +15,7 @@ BOLTZMANN = 1.380662e-23
 KELVIN = 300.15
 
 # unit kinds in use (w, l, fingers)
-FITTED_UNITS = ((40.0, 0.5, 1), (20.0, 1.0, 1))
+FITTED_UNITS = ((40.0, 0.5, 1), (20.0, 1.0, 1), (60.0, 0.75, 1))
 DIODE_VOLTS = (0.25, 0.55)
 GATE_VOLTS = (0.30, 0.50)
 DRAIN_VOLTS = (0.15, 0.90)
