@@ -484,3 +484,41 @@ def test_strap_check_fails_without_the_strap(layout):
     bare.cell("lna").shapes(bare.find_layer(126, 0)).clear()
     with pytest.raises(AssertionError, match="0 pieces of TopMetal1"):
         check_output_strap(bare)
+
+
+# TM1.b, space or notch, measured as the kit's deck does
+TOP_METAL1_SPACE = 1640
+
+
+def top_metal1_too_close(layout):
+    return [pair.bbox() for pair in region(layout, 126).merged().space_check(TOP_METAL1_SPACE).each()]
+
+
+def test_top_metal1_keeps_its_space(layout):
+    assert top_metal1_too_close(layout) == []
+
+
+def test_varied_sizes_keep_the_top_metal1_space(varied, tall_mixed):
+    assert top_metal1_too_close(varied) == []
+    assert top_metal1_too_close(tall_mixed) == []
+
+
+def with_slit_riser(layout, gap):
+    """A copy with a plate below a crossing, gap apart and bridged by two strips, right of the cell."""
+    copy = db.Layout()
+    copy.assign(layout)
+    left = copy.cell("lna").bbox().right + 10000
+    shapes = copy.cell("lna").shapes(copy.find_layer(126, 0))
+    shapes.insert(db.Box(left, 0, left + 43000, 20000))
+    shapes.insert(db.Box(left, 20000 + gap, left + 43000, 23000 + gap))
+    for x in (left, left + 23000):
+        shapes.insert(db.Box(x, 0, x + 20000, 23000 + gap))
+    return copy
+
+
+def test_notch_just_under_the_space_is_found(layout):
+    assert len(top_metal1_too_close(with_slit_riser(layout, 1635))) == 1
+
+
+def test_notch_at_the_space_passes(layout):
+    assert top_metal1_too_close(with_slit_riser(layout, 1640)) == []

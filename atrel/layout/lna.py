@@ -12,7 +12,7 @@ except ImportError:
 
 from atrel import sizes as sizes_file
 from atrel.layout import parts
-from atrel.layout.parts import snap
+from atrel.layout.parts import TOP_METAL1_SPACE, snap
 from atrel.layout.kit import (CMIM_MAX_AREA_UM2, CMIM_MIN_UM, GRID, LAYERS, NMOS_L_MIN_UM, NPN_NX, PIN_PURPOSE,
                               RPPD_MIN_UM, TEXT_PURPOSE, TOP_METAL2_WIDE_SPACE)
 from atrel.topology import DEVICES, INPUT_PAIR, MIRRORS, PORTS
@@ -341,18 +341,22 @@ def draw(sizes):
         zone_bottom, zone_top = row_top - RISER_ZONE, row_top - BLOCK_CLEARANCE
         target = db.Box(target_left, zone_bottom, min(target_left + landing.width(), plate.right), plate.bottom + 1000)
 
-        # the landing's stack runs on up to the riser's crossing, so that the bypass current has more cuts
-        # on every level; it stays short of the 30 um at which TopMetal1 needs slits
-        reach = min(zone_top, landing.bottom + STACK_HEIGHT)
-        if reach - landing.top >= STACK_MIN:
-            extra.add("Metal1", landing.left, landing.bottom, landing.right, reach)
-            parts.plate(extra, db.Box(landing.left, landing.top, landing.right, reach), "Metal1", "TopMetal1")
-
         # TopMetal1 wider than 30 um needs slits, so a tall riser is drawn in strips
         strips = [(landing.left, landing.right)]
         if zone_top - landing.top > RISER_STRIP:
             strips = [(x, min(x + RISER_STRIP, landing.right))
                       for x in range(landing.left, landing.right - TOP_METAL1_WIDTH, RISER_STRIP + RISER_SLIT)]
+
+        # the landing's stack runs on up to the riser's crossing, so that the bypass current has more cuts
+        # on every level; it stays short of the 30 um at which TopMetal1 needs slits. Over slits, a stack that
+        # ends below the crossing faces it across each slit, so it then ends at least TM1.b below it
+        reach = min(zone_top, landing.bottom + STACK_HEIGHT)
+        if strips != [(landing.left, landing.right)] and reach < zone_bottom:
+            reach = min(reach, zone_bottom - TOP_METAL1_SPACE)
+        if reach - landing.top >= STACK_MIN:
+            extra.add("Metal1", landing.left, landing.bottom, landing.right, reach)
+            parts.plate(extra, db.Box(landing.left, landing.top, landing.right, reach), "Metal1", "TopMetal1")
+
         for x0, x1 in strips:
             extra.add("TopMetal1", x0, landing.bottom, x1, zone_top)
         crossing = db.Box(min(landing.left, target.left), zone_bottom, max(landing.right, target.right), zone_top)
