@@ -74,7 +74,12 @@ The relations below set the sizes, with Vbe taken from the kit at the real curre
 Isink of Mf4 and Ic4 of Ms4 come from one reference, so Isink R5 and R7 Ic4 move together over
 supply, temperature and the resistor corners, and Q3's current is the small difference of two
 terms that track. The op bench prints every one of these figures, and the sizing keeps each with a
-margin at the eight corners that bind and at the temperature and supply ends.
+margin at the eight corners that bind and at the temperature and supply ends, among them -40 C with
+2.375 V, where Q4's Vbe is highest, and 125 C with 2.625 V, where Q3's current is least. The sinks
+Ms4, Mr4 and Mf4 are drawn in units of 60 um by 0.75 um, at the density of the earlier 40 um by
+0.5 um, so that Q4's current follows the drain voltage of Ms4 less. The extracted ground and e4b
+wiring take about 35 mV of the sink margin at -40 C, which the sizing does not yet allow for (see
+the pending row of sink_margin_ends).
 
 Supply
 ------
@@ -87,4 +92,32 @@ tied to the pad and which fails.
 
 The package form of the sp bench adds a down-bonded ground of 0.1 nH, through which the output
 current develops a voltage in series with the input. S11 then rises with frequency past -10 dB near
-4 GHz for this gain, so the package rows are stretch rows until the assembly is fixed.
+4 GHz for this gain, so the band rows of the package are stretch rows until the assembly is fixed.
+
+Stability
+---------
+
+The shared ground bond sets the reverse transmission of the block in the package, and with the
+gain that the band needs, Edwards-Sinsky mu falls below 1 between 10 GHz and 20 GHz. The
+specification's row stability_assembly is therefore not met. The remedies drawn so far (series
+resistors in the bases of Q2 and Q4, capacitors across R1, R3 or R5, an RC to ground at either port,
+and separate returns for the stage 2 sinks) are all first-order roll-offs. Each takes about 1 dB of
+S21 at 5 GHz for each 0.6 of mu, more than the gain window and input P1dB leave, so none is drawn in
+the block. The report on stability in the package model gives the figures and the three sizing
+attempts. The kick testbench (4 fC into RFIN, 0.2 nH of ground, 1 nH on VCC) shows the ringing dying
+away at every corner, and the same kick with 0.4 nH of ground still grows into a steady oscillation.
+
+Temperature
+-----------
+
+Q1's current is set by a reference that follows Vgs and rppd, and it is nearly flat over
+temperature, so the bandgap will not move the hot rows much. At 125 C the loss is in the
+transistors. At all_slow, S21 falls by 1.24 dB from 27 C to 125 C (16.06 dB to 14.82 dB), S11 rises
+from -11.53 dB to -9.58 dB and NF against a 290 K source from 3.54 dB to 4.81 dB. Raising Q4's current
+at 125 C alone gives 0.30 dB of S21 for 10 % and 0.67 dB for 25 %, with S22 0.3 dB worse and NF
+unchanged within 0.06 dB. Raising Q1's current by 11 % gives 0.23 dB of S21, 0.43 dB of S11 and
+0.14 dB of NF. A share of Q4's current that rises by about 25 % from 27 C to 125 C would hold S21 at
+15 dB at all_slow, while S11 and NF hot need more of Q1's current, which costs supply current. These
+figures are ngspice runs of the sp bench on the schematic of the sizes of 4007087, with Rr4 or Rr1
+shortened to raise the current.
+

@@ -4,7 +4,8 @@ Design review findings
 The plan of the amplifier and its bias was reviewed before design work started, and a second
 reading of the plan and the specification added two cases (S1 and S2). The first signed-off
 amplifier was then reviewed as a circuit (C1 to C6), and the plan revised for it was read once more
-(P1 to P5). Each finding is listed with the case that fails, its severity, the fix, and the test or
+(P1 to P5), and the signed-off amplifier was reviewed again with the package model (A1 to
+A5). Each finding is listed with the case that fails, its severity, the fix, and the test or
 sign-off row that covers it. A row of ``signoff/pending`` is named where the part it needs is not
 built yet.
 
@@ -189,6 +190,49 @@ built yet.
        stretch rows of the project's own.
      - stretch rows s21_package, s11_package, s22_package, nf_package and stability_package; their
        misses are in ``signoff/pending``
+   * - A1
+     - With 1 nH on VCC and 0.4 nH of shared ground a kick at RFIN grows into a steady 0.5 V
+       oscillation at 7.5 GHz at all_fast, and with the package model's 0.1 nH mu is 0.21.
+     - critical
+     - Not fixed. Every first-order roll-off that was drawn (series resistors in the bases of Q2
+       and Q4, a capacitor across R1, R3 or R5, an RC at RFIN or RFOUT, Cc2, separate returns for
+       the stage 2 sinks) costs about 1 dB of S21 at 5 GHz for each 0.6 of mu, and the gain window
+       and input P1dB leave no such room. Three sizing attempts are recorded in the report on
+       stability in the package model.
+     - spec row stability_assembly (pending, with its figure), spec row stability (met), the
+       project's row kick_decay at 0.2 nH (met), and
+       ``tests/test_kick_bench.py`` (the review's case at 0.4 nH, kick_decay of at least 0.9)
+   * - A2
+     - Input P1dB fails at -40 C because Ms4 runs out of headroom, 0.038 V of Vds - Vdsat at
+       all_slow, -40 C and 2.375 V.
+     - serious
+     - Ms4, Mr4 and Mf4 are drawn in units of 60 um by 0.75 um (the same density, 1.5 times
+       longer), and the sizing holds the sink margin and Q3's current at -40 C with 2.375 V and at
+       125 C with 2.625 V, with an aim that covers the extracted wiring.
+     - the project's rows sink_margin_ends and q3_current_ends (every corner, -40 C to 125 C,
+       2.375 V to 2.625 V), the mismatch rows at tt, and the stretch row ip1db_cold
+   * - A3
+     - The pending reason of s21_temp said that the bandgap would cure it, while Q1's current is
+       already flat over temperature.
+     - moderate
+     - The hot rows are limited by stage 1 at 125 C and by Q4's current, as the design notes
+       (section Temperature) give with figures.
+     - stretch rows s21_temp, nf_temp, s11_temp and s22_temp, with their reasons in
+       ``signoff/pending``
+   * - A4
+     - Q1's collector swings past 1.5 V under signal, while the Vce rows judge the operating point
+       only.
+     - serious
+     - The p1db testbench prints vce_peak_v, the greatest Vce of any HBT over the settled part of
+       the step at the specification's input P1dB.
+     - the project's stretch rows vce_peak and vce_peak_cold (pending),
+       ``tests/test_benches.py::test_vce_peak_hand_check_ngspice_tt``
+   * - A5
+     - There is no ESD protection at RFIN and RFOUT, so the signed-off figures are not those of
+       the product.
+     - serious
+     - The pads and the kit's ESD diodes join the assembly testbench with the layout faults.
+     - not built yet; ``atrel:faults:*`` and the assembly rows in ``signoff/pending``
 
 The two design faults of the specification are ``[[fault]]`` entries of the sign-off
 configuration, each a patch applied to a copy of the project and rebuilt by ``make views layout``.
@@ -201,3 +245,12 @@ emitter (Q1 at Nx = 1 and Q1b removed) must fail both spec:nf and spec:s21. In t
 The minor findings of the first review are in the benches: the sp bench prints flatness_11g_db,
 Zout is taken from S22 in the hand model's Rout test, and the NF vector of ``.sp`` is used as a
 value in dB.
+
+A mutation draw of the project's own checks (seed 20261222, 24 mutants) left five survivors, each
+now with a test: the agreement band of the hand check at exactly 1.5 dB in both argument orders
+(``tests/test_hand.py::test_p1db_band_edge_agrees`` and
+``test_reflection_band_edge_is_inside_in_both_orders``), the DC solver's count of unknowns
+(``test_dc_unknowns_are_the_nodes_and_three_per_transistor``), one sweep folder for each fitted MOS
+unit (``test_mosfit_keeps_one_sweep_folder_for_each_unit``), and a target with an unclosed table
+header reported with its line (``tests/test_target.py``, case ``unclosed_header``). Each test was
+seen to fail with its mutant applied by hand.

@@ -18,16 +18,16 @@ wrote them, and the Design notes give the reasons for the bias and the supply.
 
 | corner | S21 (dB) | S11 (dB) | S22 (dB) | NF (dB) | input P1dB (dBm) | supply (mA) | largest Vce (V) | Q3 (mA) | sink margin (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 17.00 | -12.77 | -13.06 | 3.22 | -19.05 | 13.47 | 1.37 | 0.33 | 0.18 |
-| hbt_wcs | 16.31 | -12.47 | -13.17 | 3.46 | -18.90 | 13.34 | 1.39 | 0.36 | 0.16 |
-| hbt_bcs | 17.67 | -13.07 | -12.95 | 3.02 | -19.26 | 13.58 | 1.36 | 0.31 | 0.20 |
-| all_slow | 16.03 | -11.58 | -11.84 | 3.53 | -19.56 | 11.88 | 1.38 | 0.34 | 0.19 |
-| all_fast | 17.93 | -13.65 | -14.61 | 3.01 | -18.56 | 15.35 | 1.36 | 0.33 | 0.17 |
-| passives_slow | 17.75 | -12.66 | -11.64 | 3.00 | -19.44 | 12.90 | 1.35 | 0.29 | 0.19 |
-| passives_fast | 16.16 | -12.80 | -14.85 | 3.50 | -18.66 | 14.15 | 1.39 | 0.38 | 0.17 |
+| tt | 17.00 | -12.68 | -12.85 | 3.24 | -19.22 | 13.60 | 1.38 | 0.37 | 0.23 |
+| hbt_wcs | 16.30 | -12.40 | -12.92 | 3.49 | -19.05 | 13.49 | 1.39 | 0.39 | 0.20 |
+| hbt_bcs | 17.68 | -12.97 | -12.78 | 3.02 | -19.42 | 13.70 | 1.36 | 0.35 | 0.24 |
+| all_slow | 16.06 | -11.53 | -11.64 | 3.54 | -19.68 | 12.04 | 1.39 | 0.36 | 0.23 |
+| all_fast | 17.91 | -13.48 | -14.40 | 3.02 | -18.77 | 15.45 | 1.37 | 0.37 | 0.22 |
+| passives_slow | 17.79 | -12.58 | -11.50 | 3.00 | -19.62 | 12.99 | 1.36 | 0.33 | 0.24 |
+| passives_fast | 16.12 | -12.69 | -14.57 | 3.53 | -18.82 | 14.33 | 1.40 | 0.41 | 0.21 |
 
 These are schematic figures over 0.5 GHz to 5 GHz from `make run` with the sizing code of commit
-57958d5 (S21 least, S11, S22 and NF greatest). The sink margin is the least Vds - Vdsat of the
+4007087 (S21 least, S11, S22 and NF greatest). The sink margin is the least Vds - Vdsat of the
 mirror outputs. The signed-off figures come from the extracted layout, over every corner of the
 specification and 40 mismatch samples, in the report on the sign-off of the target's rows. The
 crossings outside the corners were run on the sizes before these and are in the report on the
