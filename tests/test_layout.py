@@ -230,12 +230,16 @@ def test_every_mirror_unit_has_a_tap(layout):
     check_taps(layout)
 
 
-def test_tap_check_fails_without_the_taps(layout):
+def without_layer(layout, layer):
     bare = db.Layout()
     bare.assign(layout)
-    bare.cell("lna").shapes(bare.find_layer(14, 0)).clear()
+    bare.cell("lna").shapes(bare.find_layer(layer, 0)).clear()
+    return bare
+
+
+def test_tap_check_fails_without_the_taps(layout):
     with pytest.raises(AssertionError, match="no tap"):
-        check_taps(bare)
+        check_taps(without_layer(layout, 14))
 
 
 @pytest.fixture(scope="module")
@@ -479,11 +483,8 @@ def test_output_track_doubled_from_the_load_to_the_port(layout):
 
 
 def test_strap_check_fails_without_the_strap(layout):
-    bare = db.Layout()
-    bare.assign(layout)
-    bare.cell("lna").shapes(bare.find_layer(126, 0)).clear()
     with pytest.raises(AssertionError, match="0 pieces of TopMetal1"):
-        check_output_strap(bare)
+        check_output_strap(without_layer(layout, 126))
 
 
 # TM1.b, space or notch, measured as the kit's deck does

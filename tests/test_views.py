@@ -201,9 +201,9 @@ def test_missing_symbol_fails(written, monkeypatch, tmp_path):
 
 def test_views_command_sizes_the_replicas_from_its_design(design_copy, tmp_path):
     from conftest import atrel
-    changed(design_copy, "[Ms4]\nw_um = 40.0", "[Ms4]\nw_um = 30.0")
+    changed(design_copy, "[Ms4]\nw_um = 60.0", "[Ms4]\nw_um = 30.0")
     result = atrel("views", "--design", design_copy, "--benches", tmp_path / "benches")
     assert result.returncode == 0, result.stderr
     op = (tmp_path / "benches" / "op.sp").read_text()
-    assert re.search(r"^xrep_ms4 .* w=30u l=0.5u ng=1 ", op, re.M)
-    assert re.search(r"^xrep_mf4 .* w=40u l=0.5u ng=1 ", op, re.M)
+    assert re.search(r"^xrep_ms4 .* w=30u l=0.75u ng=1 ", op, re.M)
+    assert re.search(r"^xrep_mf4 .* w=60u l=0.75u ng=1 ", op, re.M)
