@@ -126,7 +126,6 @@ def before_repair(tmp_path_factory):
     for gnd in ("0.2n", "0.4n"):
         text = benches.kick(gnd=gnd).replace("{vdd}", f"{point.vdd:g}")
         figures[gnd] = spice.run(with_block(text, netlist, header), tmp_path_factory.mktemp(f"kick_{gnd}"))
-        print(gnd, figures[gnd])
     return figures
 
 

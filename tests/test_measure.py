@@ -217,9 +217,16 @@ PEAK_CASES = CASES / "p1db"
 SHORT = dict(freq=1e9, first_dbm=-21.5, step_db=0.5, periods=2, settle_periods=1, first_settle_ns=1.0, rs=50.0)
 
 
+def vce_peak(path, freq, first_dbm, step_db, periods, settle_periods, first_settle_ns, rs, hbts, dbm):
+    """The Vce figures alone, because the case files are too short to compress."""
+    time, amplitude, _, vce = p1db.read_columns(path, hbts)
+    return p1db.peak_figures(p1db.vce_peaks(time, amplitude, vce, freq, first_dbm, step_db, periods, settle_periods,
+                                            first_settle_ns, rs, dbm))
+
+
 def case_peak(name, dbm=-20.0, hbts=("q1", "q4")):
-    return p1db.vce_peak(PEAK_CASES / name, SHORT["freq"], SHORT["first_dbm"], SHORT["step_db"], SHORT["periods"],
-                         SHORT["settle_periods"], SHORT["first_settle_ns"], SHORT["rs"], hbts, dbm)
+    return vce_peak(PEAK_CASES / name, SHORT["freq"], SHORT["first_dbm"], SHORT["step_db"], SHORT["periods"],
+                    SHORT["settle_periods"], SHORT["first_settle_ns"], SHORT["rs"], hbts, dbm)
 
 
 # the unsettled period of the step rings to 1.95 V and the next step swings past 1.45 V: neither counts
@@ -255,7 +262,7 @@ def test_vce_that_is_not_a_number_fails(tmp_path, word):
     path = tmp_path / "p1db.dat"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError, match=":71: not a finite number"):
-        p1db.vce_peak(path, SHORT["freq"], SHORT["first_dbm"], SHORT["step_db"], SHORT["periods"],
+        vce_peak(path, SHORT["freq"], SHORT["first_dbm"], SHORT["step_db"], SHORT["periods"],
                       SHORT["settle_periods"], SHORT["first_settle_ns"], SHORT["rs"], ("q1", "q4"), -20.0)
 
 
@@ -269,7 +276,7 @@ def test_no_step_at_the_power_fails(dbm, message):
 def test_step_at_the_power_with_another_source_level_fails():
     # the file's staircase starts 0.5 dB higher than the one it is read with
     with pytest.raises(MeasureError, match="step 4: source amplitude"):
-        p1db.vce_peak(PEAK_CASES / "q1_greater.dat", SHORT["freq"], SHORT["first_dbm"] - 0.5, SHORT["step_db"],
+        vce_peak(PEAK_CASES / "q1_greater.dat", SHORT["freq"], SHORT["first_dbm"] - 0.5, SHORT["step_db"],
                       SHORT["periods"], SHORT["settle_periods"], SHORT["first_settle_ns"], SHORT["rs"], ("q1", "q4"),
                       -20.0)
 

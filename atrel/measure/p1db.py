@@ -85,13 +85,6 @@ def peak_figures(peaks):
     return figures
 
 
-def vce_peak(path, freq, first_dbm, step_db, periods, settle_periods, first_settle_ns, rs, hbts, dbm):
-    """The Vce figures alone, for a data file too short to compress."""
-    time, amplitude, _, vce = read_columns(path, hbts)
-    return peak_figures(vce_peaks(time, amplitude, vce, freq, first_dbm, step_db, periods, settle_periods,
-                                  first_settle_ns, rs, dbm))
-
-
 def fundamental(time, values, freq, start, stop):
     """Amplitude of the component at freq over [start, stop], a whole number of periods."""
     cosine = sine = 0.0
