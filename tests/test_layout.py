@@ -468,7 +468,9 @@ def check_output_strap(layout):
     landings = region(layout, 29) & track
     lead = next(box for box in load_leads(layout)
                 if not (region(layout, 10).merged().interacting(db.Region(box)) & landings).is_empty())
-    strap = (region(layout, 126) & track).merged()
+    # the e4b strap crosses the track on its way down from the R6a landing, so only TopMetal1 that lies
+    # wholly over the track counts
+    strap = region(layout, 126).merged().inside(track)
     assert strap.count() == 1, f"the RFOUT track carries {strap.count()} pieces of TopMetal1, not 1"
     span = strap.bbox()
     assert span.left <= lead.right and span.right >= port.x - 5000, f"TopMetal1 over the RFOUT track spans only {span}"
@@ -523,3 +525,161 @@ def test_notch_just_under_the_space_is_found(layout):
 
 def test_notch_at_the_space_passes(layout):
     assert top_metal1_too_close(with_slit_riser(layout, 1640)) == []
+
+
+# the sink strap is never narrower than a WIDE track less its two insets
+SINK_STRAP_WIDTH = 4600
+# a ground column counts as at an end of the Ms4 array within this reach of the end
+END_REACH = 10000
+
+
+def edited(layout, number, removed=(), added=()):
+    copy = db.Layout()
+    copy.assign(layout)
+    shapes = copy.cell("lna").shapes(copy.find_layer(number, 0))
+    kept = (db.Region(shapes) - db.Region(list(removed))) + db.Region(list(added))
+    shapes.clear()
+    shapes.insert(kept)
+    return copy
+
+
+def sink_strap(layout):
+    """TopMetal1 of the R6a landing below R6a and above the Ms4 array, with the TopVia1 over the array."""
+    resistor, array = device_box(layout, "R6a"), spanned(layout, "Ms4")
+    assert not array.empty(), "no instance is marked as Ms4"
+    landing = region(layout, 126).merged().interacting(db.Region(resistor))
+    strap = landing & db.Region(db.Box(array.left - 100000, array.top, resistor.right + 100000, resistor.bottom))
+    assert not strap.is_empty(), "no TopMetal1 strap runs from the R6a landing towards Ms4"
+    ties = region(layout, 125) & strap & db.Region(db.Box(array.left, array.top, array.right, resistor.bottom))
+    return strap, ties
+
+
+def check_sink_strap(layout):
+    strap, ties = sink_strap(layout)
+    narrow = [pair.distance() for pair in strap.width_check(SINK_STRAP_WIDTH).each()]
+    assert not narrow, f"the e4b strap narrows to {min(narrow) / 1000} um"
+    assert not ties.is_empty(), "no TopVia1 ties the e4b strap down over Ms4"
+
+
+def test_sink_strap_runs_from_the_landing_over_the_ms4_risers(layout):
+    check_sink_strap(layout)
+
+
+def test_sink_strap_check_fails_without_top_metal1(layout):
+    with pytest.raises(AssertionError, match="no TopMetal1 strap"):
+        check_sink_strap(without_layer(layout, 126))
+
+
+def test_sink_strap_check_fails_without_its_ties(layout):
+    with pytest.raises(AssertionError, match="no TopVia1"):
+        check_sink_strap(without_layer(layout, 125))
+
+
+def with_necks(layout, necks):
+    """A copy whose e4b strap keeps only the given heights of TopMetal1 at points along its horizontal run."""
+    strap, _ = sink_strap(layout)
+    run = max((polygon.bbox() for polygon in strap.each()), key=lambda box: box.width())
+    cuts = []
+    for index, neck in enumerate(necks):
+        x = run.left + (index + 1) * run.width() // (len(necks) + 1)
+        cuts.append(db.Box(x, run.bottom + neck, x + 2000, run.top + 1000))
+    return edited(layout, 126, removed=cuts)
+
+
+@pytest.mark.parametrize("necks", [(4595, 4800), (4800, 4595)])
+def test_neck_just_under_the_strap_width_is_found(layout, necks):
+    with pytest.raises(AssertionError, match="narrows to 4.595 um"):
+        check_sink_strap(with_necks(layout, necks))
+
+
+def test_neck_at_the_strap_width_passes(layout):
+    check_sink_strap(with_necks(layout, (4600, 4800)))
+
+
+def ground_rail(layout):
+    """The y range of the TopMetal2 rail under the GND label."""
+    point = next((point for layer, point in labels(layout).get("GND", []) if layer == 134), None)
+    assert point is not None, "no GND label on TopMetal2"
+    line = db.Region(db.Box(point.x - 1, point.y - 100000, point.x + 1, point.y + 100000))
+    probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+    rail = (region(layout, 134).merged() & line).interacting(probe).bbox()
+    return rail.bottom, rail.top
+
+
+def check_ground_ends(layout):
+    """TopMetal1 tied to the ground rail by TopVia2 crosses from the Ms4 array to the rail near both ends
+    of the array, and covers the array's far edge, where its ground bar runs."""
+    array = spanned(layout, "Ms4")
+    assert not array.empty(), "no instance is marked as Ms4"
+    bottom, top = ground_rail(layout)
+    cell = layout.cell("lna").bbox()
+    ground = region(layout, 126).merged().interacting(region(layout, 133) & db.Region(db.Box(cell.left, bottom,
+                                                                                            cell.right, top)))
+    for side, x in (("left", array.left), ("right", array.right)):
+        window = db.Region(db.Box(x - END_REACH, array.top, x + END_REACH, bottom))
+        crossing = [piece.bbox() for piece in (ground & window).merged().each()]
+        assert any(box.bottom <= array.top and box.top >= bottom for box in crossing), \
+            f"no TopMetal1 joins the ground rail to the {side} end of Ms4"
+    far = (ground & db.Region(db.Box(array.left, array.bottom - 5000, array.right, array.bottom))).merged()
+    assert any(piece.bbox().width() == array.width() for piece in far.each()), \
+        "no TopMetal1 runs along the far edge of the Ms4 array"
+
+
+def test_ground_reaches_both_ends_of_the_ms4_array(layout):
+    check_ground_ends(layout)
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_ground_check_fails_without_one_end(layout, side):
+    array = spanned(layout, "Ms4")
+    x = array.left if side == "left" else array.right
+    bottom, _ = ground_rail(layout)
+    cut = db.Box(x - END_REACH, bottom - 3000, x + END_REACH, bottom - 1000)
+    with pytest.raises(AssertionError, match=f"the {side} end of Ms4"):
+        check_ground_ends(edited(layout, 126, removed=[cut]))
+
+
+def with_left_column_moved(layout, offset):
+    """A copy whose left ground crossing is cut, with a TopMetal1 bar on the rail that ends offset beyond
+    END_REACH to the left of the Ms4 array."""
+    array = spanned(layout, "Ms4")
+    bottom, top = ground_rail(layout)
+    cut = db.Box(array.left - END_REACH + 100, bottom - 3000, array.left + END_REACH, bottom - 1000)
+    right = array.left - END_REACH - offset
+    copy = edited(layout, 126, removed=[cut], added=[db.Box(right - 2000, array.top, right, top)])
+    return edited(copy, 133, added=[db.Box(right - 1500, bottom + 500, right - 600, bottom + 1400)])
+
+
+def test_ground_column_just_past_the_end_reach_is_missed(layout):
+    with pytest.raises(AssertionError, match="the left end of Ms4"):
+        check_ground_ends(with_left_column_moved(layout, 5))
+
+
+def test_ground_column_just_inside_the_end_reach_counts(layout):
+    check_ground_ends(with_left_column_moved(layout, -5))
+
+
+def test_ground_check_fails_for_a_gap_in_the_far_band(layout):
+    array = spanned(layout, "Ms4")
+    x = array.center().x
+    with pytest.raises(AssertionError, match="far edge"):
+        check_ground_ends(edited(layout, 126, removed=[db.Box(x, array.bottom - 6000, x + 5, array.bottom + 1000)]))
+
+
+def test_ground_check_fails_without_the_rail_label(layout):
+    bare = db.Layout()
+    bare.assign(layout)
+    bare.cell("lna").shapes(bare.find_layer(134, 25)).clear()
+    with pytest.raises(AssertionError, match="no GND label"):
+        check_ground_ends(bare)
+
+
+@pytest.mark.parametrize("check", [check_sink_strap, check_ground_ends])
+def test_sink_checks_fail_without_the_ms4_array(layout, check):
+    bare = db.Layout()
+    bare.assign(layout)
+    top = bare.cell("lna")
+    for instance in [instance for instance in top.each_inst() if instance.property(DEVICE_PROPERTY) == "Ms4"]:
+        instance.delete()
+    with pytest.raises(AssertionError, match="no instance is marked as Ms4"):
+        check(bare)

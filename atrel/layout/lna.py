@@ -13,7 +13,7 @@ except ImportError:
 from atrel import sizes as sizes_file
 from atrel.layout import parts
 from atrel.layout.parts import TOP_METAL1_SPACE, snap
-from atrel.layout.kit import (CMIM_MAX_AREA_UM2, CMIM_MIN_UM, GRID, LAYERS, NMOS_L_MIN_UM, NPN_NX, PIN_PURPOSE,
+from atrel.layout.kit import (CMIM_MAX_AREA_UM2, CMIM_MIN_UM, CUTS, GRID, LAYERS, NMOS_L_MIN_UM, NPN_NX, PIN_PURPOSE,
                               RPPD_MIN_UM, TEXT_PURPOSE, TOP_METAL2_WIDE_SPACE)
 from atrel.topology import DEVICES, INPUT_PAIR, MIRRORS, PORTS
 
@@ -33,6 +33,7 @@ STACK_HEIGHT = 25000
 STACK_MIN = 1500
 METAL_GAP = 1000
 TOP_METAL1_INSET = 700
+TOP_VIA1_PAD = CUTS["TopVia1"].size + 2 * CUTS["TopVia1"].above
 
 
 class LayoutError(Exception):
@@ -235,6 +236,67 @@ def order_nets(stubs):
     return order + rails, nets
 
 
+def sink_straps(groups, stubs, tracks):
+    """TopMetal1 from the landing of each later stage down to its sink track and along it over the mirror
+    outputs' risers, where stacks tie it down to Metal4.
+
+    The stage's whole sink current would otherwise drop tens of millivolts along the Metal2 column and the
+    Metal3 track, out of the sinks' headroom. The input stage is left out, so that no sheet of its sink net
+    lies over the input track. TopMetal1 stays inset from the tracks' edges, because a stack on the next
+    track would be closer than TM1.b, and it covers a neighbouring track only where that is a mirror gate,
+    which carries no signal.
+    """
+    straps = []
+    for group in groups:
+        if any(device.name in INPUT_PAIR for device in group["transistors"]):
+            continue
+        net = group["resistor"].pins[1]
+        risers = [stub for stub in stubs if stub["row"] == "B" and stub["net"] == net]
+        if not risers:
+            continue
+        landing = group["landing"]
+        bottom, upper_edge = tracks[net]
+        low, high = bottom, upper_edge
+        for gate in MIRRORS:
+            other = tracks.get(gate)
+            if other and other[1] == bottom - TRACK_SPACE:
+                low = other[0]
+            if other and other[0] == upper_edge + TRACK_SPACE:
+                high = other[1]
+
+        # a riser narrower than a TopVia1 with its enclosure gets a Metal5 pad wider than itself
+        strap = parts.Part(net)
+        span = db.Box(landing.left, low + TOP_METAL1_INSET, landing.right, high - TOP_METAL1_INSET)
+        for stub in risers:
+            riser = db.Box(stub["x0"], bottom, stub["x1"], upper_edge)
+            strap.shapes += parts.cut_array("Via4", riser)
+            pad = riser
+            if riser.width() < TOP_VIA1_PAD:
+                pad = riser.enlarged(snap((TOP_VIA1_PAD - riser.width()) / 2) + GRID, 0)
+            strap.add("Metal5", pad.left, pad.bottom, pad.right, pad.top)
+            strap.shapes += parts.cut_array("TopVia1", pad.enlarged(0, -TOP_METAL1_INSET))
+            span += db.Box(pad.left, span.bottom, pad.right, span.top)
+        strap.add("TopMetal1", landing.left, span.bottom, landing.right, landing.top)
+        strap.add("TopMetal1", span.left, span.bottom, span.right, span.top)
+        straps += strap.shapes
+    return straps
+
+
+def ground_ends(placed, tracks):
+    """Each mirror's second ground column carried across the supply track on TopMetal1 to the ground rail."""
+    bottom, upper_edge = tracks["GND"]
+    ends = []
+    for part, trans in placed:
+        if "ground end" not in part.anchors:
+            continue
+        column = part.anchors["ground end"].transformed(trans)
+        crossing = parts.Part(part.name)
+        crossing.add("TopMetal1", column.left, column.top, column.right, upper_edge)
+        crossing.shapes += parts.cut_array("TopVia2", db.Box(column.left, bottom, column.right, upper_edge))
+        ends += crossing.shapes
+    return ends
+
+
 def draw(sizes):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -333,6 +395,7 @@ def draw(sizes):
     for group in groups:
         trans = stage_trans[id(group["part"])]
         landing = group["part"].anchors["landing"].transformed(trans)
+        group["landing"] = landing
         plate = group["block"].anchors["plate"].transformed(group["block_trans"])
 
         # riser on TopMetal1 from the landing to the block's plate, across the zone below the blocks
@@ -446,6 +509,8 @@ def draw(sizes):
         for x in (left + 1000, right - 5000):
             parts.via_stack(rails, db.Box(x, bottom, x + 4000, upper_edge), "Metal3", "TopMetal2")
     shapes += rails.shapes
+    shapes += sink_straps(groups, stubs, tracks)
+    shapes += ground_ends(placed_lower, tracks)
     for layer, shape in shapes:
         top.shapes(layers[layer]).insert(shape)
 

@@ -496,6 +496,7 @@ STUB_SPACE = 1000
 COLUMN_INSET = 500
 COLUMN_GAP = 1000
 GROUND_COLUMN = 6000
+GROUND_END = 10000
 
 
 def nmos_unit(layout, device, w, l, ng, units):
@@ -644,14 +645,14 @@ def mirror(layout, name, members):
         part.add("Metal1", tap.left, tap.bottom, tap.right, tap.top)
         part.add("Metal2", tap.left, tap.bottom, tap.right, tap.top)
         part.shapes.extend(cut_array("Via1", tap))
-    plate(part, db.Box(ground_left, 0, ground_right, max(high for _, high in taps.values())), "Metal2", "Metal3")
+    plate(part, db.Box(ground_left, 0, ground_right, max(high for _, high in taps.values())), "Metal2", "TopMetal1")
 
     # groups, with widened strips. A tall unit takes its sources up on Via1 bars in a band by the tap,
     # under a Metal2 sheet that runs on over the tap, and its drains on one bar over the rest of the
     # unit; Magic joins tall bars of equal height under one strap at a single node, so the drains
     # extract to a star, and sources that reach the tap on Metal1 instead extract to a long chain.
     # A short unit has no room for both bands and takes its sources across to the tap on Metal1.
-    drains, drawn = {}, set()
+    drains, drawn, sheets = {}, set(), {}
     for (row, column), (kind, count) in sorted(grid.items(), key=lambda item: item[0]):
         activ, strip = kind["activ"], kind["strip"]
         band_low, band_high = bands[row]
@@ -677,6 +678,7 @@ def mirror(layout, name, members):
                 reach += activ.transformed(trans)
             part.add("Metal2", reach.left, sheet[0] if ground_above else tap_low, reach.right,
                      tap_high if ground_above else sheet[1])
+            sheets.setdefault(taps[row], []).append(part.shapes[-1][1])
         for trans in group:
             part.cells.append((kind["cell"].cell_index(), trans, kind["device"].name))
             for index, box in enumerate(kind["strips"]):
@@ -730,17 +732,46 @@ def mirror(layout, name, members):
 
     outputs = [run for run in runs if run["kind"] is not kinds[0]]
     if rows == 1:
-        # one row: each output's straps run straight down over the gate line to their own stub
+        # one row: each output's straps run straight down over the gate line to their own stub, on Metal2
+        # to Metal4 so that the sink current spreads over three levels
         for run in outputs:
             strap = run["strap"]
-            part.add("Metal2", strap.left, 0, strap.right, strap.top)
+            plate(part, db.Box(strap.left, 0, strap.right, strap.top), "Metal2", "Metal4")
             part.terminals.append(Terminal(run["kind"]["device"].pins[0], strap.left, strap.right, "Metal2"))
     else:
         drain_columns(part, name, ranked, runs, slot)
+    ground_bands(part, taps, sheets, ground_right, width)
+
+    # a second ground column on TopMetal1 at the right end, which the cell carries on to the ground rail
+    end_left = width - GROUND_END if width - GROUND_END >= ground_right + TOP_METAL1_SPACE else ground_right
+    end = db.Box(end_left, 0, width, max(high for _, high in taps.values()))
+    part.add("TopMetal1", end.left, end.bottom, end.right, end.top)
+    part.anchors["ground end"] = end
 
     part.terminals += [Terminal(gate_net, gate_left, gate_right, "Metal2"),
                        Terminal("GND", ground_left, ground_right, "Metal2")]
     return part
+
+
+def ground_bands(part, taps, sheets, left, right):
+    """Metal3 to TopMetal1 over each ground bar and the source sheets beside it, tied to the bar by Via2
+    clear of the drain columns, so that the sources reach the ground column with little resistance."""
+    columns = [shape.bbox() for layer, shape in part.shapes if layer == "Metal3" and shape.bbox().left >= 0]
+    for low, high in sorted(set(taps.values())):
+        band = db.Box(left, low, right, high)
+        for sheet in sheets.get((low, high), []):
+            band += db.Box(left, sheet.bottom, right, sheet.top)
+        blocked = sorted((column.left - METAL_SPACE, column.right + METAL_SPACE) for column in columns
+                         if column.bottom < band.top and column.top > band.bottom)
+        x = band.left
+        for x0, x1 in blocked + [(band.right, band.right)]:
+            if x0 - x >= 2 * METAL_SPACE:
+                pad = db.Box(x, band.bottom, x0, band.top)
+                part.add("Metal3", pad.left, pad.bottom, pad.right, pad.top)
+                part.shapes.extend(cut_array("Via2", db.Box(pad.left, low, pad.right, high)))
+                part.shapes.extend(cut_array("Via3", pad))
+            x = max(x, x1)
+        plate(part, band, "Metal4", "TopMetal1")
 
 
 def drain_columns(part, name, ranked, runs, slot):
