@@ -77,9 +77,16 @@ terms that track. The op bench prints every one of these figures, and the sizing
 margin at the eight corners that bind and at the temperature and supply ends, among them -40 C with
 2.375 V, where Q4's Vbe is highest, and 125 C with 2.625 V, where Q3's current is least. The sinks
 Ms4, Mr4 and Mf4 are drawn in units of 60 um by 0.75 um, at the density of the earlier 40 um by
-0.5 um, so that Q4's current follows the drain voltage of Ms4 less. The extracted ground and e4b
-wiring take about 35 mV of the sink margin at -40 C, which the sizing does not yet allow for (see
-the pending row of sink_margin_ends).
+0.5 um, so that Q4's current follows the drain voltage of Ms4 less.
+
+Q4's emitter current reaches Ms4 on a TopMetal1 strap from the landing of R6a along the e4b track,
+and the mirror's ground leaves the array on TopMetal1 at both ends for the ground rail. On the Metal2
+and Metal3 paths alone the extracted sink margin at hbt_wcs, -40 C and 2.375 V was 0.038 V (layout
+of commit 76d585a). With the strap it is 0.055 V, against 0.071 V on the schematic (layout of commit
+cadeb47). Each figure comes from
+``signoff sim signoff/lna.toml op --corner hbt_wcs --at temp=-40 --at vdd=2.375``, with
+``--schematic`` for the last. Most of the difference that remains is in the extracted emitter
+voltage of Q4, ahead of the sink.
 
 Supply
 ------
