@@ -106,13 +106,18 @@ Stability
 
 The shared ground bond sets the reverse transmission of the block in the package, and with the
 gain that the band needs, Edwards-Sinsky mu falls below 1 between 10 GHz and 20 GHz. The
-specification's row stability_assembly is therefore not met. The remedies drawn so far (series
-resistors in the bases of Q2 and Q4, capacitors across R1, R3 or R5, an RC to ground at either port,
-and separate returns for the stage 2 sinks) are all first-order roll-offs. Each takes about 1 dB of
-S21 at 5 GHz for each 0.6 of mu, more than the gain window and input P1dB leave, so none is drawn in
-the block. The report on stability in the package model gives the figures and the three sizing
-attempts. The kick testbench (4 fC into RFIN, 0.2 nH of ground, 1 nH on VCC) shows the ringing dying
-away at every corner, and the same kick with 0.4 nH of ground still grows into a steady oscillation.
+specification's row stability_assembly is therefore not met. The bond's voltage reaches the
+amplifier through Q1's emitter bypass C2, which holds Q1's emitter to the paddle while the source
+holds its base to the board; with C2 alone returned to an ideal ground, mu in the package is 1.47 at
+all_fast. The remedies drawn so far (series resistors in the bases of Q2 and Q4, capacitors across
+R1, R3 or R5, an RC to ground at either port, and separate returns for the stage 2 sinks) are all
+first-order roll-offs. Each takes about 1 dB of S21 at 5 GHz for each 0.6 of mu, more than the
+S21 floor and input P1dB leave, so none is drawn in the block. A search of six added elements with
+the resistors and bias currents free reached mu 1.0 only at 15.5 dB of S21 at all_slow on the
+schematic and with input P1dB 4 dB short. The report on stability in the package model gives the
+figures and the four attempts. The kick testbench (4 fC into RFIN, 0.2 nH of ground, 1 nH on VCC)
+shows the ringing dying away at every corner, and the same kick with 0.4 nH of ground still grows
+into a steady oscillation.
 
 Temperature
 -----------

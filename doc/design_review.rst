@@ -197,8 +197,8 @@ built yet.
      - Not fixed. Every first-order roll-off that was drawn (series resistors in the bases of Q2
        and Q4, a capacitor across R1, R3 or R5, an RC at RFIN or RFOUT, Cc2, separate returns for
        the stage 2 sinks) costs about 1 dB of S21 at 5 GHz for each 0.6 of mu, and the gain window
-       and input P1dB leave no such room. Three sizing attempts are recorded in the report on
-       stability in the package model.
+       and input P1dB leave no such room. Three sizing attempts and a search of added roll-off
+       elements are recorded in the report on stability in the package model.
      - spec row stability_assembly (pending, with its figure), spec row stability (met), the
        project's row kick_decay at 0.2 nH (met), and
        ``tests/test_kick_bench.py`` (the review's case at 0.4 nH, kick_decay of at least 0.9)
@@ -208,7 +208,8 @@ built yet.
      - serious
      - Ms4, Mr4 and Mf4 are drawn in units of 60 um by 0.75 um (the same density, 1.5 times
        longer), and the sizing holds the sink margin and Q3's current at -40 C with 2.375 V and at
-       125 C with 2.625 V, with an aim that covers the extracted wiring.
+       125 C with 2.625 V. Q4's emitter current reaches Ms4 on a TopMetal1 strap, so the extracted
+       margin at hbt_wcs, -40 C and 2.375 V is 0.055 V (signoff run at 22f8525).
      - the project's rows sink_margin_ends and q3_current_ends (every corner, -40 C to 125 C,
        2.375 V to 2.625 V), the mismatch rows at tt, and the stretch row ip1db_cold
    * - A3
