@@ -10,7 +10,7 @@ import threading
 import tempfile
 from pathlib import Path
 
-from atrel import corners, runner
+from atrel import corners, runner, spice, views
 from atrel.runner import BatchError
 from atrel.sizes import SizesError
 from atrel.spice import SimulationError
@@ -65,6 +65,12 @@ def interrupts_held():
         raise WrittenThenInterrupted()
 
 
+def umask():
+    mask = os.umask(0o077)
+    os.umask(mask)
+    return mask
+
+
 @contextlib.contextmanager
 def staged(dest):
     """Yield a copy of dest beside it; it replaces dest only if the block ends without an error."""
@@ -72,6 +78,9 @@ def staged(dest):
     dest.parent.mkdir(parents=True, exist_ok=True)
     tmp = Path(tempfile.mkdtemp(dir=dest.parent, prefix=f".{dest.name}.new."))
     try:
+        # mkdtemp makes its folder 0700; a new design folder takes the umask instead, and the copy
+        # of an existing one takes its mode from copytree
+        tmp.chmod(0o777 & ~umask())
         if dest.exists():
             shutil.copytree(dest, tmp, symlinks=True, dirs_exist_ok=True)
         yield tmp
@@ -137,6 +146,9 @@ def parser():
 def run_size(arguments):
     target = load(arguments.target)
     workers = arguments.workers or runner.default_workers()
+    # a missing tool or kit file would otherwise show only after the hand step
+    spice.check_setup()
+    views.check_setup()
     sizing = importlib.import_module("atrel.sizing")
     # options left out keep the sizing's own defaults
     options = {name: getattr(arguments, name) for name in ("samples", "check_corners")

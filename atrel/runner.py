@@ -6,7 +6,7 @@ from pathlib import Path
 from typing import Callable
 
 from atrel import spice
-from atrel.spice import SimulationError
+from atrel.spice import SimulationError, Stopped
 
 
 class BatchError(ValueError):
@@ -47,6 +47,8 @@ def check_names(jobs):
 
 
 def run_one(job, root, processes=None):
+    if processes is not None and processes.closed:
+        raise Stopped(f"{job.name}: the batch was stopped before this run started")
     folder = Path(root) / job.name
     # stale outputs of an earlier batch must not be read as this run's
     if folder.exists():
@@ -65,7 +67,9 @@ def run_one(job, root, processes=None):
 def run_batch(jobs, root, workers=None, done=None):
     """Run every job in root/NAME/ and return their figures in job order.
 
-    done(index, job, figures) is called in the calling thread as each job succeeds, in the order they finish.
+    The first failed run stops the batch: the running decks are ended, no queued one starts, and the
+    failure is raised. done(index, job, figures) is called in the calling thread as each job succeeds,
+    in the order they finish.
     """
     jobs = [job if isinstance(job, Job) else Job(*job) for job in jobs]
     check_names(jobs)
@@ -82,9 +86,21 @@ def run_batch(jobs, root, workers=None, done=None):
     root = Path(root)
     root.mkdir(parents=True, exist_ok=True)
     processes = spice.Processes()
+
+    def attempt(job):
+        try:
+            return run_one(job, root, processes)
+        except Stopped:
+            raise
+        except BaseException:
+            # the first failure ends the running decks here, in its own worker, because a worker that
+            # is free again takes the next queued deck before the calling thread can cancel it
+            processes.end()
+            raise
+
     pool = ThreadPoolExecutor(max_workers=min(workers, len(jobs)))
     try:
-        futures = [pool.submit(run_one, job, root, processes) for job in jobs]
+        futures = [pool.submit(attempt, job) for job in jobs]
         index = {future: number for number, future in enumerate(futures)}
         for future in as_completed(futures):
             if future.exception() is not None:
@@ -100,8 +116,11 @@ def run_batch(jobs, root, workers=None, done=None):
         pool.shutdown(wait=True)
         raise
 
-    # the pool starts jobs in list order, so the first failure in the list is the same for any worker count
-    for future in futures:
-        if not future.cancelled() and future.exception():
-            raise future.exception()
+    # the first deck in list order that failed of itself is raised, not one the stop ended
+    failures = [future.exception() for future in futures if not future.cancelled() and future.exception()]
+    for error in failures:
+        if not isinstance(error, Stopped):
+            raise error
+    if failures:
+        raise failures[0]
     return [future.result() for future in futures]

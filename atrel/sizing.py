@@ -801,7 +801,8 @@ def size(target, design_dir, trials, workers, samples=None, check_corners=None, 
     samples = target.corners.samples if samples is None else samples
     root, design_dir = Path(root), Path(design_dir)
     band = f"{target.band.f_low_ghz:g} GHz to {target.band.f_high_ghz:g} GHz"
-    report(f"target {target.path}: {band}, P1dB at {target.p1db_ghz:g} GHz, {len(target.rows)} rows")
+    report(f"target {target.path}: {band}, P1dB at {target.p1db_ghz:g} GHz, {len(target.rows)} rows, "
+           f"kit {spice.kit_root()}")
 
     start, ohms = hand_size(target)
     report(f"step 1, hand model at {', '.join(target.corners.refine)}: {describe(start)}")

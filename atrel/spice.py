@@ -1,6 +1,8 @@
 import math
 import os
 import re
+import shutil
+import signal
 import subprocess
 import threading
 import time
@@ -17,6 +19,8 @@ FAILED = re.compile(r"^\s*(Error|ERROR)\b.*$|fatal error|no convergence|singular
                     re.M)
 CONVERGENCE = re.compile(r"no convergence|singular matrix|timestep too small|gmin stepping failed"
                          r"|source stepping failed", re.I)
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.I | re.M)
+OSDI = re.compile(r"^\s*osdi\s+'?([^'\s]+)'?", re.M)
 
 
 class SimulationError(Exception):
@@ -31,11 +35,55 @@ class MissingFigure(SimulationError):
     pass
 
 
+class Stopped(SimulationError):
+    """The run was ended, or never started, because its batch stopped."""
+
+
+def kit_root():
+    try:
+        return pdk.path()
+    except pdk.KitMissing as error:
+        raise SimulationError(str(error))
+
+
 def kit_folder():
     try:
         return pdk.path("libs.tech", "ngspice")
     except pdk.KitMissing as error:
         raise SimulationError(str(error))
+
+
+def kit_files():
+    """The kit's files that every deck reads, through .spiceinit and the corner libraries."""
+    root = kit_root()
+    folder = root / "libs.tech" / "ngspice"
+    init, models = folder / ".spiceinit", folder / "models"
+    files = [init]
+    if init.is_file():
+        # ngspice runs with PDK=ihp-sg13g2 whatever the caller's PDK says
+        values = {"PDK_ROOT": str(root.parent), "PDK": "ihp-sg13g2"}
+        for name in OSDI.findall(init.read_text()):
+            files.append(Path(re.sub(r"\$(PDK_ROOT|PDK)\b", lambda match: values[match.group(1)], name)))
+    for name, _ in CORNER_LIBS:
+        library = models / name
+        files.append(library)
+        if library.is_file():
+            files += [models / include for include in INCLUDE.findall(library.read_text())]
+    return list(dict.fromkeys(files))
+
+
+def check_setup():
+    """Refuse at once where ngspice or a kit file that the decks read is missing; return the kit's folder."""
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    try:
+        missing = [path for path in kit_files() if not path.is_file()]
+    except OSError as error:
+        raise SimulationError(f"cannot read the IHP SG13G2 kit: {error}")
+    if missing:
+        more = f" and {len(missing) - 1} more of its files" if len(missing) > 1 else ""
+        raise SimulationError(f"{missing[0]}{more}: missing from the IHP SG13G2 kit")
+    return kit_root()
 
 
 def header(corner=None, mismatch=False):
@@ -66,12 +114,13 @@ class Processes:
         self.lock = threading.Lock()
         self.live = set()
         self.closed = False
+        self.sent = {}
 
     def start(self, command, **options):
         # started under the lock, so that a process cannot slip in after end() has looked
         with self.lock:
             if self.closed:
-                raise SimulationError("the batch was stopped before ngspice started")
+                raise Stopped("the batch was stopped before ngspice started")
             process = subprocess.Popen(command, **options)
             self.live.add(process)
             return process
@@ -87,6 +136,7 @@ class Processes:
             processes = list(self.live)
         for process in processes:
             if process.poll() is None:
+                self.sent.setdefault(process, set()).add(signal.SIGTERM)
                 process.terminate()
         # a second interrupt while waiting goes straight on to the kill
         try:
@@ -98,7 +148,21 @@ class Processes:
         finally:
             for process in processes:
                 if process.poll() is None:
+                    self.sent.setdefault(process, set()).add(signal.SIGKILL)
                     process.kill()
+
+    def stopped(self, process):
+        """Whether the process died of a signal that end() sent it, rather than of its own failure."""
+        return process.returncode is not None and -process.returncode in self.sent.get(process, ())
+
+
+def exit_text(status):
+    if status >= 0:
+        return f"exit {status}"
+    try:
+        return f"ngspice was killed by {signal.Signals(-status).name}"
+    except ValueError:
+        return f"ngspice was killed by signal {-status}"
 
 
 def run(deck, folder, seed=1, timeout=600, processes=None):
@@ -129,9 +193,11 @@ def run(deck, folder, seed=1, timeout=600, processes=None):
         processes.forget(process)
     output = stdout + stderr
     log_path.write_text(output)
+    if processes.stopped(process):
+        raise Stopped(f"{deck_path}: ended with its batch ({exit_text(process.returncode)}); log {log_path}")
     failed = FAILED.search(output)
     if process.returncode != 0 or failed:
-        reason = failed.group(0).strip() if failed else f"exit {process.returncode}"
+        reason = failed.group(0).strip() if failed and process.returncode >= 0 else exit_text(process.returncode)
         error = NoConvergence if CONVERGENCE.search(output) else SimulationError
         raise error(f"{deck_path}: {reason}; log {log_path}")
     return read_figures(stdout)

@@ -135,6 +135,12 @@ def kit_rcfile():
         raise ViewError(str(error))
 
 
+def check_setup():
+    if shutil.which(XSCHEM) is None:
+        raise ViewError(f"{XSCHEM} is not on PATH")
+    kit_rcfile()
+
+
 def netlist(folder):
     """Netlist folder/lna.sch with xschem in batch; return the netlist text."""
     folder = Path(folder)

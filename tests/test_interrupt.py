@@ -166,3 +166,33 @@ def test_interrupt_after_the_swap_says_so(monkeypatch, capsys, design_copy):
     monkeypatch.setitem(sys.modules, "atrel.sizing", types.SimpleNamespace(size=size))
     assert cli.main(["size", str(ROOT / "targets" / "uwb_lna.toml"), "--design", str(design_copy)]) == 130
     assert capsys.readouterr().err == "interrupted after the design was written\n"
+
+
+LOADING = """import runpy
+import sys
+
+
+class Interrupted:
+    def __init__(self, module):
+        self.module = module
+
+    def find_spec(self, name, path=None, target=None):
+        if name == self.module:
+            raise KeyboardInterrupt
+        return None
+
+
+sys.meta_path.insert(0, Interrupted(sys.argv[1]))
+sys.argv = [sys.argv[0], *sys.argv[2:]]
+runpy.run_module("atrel", run_name="__main__", alter_sys=True)
+"""
+
+
+@pytest.mark.parametrize("module", ["atrel.cli", "numpy"])
+def test_interrupt_while_loading_is_one_line_and_status_130(tmp_path, module):
+    environment = dict(os.environ, PDK="ihp-sg13g2", PYTHONPATH=str(ROOT))
+    result = subprocess.run([sys.executable, "-c", LOADING, module, "size", "--design", str(tmp_path / "design")],
+                            cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 130, result.stderr
+    assert result.stderr == "interrupted\n" and result.stdout == ""
+    assert list(tmp_path.iterdir()) == []

@@ -389,3 +389,71 @@ def test_interrupt_ends_the_batch(tmp_path, group):
             process.wait()
         for pid in left_over(running):
             os.kill(pid, signal.SIGKILL)
+
+
+# a run that fails stops its batch
+
+KILLER = """#!/bin/sh
+name=$(basename "$PWD")
+echo "$name $$" >> {started}
+case $name in
+killed*)
+    # the stop's SIGTERM is ignored, so that every deck that dies here dies of its own SIGKILL
+    trap '' TERM
+    while [ "$(wc -l < {started})" -lt {together} ]; do sleep 0.01; done
+    kill -KILL $$
+    ;;
+esac
+exec sleep 60
+"""
+
+
+@pytest.fixture
+def killer(tmp_path, monkeypatch):
+    """An ngspice on PATH that kills itself for decks named killed* and sleeps for the others."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    started = tmp_path / "started.txt"
+
+    def install(together=1):
+        script = folder / "ngspice"
+        script.write_text(KILLER.format(started=started, together=together))
+        script.chmod(0o755)
+        monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+        return started
+    return install
+
+
+def started_runs(path):
+    return dict(line.split() for line in path.read_text().splitlines())
+
+
+def test_killed_run_stops_the_batch_at_once(killer, tmp_path):
+    started = killer()
+    jobs = [Job("slow", divider(1)), Job("killed", divider(1)), Job("queued0", divider(1)), Job("queued1", divider(1))]
+    begun = time.monotonic()
+    with pytest.raises(SimulationError) as caught:
+        run_batch(jobs, tmp_path / "runs", workers=2)
+    assert time.monotonic() - begun < 10
+    assert str(caught.value) == (f"{tmp_path / 'runs' / 'killed' / 'deck.cir'}: ngspice was killed by SIGKILL; "
+                                 f"log {tmp_path / 'runs' / 'killed' / 'deck.log'}")
+    runs = started_runs(started)
+    assert sorted(runs) == ["killed", "slow"]
+    assert identity(int(runs["slow"])) is None
+    assert not (tmp_path / "runs" / "queued0").exists() and not (tmp_path / "runs" / "queued1").exists()
+
+
+@pytest.mark.parametrize("first, second", [("killed_a", "killed_b"), ("killed_b", "killed_a")])
+def test_first_killed_run_in_job_order_is_reported(killer, tmp_path, first, second):
+    killer(together=2)
+    with pytest.raises(SimulationError) as caught:
+        run_batch([Job(first, divider(1)), Job(second, divider(1))], tmp_path / "runs", workers=2)
+    assert str(tmp_path / "runs" / first / "deck.cir") in str(caught.value)
+    assert "ngspice was killed by SIGKILL" in str(caught.value)
+
+
+@pytest.mark.parametrize("status, text", [(0, "exit 0"), (139, "exit 139"), (-9, "ngspice was killed by SIGKILL"),
+                                          (-15, "ngspice was killed by SIGTERM"),
+                                          (-200, "ngspice was killed by signal 200")])
+def test_exit_status_in_words(status, text):
+    assert spice.exit_text(status) == text

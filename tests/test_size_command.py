@@ -1,8 +1,12 @@
+import os
+import shutil
+import stat
 import tomllib
+from pathlib import Path
 
 import pytest
 
-from atrel import cli, sizes, sizing
+from atrel import cli, sizes, sizing, spice, views
 from atrel.target import load
 from conftest import CASES, ROOT, atrel, snapshot
 
@@ -93,3 +97,164 @@ def test_every_unreachable_row_is_named(design_copy):
         assert f"{row} at " in result.stderr
     assert "cannot be met together" in result.stderr
     assert snapshot(design_copy) == before
+
+
+# the design folder's mode
+
+@pytest.fixture
+def umask():
+    previous = os.umask(0o022)
+    os.umask(previous)
+
+    def use(mask):
+        os.umask(mask)
+    yield use
+    os.umask(previous)
+
+
+@pytest.mark.parametrize("mask", [0o022, 0o077])
+def test_new_folder_follows_the_umask(tmp_path, umask, mask):
+    umask(mask)
+    dest = tmp_path / "design"
+    with cli.staged(dest) as folder:
+        (folder / "lna").mkdir()
+    assert stat.S_IMODE(dest.stat().st_mode) == 0o777 & ~mask
+    assert stat.S_IMODE((dest / "lna").stat().st_mode) == 0o777 & ~mask
+
+
+@pytest.mark.parametrize("mode, mask", [(0o750, 0o022), (0o755, 0o077)])
+def test_existing_folder_keeps_its_mode(tmp_path, umask, mode, mask):
+    dest = tmp_path / "design"
+    (dest / "lna").mkdir(parents=True)
+    dest.chmod(mode)
+    umask(mask)
+    with cli.staged(dest) as folder:
+        (folder / "lna" / "sizes.toml").write_text("new\n")
+    assert stat.S_IMODE(dest.stat().st_mode) == mode
+
+
+def test_sized_design_in_a_new_folder_follows_the_umask(monkeypatch, tmp_path, umask):
+    monkeypatch.chdir(ROOT)
+    design, table = committed()
+    stub_steps(monkeypatch, design, table)
+    umask(0o022)
+    dest = tmp_path / "fresh"
+    assert cli.main(["size", DEFAULT, "--design", str(dest), "--trials", "160"]) == 0
+    assert stat.S_IMODE(dest.stat().st_mode) == 0o755
+
+
+# tools and kit, checked before the hand step
+
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
+
+
+def kit_copy(folder, left_out=(), changed=None):
+    """A kit of links to the machine's kit files that the sizing reads, less left_out, with changed files written."""
+    root = folder / "ihp-sg13g2"
+    links = [Path("libs.tech/ngspice/.spiceinit"), Path("libs.tech/xschem/xschemrc")]
+    for name in ("models", "osdi"):
+        links += [path.relative_to(KIT) for path in (KIT / "libs.tech" / "ngspice" / name).iterdir()]
+    for relative in links:
+        if str(relative) in left_out:
+            continue
+        (root / relative).parent.mkdir(parents=True, exist_ok=True)
+        (root / relative).symlink_to(KIT / relative)
+    for relative, text in (changed or {}).items():
+        (root / relative).unlink()
+        (root / relative).write_text(text)
+    return folder
+
+
+@pytest.fixture
+def hand_step_refused(monkeypatch):
+    def hand_size(*arguments, **options):
+        raise AssertionError("the hand step ran")
+    monkeypatch.setattr(sizing, "hand_size", hand_size)
+    monkeypatch.chdir(ROOT)
+
+
+def tools(folder, names):
+    """A PATH that holds only the named tools of the machine."""
+    folder.mkdir()
+    for name in names:
+        (folder / name).symlink_to(shutil.which(name))
+    return str(folder)
+
+
+def size_refused(capsys, design):
+    status = cli.main(["size", DEFAULT, "--design", str(design), "--trials", "1"])
+    out, error = capsys.readouterr()
+    assert status == 1
+    assert out == ""
+    assert len(error.splitlines()) == 1 and error.startswith("error: ")
+    return error
+
+
+@pytest.mark.parametrize("present, missing", [(["xschem"], "ngspice"), (["ngspice"], "xschem")])
+def test_missing_tool_is_refused_before_the_hand_step(monkeypatch, capsys, tmp_path, hand_step_refused, present,
+                                                      missing):
+    monkeypatch.setenv("PATH", tools(tmp_path / "bin", present))
+    error = size_refused(capsys, tmp_path / "design")
+    assert error == f"error: {missing} is not on PATH\n"
+    assert not (tmp_path / "design").exists()
+
+
+def test_root_without_the_kit_is_refused_before_the_hand_step(monkeypatch, capsys, tmp_path, hand_step_refused):
+    (tmp_path / "pdk" / "sky130A").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    error = size_refused(capsys, tmp_path / "design")
+    assert error == f"error: {tmp_path / 'pdk' / 'ihp-sg13g2'}: the IHP SG13G2 kit is not installed there\n"
+
+
+def test_unset_root_is_refused_before_the_hand_step(monkeypatch, capsys, tmp_path, hand_step_refused):
+    monkeypatch.delenv("PDK_ROOT")
+    assert size_refused(capsys, tmp_path / "design") == "error: PDK_ROOT is not set\n"
+
+
+@pytest.mark.parametrize("left_out", ["libs.tech/ngspice/.spiceinit", "libs.tech/ngspice/models/cornerHBT.lib",
+                                      "libs.tech/ngspice/models/sg13g2_moslv_mod.lib",
+                                      "libs.tech/ngspice/osdi/psp103.osdi", "libs.tech/xschem/xschemrc"])
+def test_kit_without_a_file_is_refused_before_the_hand_step(monkeypatch, capsys, tmp_path, hand_step_refused,
+                                                            left_out):
+    monkeypatch.setenv("PDK_ROOT", str(kit_copy(tmp_path / "pdk", [left_out])))
+    error = size_refused(capsys, tmp_path / "design")
+    assert error.startswith(f"error: {tmp_path / 'pdk' / 'ihp-sg13g2' / left_out}")
+
+
+def test_kit_with_a_garbled_include_is_refused(monkeypatch, capsys, tmp_path, hand_step_refused):
+    library = "libs.tech/ngspice/models/cornerHBT.lib"
+    text = (KIT / library).read_text().replace("sg13g2_hbt_mod.lib", "sg13g2_hbt_mdo.lib")
+    monkeypatch.setenv("PDK_ROOT", str(kit_copy(tmp_path / "pdk", changed={library: text})))
+    error = size_refused(capsys, tmp_path / "design")
+    assert error == (f"error: {tmp_path / 'pdk' / 'ihp-sg13g2' / 'libs.tech/ngspice/models/sg13g2_hbt_mdo.lib'}: "
+                     "missing from the IHP SG13G2 kit\n")
+
+
+def test_kit_copy_passes_the_check(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(kit_copy(tmp_path / "pdk")))
+    assert spice.check_setup() == tmp_path / "pdk" / "ihp-sg13g2"
+    views.check_setup()
+
+
+# the kit in the first progress line
+
+class HandStep(Exception):
+    pass
+
+
+@pytest.mark.parametrize("copied", [False, True], ids=["machine", "copy"])
+def test_first_line_names_the_kit_whatever_pdk_says(monkeypatch, tmp_path, copied):
+    monkeypatch.chdir(ROOT)
+    if copied:
+        monkeypatch.setenv("PDK_ROOT", str(kit_copy(tmp_path / "pdk")))
+    monkeypatch.setenv("PDK", "sky130A")
+
+    def hand_size(*arguments, **options):
+        raise HandStep
+    monkeypatch.setattr(sizing, "hand_size", hand_size)
+    target = load(DEFAULT)
+    lines = []
+    with pytest.raises(HandStep):
+        sizing.size(target, tmp_path / "design", 1, 1, report=lines.append)
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    assert lines == [f"target {DEFAULT}: 0.5 GHz to 5 GHz, P1dB at 2 GHz, {len(target.rows)} rows, kit {kit}"]

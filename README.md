@@ -65,6 +65,11 @@ The following must be installed on the machine.
 | IHP SG13G2 PDK under `$PDK_ROOT` | models, PCells and rule decks |
 | `signoff` | sign-off of the block |
 
+atrel always takes the kit from `$PDK_ROOT/ihp-sg13g2` and runs ngspice and xschem with
+`PDK=ihp-sg13g2`, whatever `$PDK` names, and `atrel size` prints the kit's path in its first line.
+Before the hand step, `atrel size` stops with a one-line error if ngspice or xschem is not on `PATH`
+or a kit file that the testbenches read is missing.
+
 ## Sign-off
 
 `make views` writes the schematic, symbol, netlist and testbenches from `design/lna/sizes.toml`, and
