@@ -121,6 +121,8 @@ def parser():
                       help="corners of the final check (default the target's)")
     size.add_argument("--build", default="build/sizing",
                       help="folder of the ngspice runs (default build/sizing); one for each sizing run at a time")
+    size.add_argument("--refine-anyway", action="store_true",
+                      help="go on to the refinement where the hand model shows the target out of reach")
 
     views = commands.add_parser("views", help="write schematics, netlists and testbenches")
     views.add_argument("--design", default="design", help="design folder (default design)")
@@ -142,6 +144,8 @@ def run_size(arguments):
     options = {name: getattr(arguments, name) for name in ("samples", "check_corners")
                if getattr(arguments, name) is not None}
     options["root"] = Path(arguments.build)
+    if arguments.refine_anyway:
+        options["refine_anyway"] = True
     sizing.size(target, Path(arguments.design), arguments.trials, workers, **options)
 
 

@@ -1,6 +1,8 @@
+import dataclasses
 import json
 import math
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -53,9 +55,19 @@ REFRESH = 4
 RADIUS = 0.1
 RADIUS_MIN = 0.005
 RADIUS_MAX = 0.4
+# trust region of a climb that starts again on a point where the last one stalled
+RADIUS_RETRY = 0.2
 # the P1dB estimate holds only near the point of its calibration, so the search stays this close to it
 REACH = 0.25
 BENCHES = ("op", "sp", "p1db")
+# other starts of the refinement: the hand model's best with the supply current at tt above or below its start's
+# by a share, or with the least gain at tt above or below its start's by some dB
+PULLS = (("idd", 0.1), ("s21", -1.0), ("idd", -0.1), ("s21", 1.0), ("idd", 0.2), ("s21", -2.0), ("idd", -0.2))
+# the hand model's error against ngspice that its own tests hold on the gain (at the P1dB frequency), on the supply
+# current (a share) and on the voltages; the hand check holds the reflections, output P1dB and NF
+HAND_GAIN_DB = 0.3
+HAND_CURRENT_SHARE = 0.04
+HAND_VOLTS = 0.03
 
 
 @dataclass(frozen=True)
@@ -330,7 +342,11 @@ class Candidates:
         self.floor = {name: sizes_module.rppd_ohms(WIDTH_UM[name], L_MIN_UM) for name in RESISTORS}
         self.low = np.log([self.floor[name] for name in RESISTORS])
         self.high = np.log([CEILING_OHMS] * len(RESISTORS))
-        self.start = self.design(np.clip(np.log([start_ohms[name] for name in RESISTORS]), self.low, self.high))[1]
+        self.start = self.point(start_ohms)
+
+    def point(self, ohms):
+        """x of the resistors in `ohms`, as drawn."""
+        return self.design(np.clip(np.log([ohms[name] for name in RESISTORS]), self.low, self.high))[1]
 
     def ohms(self, x):
         found = dict(self.fixed)
@@ -483,18 +499,21 @@ def step(margins, slopes, idd_slope, radius, low, high, held=None):
     return solved.x[:count], solved.x[count]
 
 
-def climb(search, trials, report=print, every=None, reach=math.inf):
-    """Sequential linear programming on the least margin in ln(ohms), within a trust region, in at most `trials`.
+def climb(search, trials, report=print, every=None, reach=math.inf, start=None, radius=RADIUS):
+    """Sequential linear programming on the least margin in ln(ohms), within a trust region, until the search has
+    run `trials` in all.
 
     A step may not break a limit that holds, whatever it gains elsewhere. The slopes of every margin come from
     probing one resistor at a time, all of them at the start and REFRESH of them in turn at each later point, and
     a rank-one update from every step in between. With `every`, the search calibrates on the current point at
     the first trial and again once `every` trials have passed since, and until then keeps within `reach` of it.
+    The climb begins at `start`, or else at the search's own start.
     """
     low, high = search.candidates.low, search.candidates.high
     size = len(RESISTORS)
     idd_limit = search.target.idd_budget_ma
-    radius, turn, calibrated = RADIUS, 0, 0
+    turn, calibrated = 0, search.count
+    start = search.candidates.start if start is None else start
 
     def calibrate(x):
         trial = search.trial(x, calibrate=True)
@@ -509,11 +528,11 @@ def climb(search, trials, report=print, every=None, reach=math.inf):
         return [entry.margin + entry.aim for entry in trial.margins]
 
     if every:
-        base = calibrate(search.candidates.start)
+        base = calibrate(start)
     else:
-        base = search.trial(search.candidates.start)
+        base = search.trial(start)
         if base is None:
-            raise SimulationError("the start of the search has no operating point")
+            raise NoConvergence("the start of the search has no operating point")
     # fresh: every slope was probed at the current point
     anchor, slopes, fresh, full = base.x, None, False, True
     while trials - search.count >= 2:
@@ -552,8 +571,8 @@ def climb(search, trials, report=print, every=None, reach=math.inf):
                     calibrated = search.count - every
                     break
                 if fresh:
-                    report(f"  no step on the drawing grid raises the least margin of the linearised rows; the "
-                           f"search ends at trial {base.number}")
+                    report(f"  no step on the drawing grid raises the least margin of the linearised rows on "
+                           f"trial {base.number}")
                     return base
                 full = True
                 break
@@ -576,7 +595,7 @@ def climb(search, trials, report=print, every=None, reach=math.inf):
                 break
             if radius <= RADIUS_MIN:
                 if fresh:
-                    report(f"  no step within {RADIUS_MIN:g} improves on trial {base.number}; the search ends there")
+                    report(f"  no step within {RADIUS_MIN:g} improves on trial {base.number}")
                     return base
                 # the slopes may be stale, so every resistor is probed again at this point
                 full, radius = True, RADIUS / 4
@@ -585,15 +604,50 @@ def climb(search, trials, report=print, every=None, reach=math.inf):
     return base
 
 
-def hand_size(target, start_ohms=START_OHMS, trials=HAND_TRIALS, report=None):
-    """Step 1: the hand model at the corners of the refinement; a target it shows out of reach is refused."""
+def warning(line):
+    print(line, file=sys.stderr)
+
+
+def hand_size(target, start_ohms=START_OHMS, trials=HAND_TRIALS, report=None, refine_anyway=False, warn=warning):
+    """Step 1: the hand model at the corners of the refinement.
+
+    A target that the hand model leaves short is refused unless every shortfall lies within the hand model's known
+    error, or `refine_anyway`; then one warning names the short rows and the refinement goes on.
+    """
     search = HandSearch(target, start_ohms)
     best = climb(search, trials, report or (lambda line: None))
     unmet = short_rows(target, best.margins)
     if unmet:
         detail = "; ".join(miss_text(target.row(name), entry.where, entry.value) for name, entry in unmet.items())
-        raise UnreachableTarget(target.path, list(unmet), f"the hand model's best sizing gives {detail}")
+        past = [name for name, entry in unmet.items() if not within_hand_error(target.row(name), entry.value)]
+        if past and not refine_anyway:
+            raise UnreachableTarget(target.path, list(unmet), f"the hand model's best sizing gives {detail}; "
+                                    f"past the hand model's error: {', '.join(past)}")
+        reason = "as --refine-anyway asks" if past else "because every shortfall is within the hand model's error"
+        warn(f"warning: the hand model's best sizing gives {detail}; the refinement goes on {reason}")
     return best, search.candidates.ohms(best.x)
+
+
+def excess_noise(nf_db):
+    return 10 ** (nf_db / 10) - 1
+
+
+def within_hand_error(row, value):
+    """Whether a row that the hand model leaves short may still hold in ngspice, given the hand model's error."""
+    from atrel.hand import check
+    if not math.isfinite(value):
+        raise MissingFigure(f"{row.name}: {row.figure} is {value}")
+    short = -slack(row, value)
+    if short <= 0:
+        return True
+    if row.figure == "nf_max_db":
+        return excess_noise(value) <= check.FACTOR * excess_noise(row.limit)
+    bands = {"s21_min_db": HAND_GAIN_DB, "s21_max_db": HAND_GAIN_DB, "s11_max_db": check.REFLECTION_DB,
+             "s22_max_db": check.REFLECTION_DB, "op1db_dbm": check.P1DB_DB, "ip1db_dbm": check.P1DB_DB + HAND_GAIN_DB,
+             "idd_ma": HAND_CURRENT_SHARE * abs(row.limit), "vce_max_v": HAND_VOLTS}
+    if row.figure not in bands:
+        raise ValueError(f"{row.name}: the hand model has no known error on {row.figure}")
+    return short <= bands[row.figure]
 
 
 def short_rows(target, found):
@@ -607,11 +661,110 @@ def short_rows(target, found):
     return {row.name: worst_of[row.name] for row in target.rows if row.name in worst_of}
 
 
+def pulled(target, kind, amount, first):
+    """The row that pulls the hand model's sizing away from `first`, the figures of its start at tt, and that row in
+    words; None where the pull would leave the target."""
+    if kind == "idd":
+        budgets = [row.high for row in target.rows if row.figure == "idd_ma" and row.high is not None]
+        milliamps = round(first["op"]["idd_ma"] * (1 + amount), 2)
+        if amount > 0 and budgets and milliamps >= min(budgets):
+            return None
+        low, high = (milliamps, None) if amount > 0 else (None, milliamps)
+        row = Row("start.idd_ma", "op", "idd_ma", low, high, 0, "mA")
+        return row, f"the supply current at tt {'at least' if amount > 0 else 'at most'} {milliamps:g} mA"
+    if kind == "s21":
+        floors = [row.low for row in target.rows if row.figure == "s21_min_db"]
+        tops = [row.high for row in target.rows if row.figure == "s21_max_db"]
+        gain = round(first["sp"]["s21_min_db"] + amount, 2)
+        if (amount > 0 and tops and gain >= min(tops)) or (amount < 0 and floors and gain <= max(floors)):
+            return None
+        low, high = (gain, None) if amount > 0 else (None, gain)
+        row = Row("start.s21_min_db", "sp", "s21_min_db", low, high, 0, "dB")
+        return row, f"the least gain at tt {'at least' if amount > 0 else 'at most'} {gain:g} dB"
+    raise ValueError(f"unknown pull {kind}")
+
+
+def hand_starts(target, ohms, pulls=PULLS, report=print):
+    """Other starts of the refinement than `ohms`, each the hand model's best sizing under one pull, as
+    (words, ohms)."""
+    first = HandSearch(target, ohms)
+    trial = first.trial(first.candidates.start)
+    if trial is None:
+        raise NoConvergence("the hand model finds no operating point at the start of the refinement")
+    for kind, amount in pulls:
+        found = pulled(target, kind, amount, trial.results["tt"])
+        if found is None:
+            continue
+        row, words = found
+        # the pull alone first, so that it holds where the second climb begins and that climb keeps it
+        alone = dataclasses.replace(target, typical=(row,), every_corner=())
+        try:
+            search = HandSearch(alone, ohms)
+            held = search.candidates.ohms(climb(search, HAND_TRIALS, lambda line: None).x)
+            search = HandSearch(dataclasses.replace(target, typical=target.typical + (row,)), held)
+            best = climb(search, HAND_TRIALS, lambda line: None)
+        except NoConvergence:
+            report(f"  the hand model finds no operating point with {words}")
+            continue
+        yield f"the hand model's best with {words}", search.candidates.ohms(best.x)
+
+
+def explore(search, trials, starts, report=print, every=None, reach=math.inf):
+    """Climbs until every row holds its aimed margin or `trials` are spent, and the best trial of them all.
+
+    A climb that stalls short of a row after moving starts again where it stalled, with a fresh calibration and a
+    wider trust region. One that stalls where it began gives way to the next of `starts`, (words, ohms) pairs.
+    """
+    from atrel.hand.dc import ConvergenceError
+    starts = iter(starts)
+    best, begin, radius, tried = None, search.candidates.start, RADIUS, []
+    while True:
+        tried.append(begin)
+        try:
+            found = climb(search, trials, report, every, reach, begin, radius)
+        except (NoConvergence, ConvergenceError):
+            if best is None:
+                raise
+            report(f"  trial {search.count - 1} has no operating point, so the climb gives way to the next start")
+            found = None
+        if found is not None and (best is None or found.cost < best.cost):
+            best = found
+        least = worst(best.margins)
+        short = f"short of {least.row} at {least.where} by {-least.margin:.4f} of its limit on trial {best.number}"
+        if least.margin >= 0:
+            report(f"  every row holds its aimed margin on trial {best.number}; the search ends there")
+            return best
+        left = trials - search.count
+        if left < 2:
+            return best
+        # a climb needs its start and a probe of every resistor before it can take a step
+        if left < len(RESISTORS) + 2:
+            report(f"  {left} trials are too few for another climb; the search ends {short}")
+            return best
+        if found is not None and np.any(found.x != begin):
+            begin, radius = found.x, RADIUS_RETRY
+            report(f"  {short}; the climb starts again on trial {found.number}, calibrated afresh, in a trust region "
+                   f"of {radius:g}")
+            continue
+        for words, ohms in starts:
+            begin = search.candidates.point(ohms)
+            if not any(np.array_equal(begin, x) for x in tried):
+                break
+            report(f"  {words} is a start already tried")
+        else:
+            report(f"  no other start of the hand model is left; the search ends {short}")
+            return best
+        radius = RADIUS
+        report(f"  {short}; restart from {words}")
+
+
 def refine(start_ohms, target, trials, workers, root, samples=None, every=P1DB_EVERY, limits=corners.LIMITS,
-           report=print):
-    """Step 2: the climb against ngspice, with p1db and mismatch on the current point every `every` trials."""
+           report=print, starts=None):
+    """Step 2: climbs against ngspice from the hand model's sizings, with p1db and mismatch on the current point
+    every `every` trials."""
     search = Search(target, workers, root, start_ohms, samples, limits)
-    return climb(search, trials, report, every, REACH)
+    starts = hand_starts(target, start_ohms, report=report) if starts is None else starts
+    return explore(search, trials, starts, report, every, REACH)
 
 
 def check_points(check_corners, target, limits=corners.LIMITS):
@@ -784,26 +937,28 @@ def figures_body(table, run):
     return "\n".join(lines)
 
 
-def command_line(target, trials, samples, check_corners):
+def command_line(target, trials, samples, check_corners, refine_anyway=False):
     words = ["python -m atrel size", str(target.path), f"--trials {trials}"]
     if samples is not None:
         words.append(f"--samples {samples}")
     if check_corners is not None:
         words.append(f"--check-corners {','.join(check_corners)}")
+    if refine_anyway:
+        words.append("--refine-anyway")
     return " ".join(words)
 
 
 def size(target, design_dir, trials, workers, samples=None, check_corners=None, root=Path("build/sizing"),
-         report=print):
+         report=print, refine_anyway=False, warn=warning):
     from atrel import hand, views
     from atrel.cli import SizingMiss, staged
-    command = command_line(target, trials, samples, check_corners)
+    command = command_line(target, trials, samples, check_corners, refine_anyway)
     samples = target.corners.samples if samples is None else samples
     root, design_dir = Path(root), Path(design_dir)
     band = f"{target.band.f_low_ghz:g} GHz to {target.band.f_high_ghz:g} GHz"
     report(f"target {target.path}: {band}, P1dB at {target.p1db_ghz:g} GHz, {len(target.rows)} rows")
 
-    start, ohms = hand_size(target)
+    start, ohms = hand_size(target, refine_anyway=refine_anyway, warn=warn)
     report(f"step 1, hand model at {', '.join(target.corners.refine)}: {describe(start)}")
     report(f"noise of the hand model's design at tt and {target.p1db_ghz:g} GHz:")
     band = np.linspace(target.band.f_low_ghz * 1e9, target.band.f_high_ghz * 1e9, 19)

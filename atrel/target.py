@@ -116,7 +116,7 @@ class Target:
     @property
     def idd_budget_ma(self):
         """The tightest supply current limit, for the tie-breaker of the cost."""
-        budgets = [row.high for row in self.rows if row.figure == "idd_ma"]
+        budgets = [row.high for row in self.rows if row.figure == "idd_ma" and row.high is not None]
         # without a supply limit the tie-breaker still needs a scale; 20 mA is above any sizing of this block
         return min(budgets) if budgets else 20.0
 
