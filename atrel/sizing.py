@@ -730,16 +730,17 @@ def explore(search, trials, starts, report=print, every=None, reach=math.inf):
         if found is not None and (best is None or found.cost < best.cost):
             best = found
         least = worst(best.margins)
-        short = f"short of {least.row} at {least.where} by {-least.margin:.4f} of its limit on trial {best.number}"
-        if least.margin >= 0:
-            report(f"  every row holds its aimed margin on trial {best.number}; the search ends there")
-            return best
+        short = (f"the least margin is {least.margin:+.4f} of its limit ({least.row} at {least.where}, trial "
+                 f"{best.number})")
         left = trials - search.count
         if left < 2:
             return best
+        if least.margin >= 0:
+            report(f"  every row holds its aimed margin on trial {best.number}; the search ends there")
+            return best
         # a climb needs its start and a probe of every resistor before it can take a step
         if left < len(RESISTORS) + 2:
-            report(f"  {left} trials are too few for another climb; the search ends {short}")
+            report(f"  {short}; {left} trials are too few for another climb, so the search ends")
             return best
         if found is not None and np.any(found.x != begin):
             begin, radius = found.x, RADIUS_RETRY
@@ -752,7 +753,7 @@ def explore(search, trials, starts, report=print, every=None, reach=math.inf):
                 break
             report(f"  {words} is a start already tried")
         else:
-            report(f"  no other start of the hand model is left; the search ends {short}")
+            report(f"  {short}; no other start of the hand model is left, so the search ends")
             return best
         radius = RADIUS
         report(f"  {short}; restart from {words}")

@@ -89,11 +89,73 @@ regions: the thin-oxide voltage of the specification (``lna_lv_mos_voltage``) an
 project's configuration (``vbc_max``, ``q3_current``, ``sink_margin``). They are judged at every
 corner, at the ends and over the samples, and `atrel table` prints them below the target's rows.
 
+Refinement
+----------
+
+The refinement climbs from the hand model's sizing against ngspice until every row holds its aimed
+margin or the ``--trials`` budget is spent. A climb that stalls with a row short after moving starts
+again on the point where it stalled, with the P1dB estimate calibrated there afresh and the trust
+region widened to 0.2 in ln(ohms). A climb that stalls where it began gives way to another start,
+which is the hand model's best sizing with one more row at tt. These rows are taken in the order
+below, relative to the figures of the first start, and a row that would leave the target's limits is
+passed over.
+
+#. supply current 10 % higher
+#. least gain 1 dB lower
+#. supply current 10 % lower
+#. least gain 1 dB higher
+#. supply current 20 % higher
+#. least gain 2 dB lower
+#. supply current 20 % lower
+
+The best trial of all the climbs goes to the final check. The search also ends short when no start is
+left, or when fewer than 13 trials remain, which a climb needs for its start, a probe of each
+resistor and one step.
+
 Verdict
 -------
 
-The hand model refuses a target before any simulation when its best sizing leaves a row of the target
-short; the error names every such row with its value, corner and shortfall, and the exit status is 2.
+The hand model sizes the target first, at the corners of ``refine``. When its best sizing leaves a
+row of the target short, the shortfall is compared with the hand model's known error on that figure.
+The bands below are those to which the hand model is held against ngspice, so a shortfall inside its
+band is no evidence that the target is out of reach. Where every shortfall lies inside its band, the
+refinement goes on, and one warning line on standard error names every short row with its value,
+corner and shortfall. A shortfall past its band refuses the target before any simulation. The error names every short row and those past their
+bands, and the exit status is 2. With ``--refine-anyway`` the refinement goes on past any refusal,
+with the same warning.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - band
+     - held by
+   * - S11, S22
+     - 1.5 dB
+     - the hand check, where ngspice gives a reflection below -8 dB
+   * - output P1dB
+     - 1.5 dB
+     - the hand check, against the p1db testbench
+   * - NF
+     - F - 1 up to 1.25 times that of the limit
+     - the hand check, on F - 1 and on every device of at least 5 % of it
+   * - S21
+     - 0.3 dB
+     - the tests of the hand model's gain at the P1dB frequency
+   * - input P1dB
+     - 1.8 dB
+     - the bands of output P1dB and S21 together, because input P1dB is the output's less the gain
+   * - supply current
+     - 4 % of the limit
+     - the tests of the hand model's operating point against the op testbench
+   * - largest Vce
+     - 0.03 V
+     - the same tests
+
+The hand check holds no band on S21 itself, so S21 takes the band of the tests of the gain. An NF
+of 3.2 dB against a limit of 3 dB, for example, is an F - 1 of 1.09 times that of the limit and goes
+on, while a gain 0.43 dB short is refused.
+
 A final design that misses a row at any corner of the check or in any sample is written to
 ``design/lna_unmet`` with every miss printed, and the exit status is 1; ``design/lna`` is left as it
 was. `atrel table --unmet` prints that design. An interrupted run leaves the design folder as it was

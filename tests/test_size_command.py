@@ -93,3 +93,44 @@ def test_every_unreachable_row_is_named(design_copy):
         assert f"{row} at " in result.stderr
     assert "cannot be met together" in result.stderr
     assert snapshot(design_copy) == before
+
+
+SHORT_GAIN = CASES / "targets" / "band_1g1_1g7.toml"
+
+
+def test_hand_shortfall_past_its_band_is_refused(design_copy):
+    before = snapshot(design_copy)
+    result = atrel("size", SHORT_GAIN, "--design", design_copy, "--trials", 1)
+    assert result.returncode == 2, result.stderr
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert "every_corner.s21_min_db at all_slow: " in result.stderr and "every_corner.idd_max_ma at " in result.stderr
+    assert result.stderr.strip().endswith("past the hand model's error: every_corner.s21_min_db, every_corner.idd_max_ma")
+    assert snapshot(design_copy) == before
+
+
+def test_refine_anyway_goes_on_with_a_warning(monkeypatch, design_copy, capsys):
+    monkeypatch.chdir(ROOT)
+    design, table = committed()
+    reached = []
+    trial = sizing.Trial(0, None, design, -0.01, [sizing.Margin("every_corner.s21_min_db", "tt", 18.5, 0.03)], {}, 9.0)
+    monkeypatch.setattr(sizing, "refine", lambda *arguments, **options: reached.append(arguments[0]) or trial)
+    monkeypatch.setattr(sizing, "check", lambda *arguments, **options: (table, [], {}))
+    status = cli.main(["size", str(SHORT_GAIN), "--design", str(design_copy), "--trials", "1", "--refine-anyway"])
+    error = capsys.readouterr().err
+    assert status == 0, error
+    assert len(reached) == 1
+    warnings = error.strip().splitlines()
+    assert len(warnings) == 1 and warnings[0].startswith("warning: the hand model's best sizing gives every_corner.")
+    assert "every_corner.s21_min_db at all_slow: " in warnings[0] and "every_corner.idd_max_ma at " in warnings[0]
+    assert warnings[0].endswith("the refinement goes on as --refine-anyway asks")
+    header = (design_copy / "lna" / "sizes.toml").read_text().splitlines()[0]
+    assert f"size {SHORT_GAIN} --trials 1 --refine-anyway" in header
+
+
+@pytest.mark.parametrize("case, problem", [("garbled.toml", "not valid TOML"), ("no_such_target.toml", "no such file")])
+def test_refine_anyway_leaves_a_bad_target_refused(design_copy, case, problem):
+    before = snapshot(design_copy)
+    result = atrel("size", CASES / "targets" / case, "--design", design_copy, "--trials", 1, "--refine-anyway")
+    assert result.returncode == 2, result.stderr
+    assert problem in result.stderr and case in result.stderr
+    assert snapshot(design_copy) == before

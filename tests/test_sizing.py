@@ -4,13 +4,14 @@ import os
 import re
 import tomllib
 
+import numpy as np
 import pytest
 
 from atrel import benches, cli, corners, sizing
 from atrel.corners import CornerError, Row
 from atrel import spice
 from atrel.spice import MissingFigure
-from atrel.target import load
+from atrel.target import UnreachableTarget, load
 from conftest import CASES, ROOT, atrel, snapshot
 
 
@@ -384,6 +385,162 @@ def test_climb_leaves_a_resistor_without_an_operating_point(target):
     assert sizing.worst(best.margins).margin > 0.015
 
 
+
+# restarts of the refinement
+
+def moved(name, step):
+    """START_OHMS with one resistor moved by `step` in ln(ohms)."""
+    return dict(sizing.START_OHMS, **{name: sizing.START_OHMS[name] * math.exp(step)})
+
+
+class PlateauSearch:
+    """A least margin that is flat around each of a few points, so that every climb stalls where it begins."""
+
+    def __init__(self, target, start, levels, fail=()):
+        self.target, self.candidates, self.count = target, sizing.Candidates(start), 0
+        self.levels = [(self.candidates.point(ohms), level) for ohms, level in levels]
+        self.fail = [self.candidates.point(ohms) for ohms in fail]
+        self.begins = []
+
+    def trial(self, x, calibrate=False):
+        design, x = self.candidates.design(x)
+        self.count += 1
+        if any(np.max(np.abs(x - point)) < 0.1 for point in self.fail):
+            return None
+        level = min(self.levels, key=lambda item: np.max(np.abs(item[0] - x)))[1]
+        found = [sizing.Margin("s21", "tt", 0.0, level), sizing.Margin("nf", "tt", 0.0, level + 0.1)]
+        return sizing.Trial(self.count - 1, x, design, sizing.cost(found, 13.0, 13.9), found, {}, 13.0)
+
+
+class ShiftedSearch(LinearSearch):
+    """The linear margins less `shift`, so that the climb moves and then stalls short."""
+
+    def __init__(self, target, shift):
+        super().__init__(target)
+        self.shift = shift
+
+    def trial(self, x, calibrate=False):
+        found = super().trial(x, calibrate)
+        margins = [dataclasses.replace(entry, margin=entry.margin - self.shift) for entry in found.margins]
+        return dataclasses.replace(found, margins=margins, cost=sizing.cost(margins, 13.0, 13.9))
+
+
+def never():
+    raise AssertionError("no other start was to be asked for")
+    yield
+
+
+A, B, C = sizing.START_OHMS, moved("R1", 0.5), moved("R3", -0.5)
+CLIMB = len(sizing.RESISTORS) + 1
+
+
+def test_short_search_with_trials_left_restarts(target):
+    search = PlateauSearch(target, A, [(A, -0.05), (B, -0.05)])
+    lines = []
+    best = sizing.explore(search, 100, [("the second start", B)], lines.append)
+    assert search.count == 2 * CLIMB
+    assert "  the least margin is -0.0500 of its limit (s21 at tt, trial 0); restart from the second start" in lines
+    assert lines[-1] == ("  the least margin is -0.0500 of its limit (s21 at tt, trial 0); no other start of the hand "
+                         "model is left, so the search ends")
+    assert best.number == 0
+
+
+def test_met_search_ends_early(target):
+    search = PlateauSearch(target, A, [(A, 0.02)])
+    lines = []
+    best = sizing.explore(search, 100, never(), lines.append)
+    assert search.count == CLIMB and best.number == 0
+    assert lines[-1] == "  every row holds its aimed margin on trial 0; the search ends there"
+
+
+def endless():
+    for k in range(1, 100):
+        yield f"start {k}", moved("R1", 0.5 * k)
+
+
+@pytest.mark.parametrize("trials", [2 * CLIMB, 2 * CLIMB + 1, 3 * CLIMB - 1, 3 * CLIMB + 1, 40])
+def test_spent_budget_ends(target, trials):
+    search = PlateauSearch(target, A, [(A, -0.05)])
+    lines = []
+    sizing.explore(search, trials, endless(), lines.append)
+    assert search.count <= trials
+    # a start is taken only with the trials for its climb and one step
+    restarts = [line for line in lines if "restart from" in line]
+    assert len(restarts) == (trials - CLIMB - 1) // CLIMB
+    assert trials - search.count < CLIMB + 1
+    assert lines[-1].endswith("too few for another climb, so the search ends") or trials - search.count < 2
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_best_of_two_restarts_is_kept_whichever_comes_first(target, order):
+    levels = [(A, -0.05), (B, -0.02), (C, -0.04)]
+    first, second = (B, C) if order else (C, B)
+    search = PlateauSearch(target, A, levels)
+    best = sizing.explore(search, 100, [("one", first), ("other", second)], lambda line: None)
+    assert search.count == 3 * CLIMB
+    assert np.array_equal(best.x, search.candidates.point(B))
+    assert sizing.worst(best.margins).margin == -0.02
+    assert best.number == (CLIMB if order else 2 * CLIMB)
+
+
+def test_stalled_climb_that_moved_starts_again_where_it_stalled(target):
+    search = ShiftedSearch(target, 0.05)
+    lines = []
+    best = sizing.explore(search, 200, [], lines.append)
+    again = [line for line in lines if "the climb starts again on trial" in line]
+    assert len(again) >= 1 and again[0].endswith("calibrated afresh, in a trust region of 0.2")
+    assert sizing.worst(best.margins).margin == pytest.approx(best_linear_margin() - 0.05, abs=2e-3)
+    assert lines[-1].endswith("no other start of the hand model is left, so the search ends")
+    assert search.count < 200
+
+
+def test_start_already_tried_is_passed_over(target):
+    search = PlateauSearch(target, A, [(A, -0.05), (B, -0.03)])
+    lines = []
+    best = sizing.explore(search, 100, [("the same start", A), ("another", B)], lines.append)
+    assert "  the same start is a start already tried" in lines
+    assert search.count == 2 * CLIMB and sizing.worst(best.margins).margin == -0.03
+
+
+def test_restart_without_an_operating_point_gives_way(target):
+    search = PlateauSearch(target, A, [(A, -0.05), (C, -0.01)], fail=[B])
+    lines = []
+    best = sizing.explore(search, 100, [("a dead start", B), ("a live one", C)], lines.append)
+    assert any("has no operating point, so the climb gives way to the next start" in line for line in lines)
+    assert sizing.worst(best.margins).margin == -0.01
+
+
+def test_first_start_without_an_operating_point_fails(target):
+    search = PlateauSearch(target, A, [(A, -0.05)], fail=[A])
+    with pytest.raises(spice.NoConvergence, match="no operating point"):
+        sizing.explore(search, 100, never(), lambda line: None)
+
+
+@pytest.mark.parametrize("kind, amount, words", [
+    ("idd", 0.1, "the supply current at tt at least 11 mA"), ("idd", -0.2, "the supply current at tt at most 8 mA"),
+    ("s21", 1.0, "the least gain at tt at least 17.5 dB"), ("s21", -0.4, "the least gain at tt at most 16.1 dB")])
+def test_pull_stays_within_the_target(kind, amount, words):
+    near = load(CASES / "targets" / "band_2g_3g.toml")
+    first = {"op": {"idd_ma": 10.0}, "sp": {"s21_min_db": 16.5}}
+    row, text = sizing.pulled(near, kind, amount, first)
+    assert text == words
+    assert (row.low if amount > 0 else row.high) == float(words.split()[-2])
+
+
+@pytest.mark.parametrize("kind, amount, inside", [("idd", 0.2, 0.199), ("s21", -0.5, -0.49)])
+def test_pull_that_would_leave_the_target_is_left_out(kind, amount, inside):
+    near = load(CASES / "targets" / "band_2g_3g.toml")
+    first = {"op": {"idd_ma": 10.0}, "sp": {"s21_min_db": 16.5}}
+    # 12 mA is the case's supply limit and 16 dB its gain floor
+    assert sizing.pulled(near, kind, amount, first) is None
+    assert sizing.pulled(near, kind, inside, first) is not None
+
+
+def test_pull_of_an_unknown_kind_fails(target):
+    with pytest.raises(ValueError, match="unknown pull"):
+        sizing.pulled(target, "vce", 0.1, {"op": {"idd_ma": 10.0}, "sp": {"s21_min_db": 16.5}})
+
+
 # the final check's verdict
 
 def check_inputs(target, change=None, samples=None):
@@ -609,3 +766,95 @@ def test_refusal_names_each_short_row_at_its_worst_in_both_orders(target, order)
     short = sizing.short_rows(target, found)
     assert list(short) == ["typical.s21_min_db", EVERY + "nf_max_db"]
     assert (short[EVERY + "nf_max_db"].where, short[EVERY + "nf_max_db"].value) == ("all_slow", 4.3)
+
+
+# the hand step's verdict against the hand model's error
+
+NF_EDGE = 10 * math.log10(1 + 1.25 * (10 ** 0.4 - 1))
+BANDS = [("typical.s21_min_db", 17.0 - 0.3), ("typical.s21_max_db", 19.0 + 0.3), (EVERY + "s21_min_db", 15.0 - 0.3),
+         (EVERY + "s11_max_db", -10.0 + 1.5), (EVERY + "s22_max_db", -10.0 + 1.5), (EVERY + "nf_max_db", NF_EDGE),
+         (EVERY + "ip1db_min_dbm", -20.0 - 1.8), ("typical.op1db_min_dbm", -3.0 - 1.5),
+         ("typical.idd_max_ma", 13.9 * 1.04), (EVERY + "idd_max_ma", 16.0 * 1.04), ("typical.vce_max_v", 1.4 + 0.03),
+         (EVERY + "vce_max_v", 1.5 + 0.03)]
+
+
+@pytest.mark.parametrize("name, edge", BANDS)
+def test_hand_error_band_of_each_row(target, name, edge):
+    row = target.row(name)
+    outward = -1.0 if row.low is not None else 1.0
+    assert sizing.within_hand_error(row, edge - outward * 1e-3)
+    assert not sizing.within_hand_error(row, edge + outward * 1e-3)
+    assert sizing.within_hand_error(row, row.limit - outward * 1.0)
+
+
+def test_every_limit_key_has_a_hand_error_band(target):
+    assert {name for name, _ in BANDS} == {row.name for row in target.rows}
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf")])
+def test_hand_error_of_a_figure_that_is_not_a_number_fails(target, value):
+    with pytest.raises(MissingFigure, match="s21_min_db"):
+        sizing.within_hand_error(target.row("typical.s21_min_db"), value)
+
+
+def test_hand_error_of_an_unknown_figure_fails():
+    with pytest.raises(ValueError, match="no known error on mu_min"):
+        sizing.within_hand_error(Row("stability", "sp", "mu_min", low=1.0), 0.9)
+
+
+def hand_entry(row, value):
+    return sizing.Margin(row.name, "tt", value, sizing.margin(row, value), 0.0)
+
+
+def hand_result(monkeypatch, target, values, order=0):
+    """hand_size on margins given by row name and hand figure, with the warnings it gives."""
+    entries = [hand_entry(target.row(name), value) for name, value in values.items()]
+    if order:
+        entries.reverse()
+    start = sizing.Candidates(sizing.START_OHMS).start
+    trial = sizing.Trial(0, start, sizing.build(sizing.NX, sizing.START_OHMS), 0.0, entries, {}, 13.0)
+    monkeypatch.setattr(sizing, "climb", lambda *arguments, **options: trial)
+    return trial
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_hand_shortfall_just_inside_the_band_goes_on_with_a_warning(monkeypatch, target, order):
+    hand_result(monkeypatch, target, {"typical.s21_min_db": 16.701, EVERY + "nf_max_db": 4.6, "typical.vce_max_v": 1.35},
+                order)
+    warnings = []
+    best, ohms = sizing.hand_size(target, warn=warnings.append)
+    assert ohms.keys() == sizing.START_OHMS.keys()
+    assert len(warnings) == 1 and "\n" not in warnings[0]
+    assert warnings[0].startswith("warning: the hand model's best sizing gives typical.s21_min_db at tt: 16.7 dB, "
+                                  "limit >= 17 dB, short by 0.299 dB; every_corner.nf_max_db at tt: 4.6 dB, ")
+    assert warnings[0].endswith("the refinement goes on because every shortfall is within the hand model's error")
+    assert "vce" not in warnings[0]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_hand_shortfall_just_past_the_band_is_refused(monkeypatch, target, order):
+    hand_result(monkeypatch, target, {"typical.s21_min_db": 16.699, EVERY + "nf_max_db": 4.2}, order)
+    warnings = []
+    with pytest.raises(UnreachableTarget) as refused:
+        sizing.hand_size(target, warn=warnings.append)
+    assert refused.value.rows == ("typical.s21_min_db", EVERY + "nf_max_db")
+    assert "short by 0.301 dB" in str(refused.value)
+    assert str(refused.value).endswith("past the hand model's error: typical.s21_min_db")
+    assert warnings == []
+
+
+def test_refine_anyway_goes_past_a_large_shortfall(monkeypatch, target):
+    hand_result(monkeypatch, target, {"typical.s21_min_db": 12.0, EVERY + "idd_max_ma": 19.0})
+    warnings = []
+    sizing.hand_size(target, refine_anyway=True, warn=warnings.append)
+    assert len(warnings) == 1
+    assert "typical.s21_min_db at tt: 12 dB, limit >= 17 dB, short by 5 dB" in warnings[0]
+    assert "every_corner.idd_max_ma at tt: 19 mA, limit <= 16 mA, short by 3 mA" in warnings[0]
+    assert warnings[0].endswith("the refinement goes on as --refine-anyway asks")
+
+
+def test_met_hand_sizing_gives_no_warning(monkeypatch, target):
+    hand_result(monkeypatch, target, {"typical.s21_min_db": 17.2})
+    warnings = []
+    sizing.hand_size(target, warn=warnings.append)
+    assert warnings == []
