@@ -123,8 +123,9 @@ def test_refine_anyway_goes_on_with_a_warning(monkeypatch, design_copy, capsys):
     assert len(warnings) == 1 and warnings[0].startswith("warning: the hand model's best sizing gives every_corner.")
     assert "every_corner.s21_min_db at all_slow: " in warnings[0] and "every_corner.idd_max_ma at " in warnings[0]
     assert warnings[0].endswith("the refinement goes on as --refine-anyway asks")
-    header = (design_copy / "lna" / "sizes.toml").read_text().splitlines()[0]
-    assert f"size {SHORT_GAIN} --trials 1 --refine-anyway" in header
+    # the sizes are the committed ones, so only the figures file, which names its target, is rewritten
+    header = (design_copy / "lna" / "figures.toml").read_text().splitlines()[0]
+    assert f"size {SHORT_GAIN} --trials 1 --refine-anyway`" in header
 
 
 @pytest.mark.parametrize("case, problem", [("garbled.toml", "not valid TOML"), ("no_such_target.toml", "no such file")])
