@@ -28,11 +28,12 @@ aims (S21 at all_slow). The refinement ran 155 of its 160 trials.
 | 69 to 135 | again on trial 46, trust region 0.2 | -0.0974 on trial 112 | q3_current at passives_slow, 125 C, 2.625 V |
 | 136 to 154 | again on trial 112, trust region 0.2 | no step, 5 trials left | |
 
-Each climb that stalled had moved from its start, so each began again where it stalled, and no other
-start of the hand model was taken. Trial 46 was itself a calibration point of the first climb, so the
-second climb's calibration there gave the same P1dB offsets (all_slow -0.93 dB) and only the wider
-trust region was new. Its steps of 0.2 and 0.1 did not improve, and the 66 trials gained 0.0016 of
-the limit.
+The first two climbs moved before they stalled, so each began again where it stalled. The third
+stalled where it began with 5 trials left, fewer than a climb needs, so no other start of the hand
+model was taken. Trial 46 was itself a calibration point of the first climb, so the second climb's
+calibration there gave the same P1dB offsets (all_slow -0.93 dB) and only the wider trust region was
+new. Its steps of 0.2 and 0.1 did not improve, and its 67 trials gained 0.0016 of the limit. Trial
+112 was a calibration point of the second climb in the same way.
 
 ## Worst figures
 
