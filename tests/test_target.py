@@ -39,7 +39,7 @@ BROKEN = {
     "end_without_supply": ("corners.ends[0]", "expected corner, temp_c and vcc_v"),
 }
 # targets that parse; the sizing tests run them
-SIZED = ["unreachable", "unreachable_rows", "near_miss", "narrow_band"]
+SIZED = ["unreachable", "unreachable_rows", "near_miss", "narrow_band", "band_2g_3g", "band_1g1_1g7"]
 
 
 def test_every_case_file_is_listed():
