@@ -6,6 +6,8 @@ LAYERS = {
     "GatPoly": (5, 0),
     "Cont": (6, 0),
     "pSD": (14, 0),
+    "NWell": (31, 0),
+    "ThickGateOx": (44, 0),
     "Metal1": (8, 0),
     "Via1": (19, 0),
     "Metal2": (10, 0),
