@@ -3,7 +3,7 @@ VENV := .venv
 VENV_PYTHON := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
-.PHONY: run test views layout
+.PHONY: run test views layout layout-bgr
 
 run: $(STAMP)
 	$(VENV_PYTHON) -m atrel size targets/uwb_lna.toml
@@ -23,6 +23,16 @@ layout: $(STAMP)
 	scratch=$$(mktemp -d) && status=0 && \
 	TMPDIR=$$scratch KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r atrel/layout/lna.py \
 		-rd sizes=design/lna/sizes.toml -rd out=build/gds/lna.gds || status=$$?; \
+	rm -rf $$scratch; exit $$status
+
+# the bandgap's device list; `make layout-bgr BGR_SIZES=FILE` draws another
+BGR_SIZES ?= design/bgr/sizes.toml
+
+layout-bgr: $(STAMP)
+	mkdir -p build/gds
+	scratch=$$(mktemp -d) && status=0 && \
+	TMPDIR=$$scratch KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r atrel/layout/bgr.py \
+		-rd sizes=$(BGR_SIZES) -rd out=build/gds/bgr.gds || status=$$?; \
 	rm -rf $$scratch; exit $$status
 
 $(STAMP): pyproject.toml

@@ -27,8 +27,9 @@ def mirrored(place, rows, columns):
 def centroid_places(rows, columns, count):
     """Places for count units spread evenly over the array and symmetric about its centre.
 
-    Ideal places lie on a lattice of about the array's proportions; each is taken with its mirror
-    image through the centre, so the chosen units and the rest both have their centroid there.
+    Ideal places lie on a lattice of about the array's proportions, which is symmetric about the centre.
+    Each ideal place of one half takes its nearest free cell together with that cell's mirror image,
+    so the chosen units and the rest both have their centroid at the centre.
     """
     if count > rows * columns:
         raise ArrayError(f"{count} units do not fit in {rows} x {columns}")
@@ -48,6 +49,9 @@ def centroid_places(rows, columns, count):
     for point in ideal:
         if len(chosen) >= count:
             break
+        twin = (rows - 1 - point[0], columns - 1 - point[1])
+        if twin <= point:
+            continue
         candidates = [place for place in free if place not in chosen and mirrored(place, rows, columns) not in chosen
                       and mirrored(place, rows, columns) != place]
         if not candidates:
