@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from atrel.layout import matched
+from atrel.layout import devices, matched
 
 ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = ROOT / "atrel" / "layout" / "bgr.py"
@@ -15,6 +15,7 @@ PROVISIONAL = ROOT / "tests" / "cases" / "bgr_provisional.toml"
 METALS = {8, 10, 30, 50, 67, 126, 134}
 DEVICE_PROPERTY = 1
 GRID = 5
+PORTS = ("VCC", "GND", "VREF", "IBIAS")
 
 
 def generate(sizes, out, scratch):
@@ -342,3 +343,58 @@ def test_resistor_just_under_the_kit_minimum_fails(tmp_path):
 
 def test_diode_of_more_emitters_fails(tmp_path):
     assert "Nx = 1" in failed(tmp_path, patched(tmp_path, "QA", nx=2))
+
+
+# the netlist as the device list
+
+NETLIST = ROOT / "tests" / "cases" / "bgr_provisional.spice"
+
+
+def placed(layout):
+    return sorted((str(instance.property(DEVICE_PROPERTY)), str(instance.bbox())) for instance in layout.cell("bgr").each_inst())
+
+
+def test_netlist_gives_the_same_layout(layout, tmp_path):
+    assert placed(built_at(tmp_path, NETLIST)) == placed(layout)
+
+
+def test_netlist_units_become_entries():
+    entries = devices.load(NETLIST, PORTS)
+    assert entries["QB"]["units"] == 96 and entries["QB"]["pins"] == ["nq", "nq", "GND", "GND"]
+    assert entries["M1"] == {"kind": "sg13_lv_nmos", "pins": ["x1", "na", "tail", "GND"], "w_um": 5.0, "l_um": 4.0,
+                             "ng": 1, "units": 4, "names": ["M1_1", "M1_2", "M1_3", "M1_4"]}
+    assert entries["Ra"]["w_um"] == 2.0 and "units" not in entries["Ra"]
+
+
+def netlist_with(tmp_path, old, new):
+    text = NETLIST.read_text()
+    assert old in text
+    path = tmp_path / "bgr.spice"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XMS2_1 su na GND GND", "MMS2 su na GND GND", "cannot read the line"),
+    ("XRa nb nq GND rppd w=2e-6", "XRa nb nq GND rppd w=2x", "not a number"),
+    ("XMPC_1 vcas pg VCC VCC sg13_hv_pmos w=4e-6 l=2e-6 ng=2 m=1", "XMPC_1 vcas pg VCC VCC sg13_hv_pmos w=4e-6 l=2e-6 ng=2 m=2",
+     "m = 2"),
+    ("XM1_3 x1 na tail GND sg13_lv_nmos w=5e-6", "XM1_3 x1 na tail GND sg13_lv_nmos w=5.01e-6", "differs"),
+    ("XCc_1 pg VCC cap_cmim", "XCc_1 pg VCC cap_mim", "no device of the kit"),
+    (".subckt bgr VCC GND VREF IBIAS", ".subckt bgr VCC GND IBIAS VREF", "ports"),
+    ("XRb1 na GND GND rppd w=1e-6 l=24e-6 m=1 b=0", "XRb1 na GND GND rppd w=1e-6 l=24e-6 m=1 b=1", "b = 1"),
+])
+def test_garbled_netlist_fails(tmp_path, old, new, message):
+    with pytest.raises(devices.DeviceError, match=message):
+        devices.load(netlist_with(tmp_path, old, new), PORTS)
+
+
+def test_netlist_without_subcircuit_fails(tmp_path):
+    path = tmp_path / "bgr.spice"
+    path.write_text("* nothing here\n")
+    with pytest.raises(devices.DeviceError, match="no .subckt"):
+        devices.load(path, PORTS)
+
+
+def test_netlist_that_fails_in_the_generator_leaves_no_layout(tmp_path):
+    assert "cannot read the line" in failed(tmp_path, netlist_with(tmp_path, "XMS2_1 su na GND GND", "MMS2 su na GND GND"))

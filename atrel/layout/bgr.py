@@ -1,5 +1,4 @@
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -11,19 +10,11 @@ try:
 except ImportError:
     import klayout.db as db
 
-from atrel.layout import matched, parts
+from atrel.layout import devices, matched, parts
 from atrel.layout.kit import GRID, LAYERS, PIN_PURPOSE, RPPD_MIN_UM, CMIM_MIN_UM, CMIM_MAX_AREA_UM2, TEXT_PURPOSE
 from atrel.topology import Device
 
 PORTS = ("VCC", "GND", "VREF", "IBIAS")
-PINS = {"npn13G2": 4, "rppd": 3, "cap_cmim": 2, "sg13_lv_nmos": 4, "sg13_hv_nmos": 4, "sg13_lv_pmos": 4,
-        "sg13_hv_pmos": 4}
-KEYS = {"npn13G2": ("nx", "units"), "rppd": ("w_um", "l_um"), "cap_cmim": ("w_um", "l_um", "units"),
-        "sg13_lv_nmos": ("w_um", "l_um", "ng", "units")}
-for kind in ("sg13_hv_nmos", "sg13_lv_pmos", "sg13_hv_pmos"):
-    KEYS[kind] = KEYS["sg13_lv_nmos"]
-COUNTS = ("nx", "ng", "units")
-
 PART_GAP = 3000
 TRACK_SPACE = 1000
 NARROW, RAIL = 1000, 3000
@@ -41,43 +32,11 @@ def nm(value_um):
     return int(round(value_um * 1000 / GRID)) * GRID
 
 
-def load(path):
-    """Entries of the sizes file, each checked for its kind, pins and sizes."""
-    path = Path(path)
-    try:
-        sizes = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise LayoutError(f"{path}: no such file")
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise LayoutError(f"{path}: {error}")
-    if not sizes:
-        raise LayoutError(f"{path}: no devices")
-    for name, entry in sizes.items():
-        if not isinstance(entry, dict):
-            raise LayoutError(f"{path}: {name} is not a table")
-        kind = entry.get("kind")
-        if kind not in PINS:
-            raise LayoutError(f"{path}: {name} has kind {kind!r}, not one of {', '.join(PINS)}")
-        pins = entry.get("pins")
-        if not isinstance(pins, list) or len(pins) != PINS[kind] or not all(isinstance(pin, str) and pin for pin in pins):
-            raise LayoutError(f"{path}: {name} needs {PINS[kind]} pin names for a {kind}")
-        for key in KEYS[kind]:
-            value = entry.get(key)
-            if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
-                raise LayoutError(f"{path}: {name}.{key} missing, not a number or not above zero")
-            if key in COUNTS and int(value) != value:
-                raise LayoutError(f"{path}: {name}.{key} = {value} is no whole number")
-    ports = {pin for entry in sizes.values() for pin in entry["pins"]}
-    missing = [port for port in PORTS if port not in ports]
-    if missing:
-        raise LayoutError(f"{path}: no device reaches the ports {', '.join(missing)}")
-    return sizes
-
-
 def units_of(name, entry):
     """Devices of an entry, one for each unit, named as the netlist names repeated instances."""
     count = int(entry.get("units", 1))
     names = [name] if "units" not in entry else [f"{name}_{index}" for index in range(1, count + 1)]
+    names = entry.get("names", names)
     return [Device(unit, entry["kind"], tuple(entry["pins"]), "") for unit in names]
 
 
@@ -289,8 +248,8 @@ def draw(sizes):
 
 def main(sizes_path, out_path):
     if not sizes_path or not out_path:
-        raise LayoutError("usage: klayout -zz -r atrel/layout/bgr.py -rd sizes=SIZES.toml -rd out=OUT.gds")
-    layout, top = draw(load(sizes_path))
+        raise LayoutError("usage: klayout -zz -r atrel/layout/bgr.py -rd sizes=SIZES.toml|NETLIST.spice -rd out=OUT.gds")
+    layout, top = draw(devices.load(sizes_path, PORTS))
     out = Path(out_path)
     out.parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
@@ -302,7 +261,7 @@ def main(sizes_path, out_path):
 
 try:
     main(globals().get("sizes"), globals().get("out"))
-except (LayoutError, ValueError) as error:
+except (LayoutError, devices.DeviceError, ValueError) as error:
     sys.stderr.write(f"bgr layout: {error}\n")
     sys.stderr.flush()
     sys.exit(1)
