@@ -203,7 +203,6 @@ def draw(sizes):
 
     boxes = [part.bbox(layout).transformed(trans) for part, trans in placed_upper + placed_lower]
     left = min(box.left for box in boxes) - MARGIN
-    right = max(box.right for box in boxes) + MARGIN
 
     # devices and their own wiring
     for part, trans in placed_upper + placed_lower:

@@ -5,9 +5,7 @@ try:
 except ImportError:
     import klayout.db as db
 
-from atrel.layout.kit import CONT_PITCH, CONT_SIZE
-from atrel.layout.parts import Part, Terminal, contact_array, cut_array, guard_ring, pcell, plate, shapes_of, snap, um, \
-    via_column
+from atrel.layout.parts import Part, Terminal, contact_array, cut_array, guard_ring, pcell, plate, shapes_of, um, via_column
 
 
 class ArrayError(Exception):
@@ -107,11 +105,11 @@ def npn_unit(layout):
 def diode_array(layout, name, sets, dummy):
     """Diode-connected npn13G2 units of two sets in a common-centroid array inside a ring of dummies.
 
-    sets holds (devices, net) for the set of fewer units first; each device is one unit of Nx = 1 with
-    collector and base on net and emitter on GND. dummy holds the dummy devices, which must be exactly
-    as many as the ring needs. Each unit row has a Metal3 bus of each net below it; the buses join a
-    Metal2 column of their net at the side, and the emitters a Metal4 stripe over the row that runs to
-    ground columns on both sides. The part's terminals are the two net columns and the ground columns.
+    sets holds (devices, net) for each set, the one of fewer units first. Each device is one unit of
+    Nx = 1 with collector and base on its net and the emitter on GND, and dummy holds exactly as many
+    dummy devices as the ring needs. Every unit row has a Metal3 bus of each net below it, and the
+    buses of a net join a Metal2 column at one side. The emitters join a Metal4 stripe over each row,
+    which runs to ground columns on both sides.
     """
     unit = npn_unit(layout)
     box = unit["bbox"]
@@ -179,13 +177,12 @@ def diode_array(layout, name, sets, dummy):
     # buses and their columns
     for row in range(1, rows + 1):
         buses = row_buses(base_y + row * pitch_y)
-        for net, (low, high), column in zip(bus_nets, buses, (left_column, right_column)):
+        for (low, high), column in zip(buses, (left_column, right_column)):
             part.add("Metal3", min(0, column[0]), low, max(width, column[1]), high)
             part.shapes.extend(cut_array("Via2", db.Box(column[0], low, column[1], high)))
-    lowest = row_buses(base_y + pitch_y)
-    for net, column, (low, _) in zip(bus_nets, (left_column, right_column), lowest):
-        highest = row_buses(base_y + rows * pitch_y)[bus_nets.index(net)][1]
-        part.add("Metal2", column[0], 0, column[1], highest)
+    highest = row_buses(base_y + rows * pitch_y)
+    for net, column, (_, bus_top) in zip(bus_nets, (left_column, right_column), highest):
+        part.add("Metal2", column[0], 0, column[1], bus_top)
         part.terminals.append(Terminal(net, column[0], column[1], "Metal2"))
 
     # ground stripes over the emitters, out to the ground columns
@@ -205,7 +202,6 @@ def diode_array(layout, name, sets, dummy):
         part.shapes.extend(cut_array("Via1", db.Box(column[0], outer.bottom, column[1], inner.bottom)))
         part.terminals.append(Terminal("GND", column[0], column[1], "Metal2"))
     part.anchors["ring"] = outer
-    part.anchors["grid"] = (rows, columns)
     return part
 
 

@@ -73,7 +73,9 @@ or a kit file that the testbenches read is missing.
 ## Sign-off
 
 `make views` writes the schematic, symbol, netlist and testbenches from `design/lna/sizes.toml`, and
-`make layout` writes `build/gds/lna.gds` from the same file. The block is signed off only when the
+`make layout` writes `build/gds/lna.gds` from the same file. `make layout-bgr` writes the bandgap's
+`build/gds/bgr.gds` from `design/bgr/sizes.toml`, and `BGR_SIZES=FILE` draws it from another sizes
+file or from a netlist, as the bgr layout page of the documentation describes. The block is signed off only when the
 last line of `signoff run signoff/lna.toml` is `SIGNOFF PASS`. The run also plants the
 specification's two design faults in a copy of the project, rebuilt by `make views layout`: R3 at
 twice its resistance must fail S11, and Q1 cut to a single emitter (Q1b removed) must fail both NF
