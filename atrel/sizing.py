@@ -57,6 +57,10 @@ RADIUS_MIN = 0.005
 RADIUS_MAX = 0.4
 # trust region of a climb that starts again on a point where the last one stalled
 RADIUS_RETRY = 0.2
+# a climb that gains less than this share of the limit counts as stalled where it began; that is 0.1 dB of
+# input P1dB at -20 dBm or 0.06 mA of 12 mA, which does not repay the calibration and the probe of every
+# resistor that another climb on the same ground costs
+RETRY_GAIN = 0.005
 # the P1dB estimate holds only near the point of its calibration, so the search stays this close to it
 REACH = 0.25
 BENCHES = ("op", "sp", "p1db")
@@ -499,7 +503,7 @@ def step(margins, slopes, idd_slope, radius, low, high, held=None):
     return solved.x[:count], solved.x[count]
 
 
-def climb(search, trials, report=print, every=None, reach=math.inf, start=None, radius=RADIUS):
+def climb(search, trials, report=print, every=None, reach=math.inf, start=None, radius=RADIUS, bases=None):
     """Sequential linear programming on the least margin in ln(ohms), within a trust region, until the search has
     run `trials` in all.
 
@@ -507,18 +511,21 @@ def climb(search, trials, report=print, every=None, reach=math.inf, start=None, 
     probing one resistor at a time, all of them at the start and REFRESH of them in turn at each later point, and
     a rank-one update from every step in between. With `every`, the search calibrates on the current point at
     the first trial and again once `every` trials have passed since, and until then keeps within `reach` of it.
-    The climb begins at `start`, or else at the search's own start.
+    The climb begins at `start`, or else at the search's own start. Every trial that it stands on is appended to
+    `bases` with whether it was a calibration.
     """
     low, high = search.candidates.low, search.candidates.high
     size = len(RESISTORS)
     idd_limit = search.target.idd_budget_ma
     turn, calibrated = 0, search.count
     start = search.candidates.start if start is None else start
+    bases = [] if bases is None else bases
 
     def calibrate(x):
         trial = search.trial(x, calibrate=True)
         report(f"trial {trial.number}, calibration: {search.summary()}")
         report(f"  {describe(trial)}")
+        bases.append((trial, True))
         return trial
 
     def vector(trial):
@@ -533,6 +540,7 @@ def climb(search, trials, report=print, every=None, reach=math.inf, start=None, 
         base = search.trial(start)
         if base is None:
             raise NoConvergence("the start of the search has no operating point")
+        bases.append((base, False))
     # fresh: every slope was probed at the current point
     anchor, slopes, fresh, full = base.x, None, False, True
     while trials - search.count >= 2:
@@ -592,6 +600,7 @@ def climb(search, trials, report=print, every=None, reach=math.inf, start=None, 
                 if gain > 0.5 * (predicted - least) and np.max(np.abs(change)) > 0.99 * radius:
                     radius = min(radius * 1.5, RADIUS_MAX)
                 base, fresh = trial, False
+                bases.append((base, False))
                 break
             if radius <= RADIUS_MIN:
                 if fresh:
@@ -713,15 +722,17 @@ def explore(search, trials, starts, report=print, every=None, reach=math.inf):
     """Climbs until every row holds its aimed margin or `trials` are spent, and the best trial of them all.
 
     A climb that stalls short of a row after moving starts again where it stalled, with a fresh calibration and a
-    wider trust region. One that stalls where it began gives way to the next of `starts`, (words, ohms) pairs.
+    wider trust region. It gives way to the next of `starts`, (words, ohms) pairs, instead when it stalled where it
+    began, on a point where it had calibrated already, or with a gain under RETRY_GAIN of the limit.
     """
     from atrel.hand.dc import ConvergenceError
     starts = iter(starts)
     best, begin, radius, tried = None, search.candidates.start, RADIUS, []
     while True:
         tried.append(begin)
+        bases, before = [], search.count
         try:
-            found = climb(search, trials, report, every, reach, begin, radius)
+            found = climb(search, trials, report, every, reach, begin, radius, bases)
         except (NoConvergence, ConvergenceError):
             if best is None:
                 raise
@@ -742,21 +753,32 @@ def explore(search, trials, starts, report=print, every=None, reach=math.inf):
         if left < len(RESISTORS) + 2:
             report(f"  {short}; {left} trials are too few for another climb, so the search ends")
             return best
+
+        # the calibration on a point where the climb calibrated already gives the same offsets and allowance
+        why = ""
         if found is not None and np.any(found.x != begin):
-            begin, radius = found.x, RADIUS_RETRY
-            report(f"  {short}; the climb starts again on trial {found.number}, calibrated afresh, in a trust region "
-                   f"of {radius:g}")
-            continue
+            gain = worst(found.margins).margin - worst(bases[0][0].margins).margin
+            if any(calibrated and np.array_equal(trial.x, found.x) for trial, calibrated in bases):
+                why = f"trial {found.number} was a calibration point of the climb"
+            elif gain < RETRY_GAIN:
+                why = f"the climb gained {gain:+.4f} of its limit in {search.count - before} trials"
+            else:
+                begin, radius = found.x, RADIUS_RETRY
+                report(f"  {short}; the climb starts again on trial {found.number}, calibrated afresh, in a trust "
+                       f"region of {radius:g}")
+                continue
+
         for words, ohms in starts:
             begin = search.candidates.point(ohms)
             if not any(np.array_equal(begin, x) for x in tried):
                 break
             report(f"  {words} is a start already tried")
         else:
-            report(f"  {short}; no other start of the hand model is left, so the search ends")
+            report(f"  {short}; {why + ', and ' if why else ''}no other start of the hand model is left, so the search "
+                   f"ends")
             return best
         radius = RADIUS
-        report(f"  {short}; restart from {words}")
+        report(f"  {short}; {why + ', so ' if why else ''}restart from {words}")
 
 
 def refine(start_ohms, target, trials, workers, root, samples=None, every=P1DB_EVERY, limits=corners.LIMITS,

@@ -95,10 +95,16 @@ Refinement
 The refinement climbs from the hand model's sizing against ngspice until every row holds its aimed
 margin or the ``--trials`` budget is spent. A climb that stalls with a row short after moving starts
 again on the point where it stalled, with the P1dB estimate calibrated there afresh and the trust
-region widened to 0.2 in ln(ohms). A climb that stalls where it began gives way to another start,
-which is the hand model's best sizing with one more row at tt. These rows are taken in the order
-below, relative to the figures of the first start, and a row that would leave the target's limits is
-passed over.
+region widened to 0.2 in ln(ohms). The climb is not taken again when that point was already one of
+its calibration points, because a second calibration there gives the same offsets and allowance, nor
+when the least margin rose by less than 0.005 of its limit over the climb. Such a climb counts as
+stalled where it began. A gain of 0.005 of the limit is 0.1 dB of input P1dB at -20 dBm or 0.06 mA
+of a 12 mA budget, which does not repay the calibration and the probe of every resistor that another
+climb from the same point costs.
+
+A climb that stalls where it began gives way to another start, which is the hand model's best sizing
+with one more row at tt. These rows are taken in the order below, relative to the figures of the
+first start, and a row that would leave the target's limits is passed over.
 
 #. supply current 10 % higher
 #. least gain 1 dB lower

@@ -516,6 +516,88 @@ def test_first_start_without_an_operating_point_fails(target):
         sizing.explore(search, 100, never(), lambda line: None)
 
 
+class RampSearch:
+    """A least margin that rises by `gain` over the first 0.05 of R1 in ln(ohms) from each of a few points and is
+    flat past it, so that every climb moves once and then stalls."""
+
+    def __init__(self, target, start, ramps):
+        self.target, self.candidates, self.count = target, sizing.Candidates(start), 0
+        self.ramps = [(self.candidates.point(ohms), level, gain) for ohms, level, gain in ramps]
+        self.calibrations = []
+
+    def trial(self, x, calibrate=False):
+        design, x = self.candidates.design(x)
+        self.count += 1
+        if calibrate:
+            self.calibrations.append(self.count - 1)
+        k1 = sizing.RESISTORS.index("R1")
+        point, level, gain = min(self.ramps, key=lambda item: np.max(np.abs(item[0] - x)))
+        level += gain * min(max((x[k1] - point[k1]) / 0.05, 0.0), 1.0)
+        found = [sizing.Margin("s21", "tt", 0.0, level), sizing.Margin("nf", "tt", 0.0, level + 0.1)]
+        return sizing.Trial(self.count - 1, x, design, sizing.cost(found, 13.0, 13.9), found, {}, 13.0)
+
+    def summary(self):
+        return "p1db offsets tt +0.00 dB"
+
+
+D = moved("R3", 0.5)
+
+
+def test_retry_on_a_calibration_point_goes_to_the_next_start(target):
+    search = RampSearch(target, A, [(A, -0.05, 0.02), (C, -0.04, 0.0)])
+    lines = []
+    best = sizing.explore(search, 100, [("the second start", C)], lines.append, every=sizing.P1DB_EVERY)
+    stalled = search.calibrations[1]
+    assert (f"  the least margin is -0.0300 of its limit (s21 at tt, trial {stalled}); trial {stalled} was a "
+            f"calibration point of the climb, so restart from the second start") in lines
+    assert not any("the climb starts again" in line for line in lines)
+    assert sizing.worst(best.margins).margin == pytest.approx(-0.03)
+
+
+@pytest.mark.parametrize("share, retried", [(0.98, False), (1.02, True)])
+def test_retry_only_past_the_least_gain(target, share, retried):
+    gain = share * sizing.RETRY_GAIN
+    search = RampSearch(target, A, [(A, -0.05, gain), (C, -0.06, 0.0)])
+    lines = []
+    sizing.explore(search, 200, [("the second start", C)], lines.append)
+    again = [line for line in lines if "the climb starts again on trial" in line]
+    gave_way = [line for line in lines if f"the climb gained {gain:+.4f} of its limit in" in line]
+    assert len(again) == int(retried) and len(gave_way) == int(not retried)
+    if not retried:
+        assert gave_way[0].endswith("trials, so restart from the second start")
+    assert lines[-1].endswith("no other start of the hand model is left, so the search ends")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_best_over_climbs_that_move_is_kept_whichever_comes_first(target, order):
+    ramps = [(A, -0.06, 0.01), (C, -0.05, 0.02), (D, -0.05, 0.01)]
+    first, second = (C, D) if order else (D, C)
+    search = RampSearch(target, A, ramps)
+    lines = []
+    best = sizing.explore(search, 300, [("one", first), ("other", second)], lines.append, every=sizing.P1DB_EVERY)
+    assert [line.endswith(("restart from one", "restart from other")) for line in lines].count(True) == 2
+    assert sizing.worst(best.margins).margin == pytest.approx(-0.03)
+    assert np.max(np.abs(best.x - search.candidates.point(C))) > 0.05
+    assert best.number in search.calibrations
+
+
+def lifts():
+    for k in range(1, 9):
+        yield f"start {k}", moved("R3", 0.5 * k)
+
+
+@pytest.mark.parametrize("every", [None, sizing.P1DB_EVERY])
+@pytest.mark.parametrize("trials", [CLIMB + 1, 2 * CLIMB, 2 * CLIMB + 2, 3 * CLIMB + 1, 60, 100])
+def test_spent_budget_ends_with_climbs_that_move(target, trials, every):
+    ramps = [(A, -0.05, 0.01)] + [(moved("R3", 0.5 * k), -0.05, 0.01) for k in range(1, 9)]
+    search = RampSearch(target, A, ramps)
+    lines = []
+    sizing.explore(search, trials, lifts(), lines.append, every=every)
+    assert search.count <= trials
+    assert (lines[-1].endswith("too few for another climb, so the search ends") or trials - search.count < 2
+            or lines[-1].endswith("no other start of the hand model is left, so the search ends"))
+
+
 @pytest.mark.parametrize("kind, amount, words", [
     ("idd", 0.1, "the supply current at tt at least 11 mA"), ("idd", -0.2, "the supply current at tt at most 8 mA"),
     ("s21", 1.0, "the least gain at tt at least 17.5 dB"), ("s21", -0.4, "the least gain at tt at most 16.1 dB")])
