@@ -16,6 +16,9 @@ supply from the filtered rail vq (Rq and Cq), so that only R7 and Q4 hang on the
 sizes are in `design/lna/sizes.toml`, `design/lna/figures.toml` holds the figures of the run that
 wrote them, and the Design notes give the reasons for the bias and the supply.
 
+RFIN and RFOUT carry the amplifier's DC bias, so each port must reach its source or load through a
+series DC-blocking capacitor. The testbenches use 1 uF (100 pF in the p1db testbench).
+
 | corner | S21 (dB) | S11 (dB) | S22 (dB) | NF (dB) | input P1dB (dBm) | supply (mA) | largest Vce (V) | Q3 (mA) | sink margin (V) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 17.00 | -12.68 | -12.85 | 3.24 | -19.22 | 13.60 | 1.38 | 0.37 | 0.23 |

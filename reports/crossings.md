@@ -27,8 +27,8 @@ reason.
 The amplifier keeps working at every crossing in the table: the diode Q3 conducts, every sink stays
 saturated, Vbc of every non-diode HBT stays below 0.4 V, and no thin-oxide device sees more than
 0.99 V. At passives_fast, 125 C and 2.375 V only the sp testbench ran (S21 14.46 dB, S11 -11.09 dB,
-S22 -12.79 dB, NF 5.09 dB). The binding rows of the specification hold at every crossing at 27 C. These figures miss a
-limit or come within 10 mV of one:
+S22 -12.79 dB, NF 5.09 dB). The binding rows of the specification hold at every crossing at 27 C and
+2.5 V. These figures miss a limit or come within 10 mV of one:
 
 | crossing | figure | value | limit | listed as |
 |---|---|---|---|---|
