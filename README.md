@@ -17,7 +17,8 @@ sizes are in `design/lna/sizes.toml`, `design/lna/figures.toml` holds the figure
 wrote them, and the Design notes give the reasons for the bias and the supply.
 
 RFIN and RFOUT carry the amplifier's DC bias, so each port must reach its source or load through a
-series DC-blocking capacitor. The testbenches use 1 uF (100 pF in the p1db testbench).
+series DC-blocking capacitor. The sp, sp_package and kick testbenches use 1 uF, the p1db testbench
+100 pF, and the op testbench leaves both ports open.
 
 | corner | S21 (dB) | S11 (dB) | S22 (dB) | NF (dB) | input P1dB (dBm) | supply (mA) | largest Vce (V) | Q3 (mA) | sink margin (V) |
 |---|---|---|---|---|---|---|---|---|---|
