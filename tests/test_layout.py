@@ -242,6 +242,133 @@ def test_tap_check_fails_without_the_taps(layout):
         check_taps(without_layer(layout, 14))
 
 
+# the kit's LU.b, read for each part of a shape: every point of N+Activ in PWell lies within 20 um of a
+# p+ tie in PWell. N+Activ is Activ under neither pSD nor nSD:block, PWell is all that is neither NWell
+# nor PWell:block.
+LATCHUP_REACH_UM = 20.0
+
+
+def far_from_ties(layout):
+    """The parts of N+Activ in PWell further than the latch-up reach from every p+ tie, as boxes in um."""
+    top = layout.cell("lna")
+    if top is None or layout.find_layer(1, 0) is None:
+        raise AssertionError("the layout has no cell lna with an Activ layer to judge")
+    well = db.Region(top.bbox()) - region(layout, 31) - region(layout, 46, 21)
+    activ = region(layout, 1)
+    n_activ = (activ - region(layout, 14) - region(layout, 7, 21)) & well
+    if n_activ.is_empty():
+        raise AssertionError("the layout has no N+Activ in PWell to judge")
+    ties = (activ & region(layout, 14)) & well
+    # a circle of 64 corners lies inside the true one, so the reach drawn is at most 25 nm short
+    reach = round(LATCHUP_REACH_UM / layout.dbu)
+    circle = db.Polygon.ellipse(db.Box(-reach, -reach, reach, reach), 64)
+    covered = ties.minkowski_sum(circle) if not ties.is_empty() else db.Region()
+    return [polygon.bbox().to_dtype(layout.dbu) for polygon in (n_activ - covered).merged().each()]
+
+
+def check_latchup_ties(layout):
+    far = far_from_ties(layout)
+    assert not far, f"{len(far)} parts of N+Activ lie further than {LATCHUP_REACH_UM} um from a p+ tie: " + \
+        ", ".join(f"({box.center().x:.2f}, {box.center().y:.2f})" for box in far[:4])
+
+
+def test_every_part_of_n_activ_lies_within_reach_of_a_tie(layout):
+    check_latchup_ties(layout)
+
+
+def tie_columns(layout):
+    """The mirrors' tie columns: Activ in the top cell, a tie wide and taller than 10 um."""
+    top = layout.cell("lna")
+    index = layout.find_layer(1, 0)
+    return [shape for shape in top.shapes(index).each()
+            if shape.bbox().width() == parts.TIE and shape.bbox().height() > 10000]
+
+
+def test_both_mirrors_have_tie_columns_and_the_wide_sink_one_inside(layout):
+    # Ms1's row takes ties at its two ends, Ms4's row of 60 um units at its ends and one between groups
+    assert len(tie_columns(layout)) == 5
+
+
+def without_ties(layout, keep):
+    bare = db.Layout()
+    bare.assign(layout)
+    shapes = bare.cell("lna").shapes(bare.find_layer(1, 0))
+    for shape in tie_columns(bare)[keep:]:
+        shapes.erase(shape)
+    return bare
+
+
+def test_latchup_check_fails_without_the_tie_columns(layout):
+    with pytest.raises(AssertionError, match="further than 20.0 um"):
+        check_latchup_ties(without_ties(layout, 0))
+
+
+def plain_layout(gap_um, n_activ=True, tie=True):
+    """A cell lna with a 2 um by 60 um N+Activ and a p+ tie to its right, both in PWell, whose near edge
+    lies gap_um from the N+Activ's far edge."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("lna")
+    activ, psd = layout.layer(1, 0), layout.layer(14, 0)
+    if n_activ:
+        top.shapes(activ).insert(db.DBox(0, 0, 2, 60))
+    if tie:
+        right = gap_um
+        top.shapes(activ).insert(db.DBox(right, -10, right + 0.4, 70))
+        top.shapes(psd).insert(db.DBox(right - 0.08, -10.08, right + 0.48, 70.08))
+    return layout
+
+
+def test_n_activ_just_past_the_reach_fails():
+    with pytest.raises(AssertionError, match="1 parts of N\\+Activ"):
+        check_latchup_ties(plain_layout(20.05))
+
+
+def test_n_activ_just_inside_the_reach_passes():
+    check_latchup_ties(plain_layout(19.95))
+
+
+def test_n_activ_under_nwell_is_not_judged():
+    layout = plain_layout(30)
+    layout.cell("lna").shapes(layout.layer(31, 0)).insert(db.DBox(-1, -1, 3, 61))
+    with pytest.raises(AssertionError, match="no N\\+Activ in PWell"):
+        check_latchup_ties(layout)
+
+
+def test_latchup_check_fails_without_any_tie():
+    with pytest.raises(AssertionError, match="further than"):
+        check_latchup_ties(plain_layout(5, tie=False))
+
+
+def test_latchup_check_fails_without_activ():
+    with pytest.raises(AssertionError, match="no cell lna with an Activ layer"):
+        check_latchup_ties(db.Layout())
+
+
+def test_latchup_check_fails_for_a_cell_of_another_name():
+    layout = plain_layout(5)
+    layout.rename_cell(layout.cell("lna").cell_index(), "other")
+    with pytest.raises(AssertionError, match="no cell lna"):
+        check_latchup_ties(layout)
+
+
+def test_ties_spread_evenly_over_the_fewest_stretches():
+    # slot 2 um, extent 2 um, gap 0.4 um: a stretch of 17 columns spans 16 slots, one extent and two gaps,
+    # 34.8 um, within the 36 um between ties that TIE_REACH allows, and a stretch of 18 spans 36.8 um
+    assert parts.tie_columns(17, 2000, 2000, 400) == []
+    assert parts.tie_columns(18, 2000, 2000, 400) == [9]
+    assert parts.tie_columns(35, 2000, 2000, 400) == [12, 23]
+
+
+def test_group_just_narrow_enough_takes_a_tie_on_each_side():
+    assert parts.tie_columns(4, 2000, 35200, 400) == [1, 2, 3]
+
+
+def test_group_just_too_wide_for_two_ties_fails():
+    with pytest.raises(ValueError, match="no room for tie columns"):
+        parts.tie_columns(4, 2000, 35205, 400)
+
+
 @pytest.fixture(scope="module")
 def varied(tmp_path_factory):
     return built(tmp_path_factory, VARIED, "varied")
@@ -256,6 +383,7 @@ def test_varied_sizes_keep_the_ring_and_the_ports(varied):
 def test_varied_sizes_keep_the_mirror_units(varied):
     check_mirrors(varied, VARIED)
     check_taps(varied)
+    check_latchup_ties(varied)
 
 
 def test_cap_unit_past_the_mim_area_limit_fails(tmp_path):
@@ -412,6 +540,7 @@ def tall_mixed(tmp_path_factory):
 def test_tall_units_of_several_shapes_keep_the_mirror_units(tall_mixed):
     check_mirrors(tall_mixed, TALL_MIXED)
     check_taps(tall_mixed)
+    check_latchup_ties(tall_mixed)
     for reference, outputs in MIRRORS.values():
         names = (reference,) + outputs
         assert len(lonely_units(tall_mixed, names)) == sum(len(marked(tall_mixed, name)) for name in names)

@@ -497,6 +497,11 @@ COLUMN_INSET = 500
 COLUMN_GAP = 1000
 GROUND_COLUMN = 6000
 GROUND_END = 10000
+# the kit's LU.b puts every part of N+Activ in PWell within 20 um of a p+ substrate tie; a mirror's tie
+# columns keep 2 um of that reach to spare
+TIE_REACH = 18000
+TIE = 400
+METAL1_WIDE_SPACE = 220
 
 
 def nmos_unit(layout, device, w, l, ng, units):
@@ -560,6 +565,18 @@ def contact_array(part, box, inset=100):
             part.add("Cont", x, y, x + CONT_SIZE, y + CONT_SIZE)
 
 
+def tie_columns(columns, slot, extent, gap):
+    """The columns before which a p+ tie column stands, for the fewest stretches of columns between
+    ties in which every point is within TIE_REACH of a tie on one side or the other, spread evenly so
+    that the ties keep the block about symmetric. A stretch of n columns spans (n - 1) slots and one
+    column's extent of active area, with a tie at gap on each side."""
+    most = (2 * TIE_REACH - 2 * gap - extent) // slot + 1
+    if most < 1:
+        raise ValueError(f"a group {extent} nm wide leaves no room for tie columns within {TIE_REACH} nm")
+    stretches = math.ceil(columns / most)
+    return sorted({round(i * columns / stretches) for i in range(1, stretches)})
+
+
 def mirror_rows(slots, slot, height):
     """Rows and columns of group slots for a block about as tall as it is wide."""
     pitch = height + GATE_SPACE + GATE_LINE // 2 + TAP_SPACE + TAP // 2
@@ -579,7 +596,9 @@ def mirror(layout, name, members):
     strap over their active area. In a block of one row the straps run straight down to the Metal2
     stubs, otherwise Metal3 columns carry them there. The reference's straps drop onto their gate
     line, the gate lines join on a Metal2 column on the right and the ground bars on a Metal2 and
-    Metal3 column on the left.
+    Metal3 column on the left. Where a row is so tall that the ground bar leaves its far edge out of
+    the latch-up reach, p+ tie columns run from the bar across the row at both ends and, as a wide row
+    needs them, between groups.
     """
     gate_net = members[0][0].pins[1]
     kinds = [nmos_unit(layout, *member) for member in members]
@@ -589,7 +608,19 @@ def mirror(layout, name, members):
     height = max(kind["activ"].height() for kind in kinds)
     slots = sum(len(unit_groups(kind, abutted)) for kind in kinds)
     rows, columns, pitch = mirror_rows(slots, slot, height)
-    width = (columns - 1) * slot + widest + (0 if abutted else MOS_GAP)
+
+    # tie columns: a column's active area lies within its extent from its start, and a tie before a
+    # column ends the shared diffusion there and moves it and all to its right by room. The gap keeps
+    # a tie clear of the units' active area and of their widened end strips.
+    extent = widest if abutted else slot
+    gap = max(TAP_SPACE, snap(max(max(kind["strip"] - kind["shared"], 0) // 2 for kind in kinds) + METAL1_WIDE_SPACE))
+    room = extent - slot + 2 * gap + TIE
+    cuts = tie_columns(columns, slot, extent, gap) if height + TAP_SPACE > TIE_REACH else None
+    shift = [room * sum(1 for cut in cuts or () if cut <= column) for column in range(columns)]
+    width = (columns - 1) * slot + extent + shift[-1]
+    ties = []
+    if cuts is not None:
+        ties = [-gap - TIE] + [(cut - 1) * slot + shift[cut - 1] + extent + gap for cut in cuts] + [width + gap]
     part = Part(name)
 
     # slots by distance from the centre
@@ -637,14 +668,30 @@ def mirror(layout, name, members):
     # ground bars: p+ tap under Metal1 and Metal2, out to the ground column
     ground_right = -COLUMN_GAP
     ground_left = ground_right - GROUND_COLUMN
+    # the bar's diffusion and Metal1 run on to the right end's tie column, under the gate column
+    tap_right = max([width] + [x + TIE for x in ties])
     for low, high in sorted(set(taps.values())):
-        tap = db.Box(ground_left, low, width, high)
+        tap = db.Box(ground_left, low, tap_right, high)
         part.add("Activ", tap.left, tap.bottom, tap.right, tap.top)
         part.add("pSD", tap.left - PSD_OVER, low - PSD_OVER, tap.right + PSD_OVER, high + PSD_OVER)
         contact_array(part, tap)
         part.add("Metal1", tap.left, tap.bottom, tap.right, tap.top)
-        part.add("Metal2", tap.left, tap.bottom, tap.right, tap.top)
-        part.shapes.extend(cut_array("Via1", tap))
+        bar = db.Box(ground_left, low, width, high)
+        part.add("Metal2", bar.left, bar.bottom, bar.right, bar.top)
+        part.shapes.extend(cut_array("Via1", bar))
+
+    # tie columns from each row's ground bar to just short of its far edge, contacted and under Metal1
+    # that joins the bar's
+    for row, (band_low, band_high) in enumerate(bands):
+        tap_low, tap_high = taps[row]
+        reach = (band_low + PSD_OVER, tap_high) if row % 2 == 0 else (tap_low, band_high - PSD_OVER)
+        free = (band_low + PSD_OVER, tap_low) if row % 2 == 0 else (tap_high, band_high - PSD_OVER)
+        for x in ties:
+            tie = db.Box(x, reach[0], x + TIE, reach[1])
+            part.add("Activ", tie.left, tie.bottom, tie.right, tie.top)
+            part.add("pSD", tie.left - PSD_OVER, tie.bottom - PSD_OVER, tie.right + PSD_OVER, tie.top + PSD_OVER)
+            contact_array(part, db.Box(x, free[0], x + TIE, free[1]))
+            part.add("Metal1", tie.left, tie.bottom, tie.right, tie.top)
     plate(part, db.Box(ground_left, 0, ground_right, max(high for _, high in taps.values())), "Metal2", "TopMetal1")
 
     # groups, with widened strips. A tall unit takes its sources up on Via1 bars in a band by the tap,
@@ -659,7 +706,7 @@ def mirror(layout, name, members):
         ground_above = row % 2 == 0
         bottom = band_high - activ.height() if ground_above else band_low
         spare = 0 if abutted else (slot - group_width(kind, count)) // 2
-        left = column * slot + snap_down(spare)
+        left = column * slot + shift[column] + snap_down(spare)
         top = bottom + activ.height()
         tap_low, tap_high = taps[row]
         strap, sheet = (bottom + STRAP_INSET, top - STRAP_INSET), None
@@ -739,7 +786,7 @@ def mirror(layout, name, members):
             plate(part, db.Box(strap.left, 0, strap.right, strap.top), "Metal2", "Metal4")
             part.terminals.append(Terminal(run["kind"]["device"].pins[0], strap.left, strap.right, "Metal2"))
     else:
-        drain_columns(part, name, ranked, runs, slot)
+        drain_columns(part, name, ranked, runs, slot, shift)
     ground_bands(part, taps, sheets, ground_right, width)
 
     # a second ground column on TopMetal1 at the right end, which the cell carries on to the ground rail
@@ -774,7 +821,7 @@ def ground_bands(part, taps, sheets, left, right):
         plate(part, band, "Metal4", "TopMetal1")
 
 
-def drain_columns(part, name, ranked, runs, slot):
+def drain_columns(part, name, ranked, runs, slot, shift):
     """Each output's runs reached from the fewest Metal3 columns, one slot wide each, the inner outputs
     first and on the columns that the others need least."""
     taken = set()
@@ -788,7 +835,7 @@ def drain_columns(part, name, ranked, runs, slot):
             column = max(free, key=lambda column: (sum(column in run["columns"] for run in open_runs),
                                                    -sum(column in run["columns"] for run in others)))
             taken.add(column)
-            x0, x1 = column * slot + COLUMN_INSET, (column + 1) * slot - COLUMN_INSET
+            x0, x1 = column * slot + shift[column] + COLUMN_INSET, (column + 1) * slot + shift[column] - COLUMN_INSET
             reached = [run for run in runs if run["kind"] is kind and column in run["columns"]]
             part.add("Metal3", x0, 0, x1, max(run["strap"].top for run in reached))
             for run in reached:

@@ -84,4 +84,6 @@ last line of `signoff run signoff/lna.toml` is `SIGNOFF PASS`. The run also plan
 specification's two design faults in a copy of the project, rebuilt by `make views layout`: R3 at
 twice its resistance must fail S11, and Q1 cut to a single emitter (Q1b removed) must fail both NF
 and S21. Every row, figure or check that is still open is listed with its reason in
-`signoff/pending`.
+`signoff/pending`. The kit's latch-up rule LU.b, as the deck that signoff runs reads it, reports an
+N+Activ shape only when no p+ substrate tie lies within 20 um of any of its parts; the layout tests
+in `tests/test_layout.py` hold every part of every such shape within that reach.
