@@ -262,8 +262,7 @@ def far_from_ties(layout):
     # a circle of 64 corners lies inside the true one, so the reach drawn is at most 25 nm short
     reach = round(LATCHUP_REACH_UM / layout.dbu)
     circle = db.Polygon.ellipse(db.Box(-reach, -reach, reach, reach), 64)
-    covered = ties.minkowski_sum(circle) if not ties.is_empty() else db.Region()
-    return [polygon.bbox().to_dtype(layout.dbu) for polygon in (n_activ - covered).merged().each()]
+    return [polygon.bbox().to_dtype(layout.dbu) for polygon in (n_activ - ties.minkowski_sum(circle)).merged().each()]
 
 
 def check_latchup_ties(layout):
@@ -289,33 +288,31 @@ def test_both_mirrors_have_tie_columns_and_the_wide_sink_one_inside(layout):
     assert len(tie_columns(layout)) == 5
 
 
-def without_ties(layout, keep):
+def without_ties(layout):
     bare = db.Layout()
     bare.assign(layout)
     shapes = bare.cell("lna").shapes(bare.find_layer(1, 0))
-    for shape in tie_columns(bare)[keep:]:
+    for shape in tie_columns(bare):
         shapes.erase(shape)
     return bare
 
 
 def test_latchup_check_fails_without_the_tie_columns(layout):
     with pytest.raises(AssertionError, match="further than 20.0 um"):
-        check_latchup_ties(without_ties(layout, 0))
+        check_latchup_ties(without_ties(layout))
 
 
-def plain_layout(gap_um, n_activ=True, tie=True):
+def plain_layout(gap_um, tie=True):
     """A cell lna with a 2 um by 60 um N+Activ and a p+ tie to its right, both in PWell, whose near edge
     lies gap_um from the N+Activ's far edge."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("lna")
     activ, psd = layout.layer(1, 0), layout.layer(14, 0)
-    if n_activ:
-        top.shapes(activ).insert(db.DBox(0, 0, 2, 60))
+    top.shapes(activ).insert(db.DBox(0, 0, 2, 60))
     if tie:
-        right = gap_um
-        top.shapes(activ).insert(db.DBox(right, -10, right + 0.4, 70))
-        top.shapes(psd).insert(db.DBox(right - 0.08, -10.08, right + 0.48, 70.08))
+        top.shapes(activ).insert(db.DBox(gap_um, -10, gap_um + 0.4, 70))
+        top.shapes(psd).insert(db.DBox(gap_um - 0.08, -10.08, gap_um + 0.48, 70.08))
     return layout
 
 
@@ -328,7 +325,7 @@ def test_n_activ_just_inside_the_reach_passes():
     check_latchup_ties(plain_layout(19.95))
 
 
-def test_n_activ_under_nwell_is_not_judged():
+def test_latchup_check_fails_with_all_n_activ_under_nwell():
     layout = plain_layout(30)
     layout.cell("lna").shapes(layout.layer(31, 0)).insert(db.DBox(-1, -1, 3, 61))
     with pytest.raises(AssertionError, match="no N\\+Activ in PWell"):

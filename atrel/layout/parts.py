@@ -615,11 +615,12 @@ def mirror(layout, name, members):
     extent = widest if abutted else slot
     gap = max(TAP_SPACE, snap(max(max(kind["strip"] - kind["shared"], 0) // 2 for kind in kinds) + METAL1_WIDE_SPACE))
     room = extent - slot + 2 * gap + TIE
-    cuts = tie_columns(columns, slot, extent, gap) if height + TAP_SPACE > TIE_REACH else None
-    shift = [room * sum(1 for cut in cuts or () if cut <= column) for column in range(columns)]
+    tied = height + TAP_SPACE > TIE_REACH
+    cuts = tie_columns(columns, slot, extent, gap) if tied else []
+    shift = [room * sum(1 for cut in cuts if cut <= column) for column in range(columns)]
     width = (columns - 1) * slot + extent + shift[-1]
     ties = []
-    if cuts is not None:
+    if tied:
         ties = [-gap - TIE] + [(cut - 1) * slot + shift[cut - 1] + extent + gap for cut in cuts] + [width + gap]
     part = Part(name)
 
@@ -668,7 +669,7 @@ def mirror(layout, name, members):
     # ground bars: p+ tap under Metal1 and Metal2, out to the ground column
     ground_right = -COLUMN_GAP
     ground_left = ground_right - GROUND_COLUMN
-    # the bar's diffusion and Metal1 run on to the right end's tie column, under the gate column
+    # the bar's diffusion and Metal1 run on to the right end's tie column, short of the gate column
     tap_right = max([width] + [x + TIE for x in ties])
     for low, high in sorted(set(taps.values())):
         tap = db.Box(ground_left, low, tap_right, high)
